@@ -1,0 +1,42 @@
+# zv7t template: the one source of every number in ../shared/TEMPLATE.md.
+# Lengths in nm (integers), cell coordinates, origin at the lower-left corner.
+# Read by the cell generators, the QA kit, the LEF writer and the block flow.
+namespace eval zv7t {
+    variable lib        zv7t
+    variable H          2380   ;# row height = 7 x 340
+    variable SITE_W     460    ;# site width
+    variable SITE       zv7t_site
+    variable TRACK_Y    340    ;# horizontal track pitch, y = 340 j
+    variable TRACK_X0   170    ;# vertical tracks at x = 170 + 340 i
+    variable TRACK_X    340
+    variable RAIL_HW    170    ;# met1 rail half width: VGND [-170,170], VPWR [H-170,H+170]
+    variable LIRAIL_HW  85     ;# li1 rail half width under the met1 rail
+    # Y_NW: bottom of nwell and nsdm/psdm boundary. 1100 leaves ndiff <= 745 (nwell.ndiff 340
+    # gives <= 760), pdiff >= 1345 (nwell enclosure 180 gives >= 1280) and a 600 gap for the
+    # poly contact row (poly licon to ndiff 190, to pdiff 235).
+    variable Y_NW       1100
+    variable NW_EXT     190    ;# nwell runs this far past left, right and top edges
+    # Threshold implants, edge rule: hvtp is the full-width band [Y_NW, H] at both side edges
+    # (so rows of any orientation merge it); lvtn never comes nearer than 190 to any cell edge
+    # (half of lvtn spacing 380).
+    variable HVTP_Y0    1100
+    variable LVTN_EDGE  190
+    # device rows
+    variable NDIFF_Y0   235    ;# poly endcap 130 stays 105 from the edge (half poly spacing)
+    variable NDIFF_YMAX 745
+    variable PDIFF_Y0   1345   ;# poly licon to psdm-pdiff 235 (licon.9)
+    variable PDIFF_YMAX 2145
+    variable PC_Y       1020   ;# poly contact row centre (track j=3)
+    variable DIFF_EDGE  135    ;# diffusion keeps half of difftap spacing (270) from side edges
+    # pin grid rows where an mcon + met1 pad fits between the rails: j = 2..5
+    variable PIN_J      {2 3 4 5}
+    variable MCON       170
+    variable M1PAD      {290 290} ;# minimum met1 landing pad (met1 area 0.083 um2)
+    variable VT_PFET    pfet_01v8_hvt
+    variable VT_NFET    nfet_01v8
+    variable MIN_W      420
+    # latch-up: LU.2 (sky130 periphery rules) max distance diffusion to tap 15 um -> taps every
+    # 30 um at most (tap to tap); template uses 28.52 um = 62 sites centre to centre.
+    variable TAP_PITCH_MAX 28520
+    variable CORNERS { {tt 27 1.80} {ss 100 1.60} }
+}
