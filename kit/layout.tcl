@@ -53,14 +53,15 @@ proc zl::begin {name nsites} {
 }
 
 # Finish: implant mask hints on the template bands, labels of rails, LEF properties, save.
-proc zl::finish {name {extra_hints {}}} {
+proc zl::finish {name {extra_hints {}} {body 1}} {
     variable cellW
     set W $cellW; set H $::zv7t::H; set y $::zv7t::Y_NW
     set nsdm [list 0 0 $W $y]
     set psdm [list 0 $y $W $H]
     set hvtp [list 0 $::zv7t::HVTP_Y0 $W $H]
+    set stdcell [list 0 0 $W $H]
     foreach {k v} $extra_hints { set $k $v }
-    foreach {prop coords} [list NSDM $nsdm PSDM $psdm HVTP $hvtp] {
+    foreach {prop coords} [list NSDM $nsdm PSDM $psdm HVTP $hvtp STDCELL $stdcell] {
         set um {}
         foreach c $coords { lappend um [format %.3fum [expr {$c/1000.0}]] }
         if {[llength $um]} { magic::property MASKHINTS_$prop {*}$um }
@@ -68,8 +69,10 @@ proc zl::finish {name {extra_hints {}}} {
     # power ports on the met1 rails
     port_label VPWR metal1 0 [expr {$H-170}] $W [expr {$H+170}] inout power
     port_label VGND metal1 0 -170 $W 170 inout ground
-    port_label VPB nwell 0 [expr {$H-100}] $W $H inout power
-    port_label VNB pwell 0 0 $W 85 inout ground
+    if {$body} {
+        port_label VPB nwell 0 [expr {$H-100}] $W $H inout power
+        port_label VNB pwell 0 0 $W 85 inout ground
+    }
     magic::property LEFclass CORE
     magic::property LEFsite $::zv7t::SITE
     magic::property LEFsymmetry "X Y"

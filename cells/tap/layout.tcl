@@ -11,4 +11,4 @@ zl::rect locali 145 [expr {$H-500}] 315 $H
 set y $::zv7t::Y_NW
 zl::finish zv7t__tap [list \
     nsdm [list 0 680 460 $y  0 [expr {$H-680}] 460 $H] \
-    psdm [list 0 0 460 680  0 $y 460 [expr {$H-680}]]]
+    psdm [list 0 0 460 680  0 $y 460 [expr {$H-680}]]] 0

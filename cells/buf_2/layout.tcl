@@ -1,0 +1,19 @@
+# zv7t__buf_2: stage 1 nfet_01v8 0.51 / pfet_01v8_hvt 0.80 driving stage 2 (2 x the same), 5 sites.
+# Columns: S | gX | X | gX | S | gA | n1. A contact right of n1 (poly runs under n1's li),
+# stage-2 contact left of the first gate; n1 reaches it on met1 (OBS in LEF).
+zl::begin zv7t__buf_2 5
+lassign [zl::chain 135 3] s0 x s1 n1
+zl::src $s0
+zl::src $s1
+zl::drain $x
+zl::drain $n1
+zl::rect locali 605 935 875 1105
+zl::gatecont 260 125 980 175 345
+zl::gatecont 1890 1260 2025 1805 1975
+zl::cut viali 260 1020
+zl::cut viali 1550 1700
+zl::rect metal1 145 875 375 1815
+zl::rect metal1 145 1585 1665 1815
+zl::port_label A locali 1805 855 1975 1185 input
+zl::port_label X locali 605 935 875 1105 output
+zl::finish zv7t__buf_2

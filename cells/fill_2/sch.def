@@ -1,0 +1,3 @@
+cell zv7t__fill_2
+pins {VPWR inout VGND inout VPB inout VNB inout}
+

@@ -1,0 +1,65 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1797387861
+<< checkpaint >>
+rect -1298 -1040 1666 1774
+rect -1260 -1294 1628 -1040
+<< nwell >>
+rect -38 220 406 514
+<< pwell >>
+rect 0 0 368 220
+<< locali >>
+rect 0 459 29 493
+rect 63 459 121 493
+rect 155 459 213 493
+rect 247 459 305 493
+rect 339 459 368 493
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 305 17
+rect 339 -17 368 17
+<< viali >>
+rect 29 459 63 493
+rect 121 459 155 493
+rect 213 459 247 493
+rect 305 459 339 493
+rect 29 -17 63 17
+rect 121 -17 155 17
+rect 213 -17 247 17
+rect 305 -17 339 17
+<< metal1 >>
+rect 0 493 368 510
+rect 0 459 29 493
+rect 63 459 121 493
+rect 155 459 213 493
+rect 247 459 305 493
+rect 339 459 368 493
+rect 0 442 368 459
+rect 0 17 368 34
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 305 17
+rect 339 -17 368 17
+rect 0 -34 368 -17
+<< labels >>
+flabel metal1 0 442 368 510 0 FreeSans 1 0 0 0 VPWR
+port 1 nsew power bidirectional
+flabel metal1 0 -34 368 34 0 FreeSans 1 0 0 0 VGND
+port 2 nsew ground bidirectional
+flabel nwell 0 456 368 476 0 FreeSans 1 0 0 0 VPB
+port 3 nsew power bidirectional
+flabel pwell 0 0 368 17 0 FreeSans 1 0 0 0 VNB
+port 4 nsew ground bidirectional
+<< properties >>
+string FIXED_BBOX 0 0 368 476
+string LEFclass CORE
+string LEFsite zv7t_site
+string LEFsymmetry X Y
+string MASKHINTS_HVTP 0 220 368 476
+string MASKHINTS_NSDM 0 0 368 220
+string MASKHINTS_PSDM 0 220 368 476
+string MASKHINTS_STDCELL 0 0 368 476
+<< end >>

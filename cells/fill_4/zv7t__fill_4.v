@@ -1,0 +1,10 @@
+// zv7t__fill_4: functional model, power pins under USE_POWER_PINS as in the kit's libraries.
+`timescale 1ns / 1ps
+`default_nettype none
+module zv7t__fill_4 (
+`ifdef USE_POWER_PINS
+    inout wire VPWR, inout wire VGND, inout wire VPB, inout wire VNB
+`endif
+);
+endmodule
+`default_nettype wire

@@ -1,0 +1,3 @@
+cell zv7t__tap
+pins {VPWR inout VGND inout}
+

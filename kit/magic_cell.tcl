@@ -1,0 +1,83 @@
+# Magic part of the per-cell checks. Runs in the cell's build folder.
+# env: ZV_ROOT (repository), ZV_DIR (cell folder), ZV_CELL (cell name), ZV_TAPDIR (tap cell folder)
+# Writes magic.result: one line per fact, "key value...".
+set out [open magic.result w]
+proc res {args} { puts $::out [join $args " "]; flush $::out }
+proc um {v} { format %.3f [expr {$v * 0.005}] }
+
+set cell $env(ZV_CELL)
+set tapdir $env(ZV_TAPDIR)
+addpath $env(ZV_DIR)
+addpath $tapdir
+if {[catch {load $cell -silent} e] || [cellname list exists $cell] == 0} {
+    res error "cannot load $cell from $env(ZV_DIR): $e"
+    close $out; quit -noprompt
+}
+snap internal
+select top cell
+set bb [box values]
+res bbox {*}$bb
+gds write $cell.gds
+
+# tap | cell | tap, the arrangement both DRC tools check
+set tap zv7t__tap
+load ${cell}__taps -silent
+snap internal
+box values 0 0 0 0
+getcell $tap child 0 0 parent 0i 0i
+set w [expr {[lindex $bb 2] - [lindex $bb 0]}]
+getcell $cell child 0 0 parent 92i 0i
+getcell $tap child 0 0 parent [expr {92 + $w}]i 0i
+save ${cell}__taps
+gds write ${cell}__taps.gds
+drc style drc(full)
+select top cell
+drc check
+drc catchup
+set n 0
+foreach {why boxes} [drc listall why] {
+    foreach b $boxes {
+        incr n
+        lassign $b x1 y1 x2 y2
+        res drc "\"$why\"" [um [expr {$x1-92}]] [um $y1] [um [expr {$x2-92}]] [um $y2]
+    }
+}
+res drccount $n
+
+# extraction of the cell alone: LVS netlist and R+C netlist
+load $cell
+select top cell
+extract style ngspice()
+extract all
+ext2spice lvs
+ext2spice -o ${cell}.lvs.spice
+ext2spice default
+extract do resistance
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice extresist on
+ext2spice -o ${cell}.rc.spice
+extract no resistance
+
+# connectivity of the supplies (structural test for tap and fill)
+proc node_at {x y} {
+    box values ${x} ${y} [expr {$x+1}] [expr {$y+1}]
+    select area
+    set r [getnode]
+    select clear
+    return $r
+}
+res node VPWR [node_at 46 476]
+res node VGND [node_at 46 0]
+res node NWELL [node_at 0 [expr {476 + 30}]]
+
+# LEF of the cell alone
+lef write $cell.lef
+res done 1
+close $out
+quit -noprompt

@@ -1,0 +1,409 @@
+# zvqa: the zv7t QA kit. Per-cell checks on a cell folder holding NAME.sch and NAME.mag.
+# Every check prints one line: PASS|FAIL <cell> <check> <detail>.
+set ::ZV_ROOT [file normalize [file join [file dirname [info script]] ..]]
+source [file join $::ZV_ROOT template zv7t.tcl]
+source [file join $::ZV_ROOT kit mag.tcl]
+
+set ::PDK_ROOT [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set ::PDK [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
+set ::TECH [file join $::PDK_ROOT $::PDK libs.tech]
+set ::MAGICRC [file join $::TECH magic sky130A.magicrc]
+set ::failures 0
+set ::passes 0
+
+proc report {status cell check detail} {
+    puts "$status $cell $check $detail"
+    flush stdout
+    if {$status eq "PASS"} { incr ::passes } else { incr ::failures }
+}
+
+# --- inputs -------------------------------------------------------------------------------
+# Find NAME in a cell folder: the one .mag file; NAME.sch must sit beside it.
+proc cell_inputs {dir} {
+    if {![file isdirectory $dir]} { error "$dir: not a folder" }
+    set mags [glob -nocomplain -directory $dir *.mag]
+    if {[llength $mags] == 0} { error "$dir: no layout (.mag) file" }
+    if {[llength $mags] > 1} { error "$dir: more than one .mag file: [join [lmap m $mags {file tail $m}] {, }]" }
+    set mag [lindex $mags 0]
+    set name [file rootname [file tail $mag]]
+    set sch [file join $dir $name.sch]
+    if {![file exists $sch]} { error "$sch: schematic missing (every cell needs NAME.sch beside NAME.mag)" }
+    set v [file join $dir $name.v]
+    return [dict create dir [file normalize $dir] name $name mag [file normalize $mag] \
+        sch [file normalize $sch] v [file normalize $v]]
+}
+
+proc run {args} {
+    # exec that returns {rc output}, never throws
+    set rc [catch {exec {*}$args 2>@1} out opts]
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} { return [list [lindex $ec 2] $out] }
+        if {[lindex $ec 0] eq "NONE"} { return [list 0 $out] }
+        return [list 1 $out]
+    }
+    return [list 0 $out]
+}
+
+proc slurp {path} { set f [open $path r]; set s [read $f]; close $f; return $s }
+proc spit {path s} { set f [open $path w]; puts -nonewline $f $s; close $f }
+
+# --- the Magic session: GDS, DRC of tap|cell|tap, extraction, LEF ---------------------------
+proc magic_run {c bdir} {
+    set tapdir [file join $::ZV_ROOT cells tap]
+    set env_ [list env ZV_ROOT=$::ZV_ROOT ZV_DIR=[dict get $c dir] ZV_CELL=[dict get $c name] ZV_TAPDIR=$tapdir]
+    file delete -force [file join $bdir magic.result]
+    lassign [run {*}$env_ sh -c "cd '$bdir' && magic -dnull -noconsole -rcfile '$::MAGICRC' '$::ZV_ROOT/kit/magic_cell.tcl' > magic.log 2>&1"] rc out
+    set resf [file join $bdir magic.result]
+    if {![file exists $resf]} { error "[dict get $c mag]: Magic produced no result (see $bdir/magic.log)" }
+    set res {}
+    foreach line [split [slurp $resf] "\n"] {
+        if {$line eq ""} continue
+        lappend res $line
+    }
+    set d [dict create drc {}]
+    foreach line $res {
+        set k [lindex $line 0]
+        switch -- $k {
+            drc { dict lappend d drc [lrange $line 1 end] }
+            node { dict set d node [lindex $line 1] [lrange $line 2 end] }
+            error { error "[dict get $c mag]: [lrange $line 1 end]" }
+            default { dict set d $k [lrange $line 1 end] }
+        }
+    }
+    if {![dict exists $d done]} { error "[dict get $c mag]: Magic stopped early (see $bdir/magic.log)" }
+    return $d
+}
+
+# --- checks -------------------------------------------------------------------------------
+proc check_template {c m} {
+    set name [dict get $c name]
+    set errs {}
+    lassign [dict get $m bbox] x1 y1 x2 y2
+    set W [expr {($x2-$x1)*5}]; set H [expr {($y2-$y1)*5}]
+    if {$x1 != 0 || $y1 != 0} { lappend errs "boundary origin ([expr {$x1*0.005}], [expr {$y1*0.005}]) is not (0, 0)" }
+    if {$H != $::zv7t::H} { lappend errs "height [expr {$H/1000.0}] um, template [expr {$::zv7t::H/1000.0}]" }
+    if {$W % $::zv7t::SITE_W || $W <= 0} { lappend errs "width [expr {$W/1000.0}] um is not a multiple of [expr {$::zv7t::SITE_W/1000.0}]" }
+    set rh [expr {$::zv7t::RAIL_HW/5}]
+    foreach {rail yc} [list VGND 0 VPWR [expr {$H/5}]] {
+        set box [list $x1 [expr {$yc-$rh}] $x2 [expr {$yc+$rh}]]
+        set need [expr {($x2-$x1)*2*$rh}]
+        set have [mag::covered $m {metal1 viali via1 m1pin} $box]
+        if {$have != $need} {
+            lappend errs [format "%s rail: met1 covers %.1f%% of x 0..%.3f y %.3f..%.3f" $rail \
+                [expr {100.0*$have/$need}] [expr {$W/1000.0}] [expr {($yc-$rh)*0.005}] [expr {($yc+$rh)*0.005}]]
+        }
+    }
+    set props [dict get $m props]
+    set sc 0
+    if {[dict exists $props MASKHINTS_STDCELL]} {
+        foreach {a b cc d} [dict get $props MASKHINTS_STDCELL] {
+            if {$a <= $x1 && $b <= $y1 && $cc >= $x2 && $d >= $y2} { set sc 1 }
+        }
+    }
+    if {!$sc} { lappend errs "areaid.standardc (MASKHINTS_STDCELL) does not cover the boundary" }
+    if {[llength $errs]} {
+        report FAIL $name template [join $errs "; "]
+    } else {
+        report PASS $name template "[expr {$W/1000.0}] x [expr {$H/1000.0}] um, [expr {$W/$::zv7t::SITE_W}] sites, rails, areaid.standardc, boundary"
+    }
+    return [expr {[llength $errs] == 0}]
+}
+
+proc check_drc_magic {c md} {
+    set name [dict get $c name]
+    set n [lindex [dict get $md drccount] 0]
+    if {$n == 0} {
+        report PASS $name drc_magic "drc(full) 0 errors, placed between two zv7t__tap"
+    } else {
+        set where {}
+        foreach e [lrange [dict get $md drc] 0 4] {
+            lassign $e why a b cc d
+            lappend where "$why at ($a,$b)-($cc,$d)"
+        }
+        report FAIL $name drc_magic "drc(full) $n errors, placed between two zv7t__tap: [join $where {; }]"
+    }
+}
+
+proc check_drc_klayout {c bdir} {
+    set name [dict get $c name]
+    set top ${name}__taps
+    set gds [file join $bdir $top.gds]
+    set rdb [file join $bdir klayout.lyrdb]
+    file delete -force $rdb
+    lassign [run klayout -b -r [file join $::TECH klayout drc sky130A_mr.drc] -rd input=$gds \
+        -rd top_cell=$top -rd report=$rdb -rd feol=1 -rd beol=1 -rd offgrid=1] rc out
+    spit [file join $bdir klayout.log] $out
+    if {![file exists $rdb]} {
+        report FAIL $name drc_klayout "no report from the KLayout deck (see $bdir/klayout.log)"
+        return
+    }
+    lassign [lyrdb_items $rdb] n items
+    if {$n == 0} {
+        report PASS $name drc_klayout "sky130A_mr.drc feol beol offgrid: 0 violations, placed between two zv7t__tap"
+    } else {
+        report FAIL $name drc_klayout "sky130A_mr.drc: $n violations (um, origin at the left tap): [join [lrange $items 0 4] {; }]"
+    }
+}
+
+# count items in a KLayout report database; return {count {"category at (x,y)" ...}}
+proc lyrdb_items {rdb} {
+    set s [slurp $rdb]
+    set items {}
+    set n 0
+    foreach {all body} [regexp -all -inline {<item>(.*?)</item>} $s] {
+        incr n
+        regexp {<category>'?([^<']*)'?</category>} $body -> cat
+        set where ""
+        regexp {<value>[a-z-]*: *\(([-0-9.]+),([-0-9.]+)} $body -> x y
+        if {[info exists x]} { set where " at ($x,$y)" }
+        lappend items "$cat$where"
+    }
+    return [list $n $items]
+}
+
+proc xschem_netlist {c bdir} {
+    set out [file join $bdir [dict get $c name].sch.spice]
+    file delete -force $out
+    lassign [run xschem -n -s -q -x --rcfile [file join $::TECH xschem xschemrc] \
+        --tcl {set top_subckt 1; set lvs_netlist 1} -o $bdir -N [file tail $out] [dict get $c sch]] rc log
+    if {![file exists $out] || [file size $out] == 0} {
+        error "[dict get $c sch]: xschem could not netlist the schematic: [string range $log 0 300]"
+    }
+    if {![regexp -line "^\\.subckt [dict get $c name] " [slurp $out]]} {
+        error "[dict get $c sch]: the netlist has no .subckt [dict get $c name] (schematic name differs?)"
+    }
+    return $out
+}
+
+proc check_lvs {c bdir schnet} {
+    set name [dict get $c name]
+    set lay [file join $bdir $name.lvs.spice]
+    set comp [file join $bdir lvs.comp]
+    file delete -force $comp
+    lassign [run sh -c "cd '$bdir' && netgen -batch lvs '$lay $name' '$schnet $name' '[file join $::TECH netgen sky130A_setup.tcl]' '$comp' -json"] rc out
+    spit [file join $bdir netgen.log] $out
+    if {![file exists $comp]} { report FAIL $name lvs "netgen wrote no report (see $bdir/netgen.log)"; return }
+    set s [slurp $comp]
+    set ok [regexp {Final result: Circuits match uniquely\.} $s]
+    set bad [regexp -all -inline -line {^.*(?:do not match|Mismatch|mismatch|disconnected).*$} $s]
+    set dev [llength [regexp -all -inline -line {^X\S*} [slurp $lay]]]
+    if {$ok && [llength $bad] == 0} {
+        report PASS $name lvs "Circuits match uniquely ($dev devices)"
+    } else {
+        set fr "no 'Circuits match uniquely'"
+        regexp -line {Final result:.*$} $s fr
+        report FAIL $name lvs "$fr [join [lrange $bad 0 2] { | }] (see $comp)"
+    }
+}
+
+# pin directions from the xschem netlist's PININFO line
+proc pininfo {schnet name} {
+    set s [slurp $schnet]
+    set ins {}; set outs {}; set ports {}
+    if {[regexp -line {^\*\.PININFO (.*)$} $s -> info]} {
+        foreach p $info {
+            lassign [split $p :] pn d
+            lappend ports $pn
+            if {$pn in {VPWR VGND VPB VNB}} continue
+            if {$d eq "I"} { lappend ins $pn } elseif {$d eq "O"} { lappend outs $pn }
+        }
+    }
+    return [list $ins $outs $ports]
+}
+
+# truth table of the Verilog model: list of output bit lists, one per input vector
+proc model_truth {c bdir ins outs} {
+    set name [dict get $c name]
+    set v [dict get $c v]
+    if {![file exists $v]} { error "$v: Verilog model missing" }
+    set n [llength $ins]
+    set tb "`timescale 1ns/1ps\nmodule tb;\n"
+    foreach p $ins { append tb "reg $p;\n" }
+    foreach p $outs { append tb "wire $p;\n" }
+    set conns [lmap p [concat $ins $outs] {format ".%s(%s)" $p $p}]
+    append tb "$name dut([join $conns {, }]);\ninteger i;\ninitial begin\n"
+    append tb "  for (i = 0; i < [expr {1<<$n}]; i = i + 1) begin\n"
+    set k 0
+    foreach p $ins { append tb "    $p = (i >> $k) & 1;\n"; incr k }
+    append tb "    #1 \$display(\"vec %0d"
+    foreach p $outs { append tb " %b" }
+    append tb "\", i[join [lmap p $outs {format ", %s" $p}] {}]);\n  end\nend\nendmodule\n"
+    spit [file join $bdir tb.v] $tb
+    lassign [run iverilog -g2012 -o [file join $bdir tb.vvp] [file join $bdir tb.v] $v] rc out
+    if {$rc} { error "$v: iverilog cannot compile the model with a test bench: [string range $out 0 400]" }
+    lassign [run vvp -n [file join $bdir tb.vvp]] rc out
+    set tt {}
+    foreach line [split $out "\n"] {
+        if {[regexp {^vec (\d+) (.*)$} $line -> i bits]} { lappend tt $bits }
+    }
+    if {[llength $tt] != (1<<$n)} { error "$v: model printed [llength $tt] of [expr {1<<$n}] vectors" }
+    return $tt
+}
+
+proc check_extsim {c bdir schnet md} {
+    set name [dict get $c name]
+    set rc_net [file join $bdir $name.rc.spice]
+    lassign [pininfo $schnet $name] ins outs ports
+    set lay [slurp [file join $bdir $name.lvs.spice]]
+    set ndev [llength [regexp -all -inline -line {^X\S*} $lay]]
+    if {[llength $outs] == 0} {
+        # physical-only cell (tap, fill): structural test on the extracted layout
+        set vp [dict get $md node VPWR]; set vg [dict get $md node VGND]; set nw [dict get $md node NWELL]
+        set errs {}
+        if {$ndev} { lappend errs "$ndev devices extracted, expected none" }
+        if {[lindex $vp 0] eq [lindex $vg 0]} { lappend errs "VPWR and VGND are one node" }
+        if {[regexp {tap} $name]} {
+            if {[lindex $nw 0] ne [lindex $vp 0]} { lappend errs "nwell is node '[lindex $nw 0]', not VPWR" }
+            set what "no devices; nwell tied to VPWR, substrate tap on VGND, rails apart"
+        } else {
+            set what "no devices; VPWR and VGND apart"
+        }
+        if {[llength $errs]} { report FAIL $name extsim [join $errs "; "] } else { report PASS $name extsim "structural: $what" }
+        return
+    }
+    set tt [model_truth $c $bdir $ins $outs]
+    set spinit [file join $::TECH ngspice spinit]
+    if {[file exists $spinit]} { file copy -force $spinit [file join $bdir .spiceinit] }
+    regexp -line "^\\.subckt $name (.*)$" [slurp $rc_net] -> sub_ports
+    set nvec [llength $tt]
+    set per 2.0
+    foreach corner $::zv7t::CORNERS {
+        lassign $corner cn temp vdd
+        set d "* zvqa extracted simulation $name $cn\n"
+        append d ".lib [file join $::TECH combined sky130.lib.spice] $cn\n.include $rc_net\n.temp $temp\n"
+        append d "VPWR VPWR 0 $vdd\nVPB VPB 0 $vdd\nVGND VGND 0 0\nVNB VNB 0 0\n"
+        set k 0
+        foreach p $ins {
+            set pwl "0 0"
+            for {set i 0} {$i < $nvec} {incr i} {
+                set b [expr {($i >> $k) & 1}]
+                set t0 [expr {$i*$per}]
+                append pwl [format " %.3fn %s %.3fn %s" [expr {$t0+0.001}] [expr {$b ? $vdd : 0}] [expr {$t0+$per}] [expr {$b ? $vdd : 0}]]
+            }
+            append d "V$p $p 0 PWL($pwl)\n"
+            incr k
+        }
+        append d "XDUT $sub_ports $name\n"
+        foreach p $outs { append d "CL_$p $p 0 5f\n" }
+        # tie cells: DC level under a 100 kOhm load to the opposite rail
+        if {[llength $ins] == 0} {
+            foreach p $outs bit [lindex $tt 0] { append d "RL_$p $p [expr {$bit ? "VGND" : "VPWR"}] 100k\n" }
+        }
+        append d ".tran 5p [expr {$nvec*$per}]n\n.control\nrun\n"
+        for {set i 0} {$i < $nvec} {incr i} {
+            foreach p $outs {
+                append d [format "meas tran v%d_%s find v(%s) at=%.3fn\n" $i $p $p [expr {($i+1)*$per - 0.05}]]
+            }
+        }
+        append d ".endc\n.end\n"
+        set deck [file join $bdir extsim_$cn.spice]
+        spit $deck $d
+        lassign [run sh -c "cd '$bdir' && ngspice -b '$deck'"] rc out
+        spit [file join $bdir extsim_$cn.log] $out
+        set errs {}
+        set worst ""
+        for {set i 0} {$i < $nvec} {incr i} {
+            foreach p $outs bit [lindex $tt $i] {
+                set key [string tolower "v${i}_$p"]
+                if {![regexp -line "^$key\\s*=\\s*(\\S+)" $out -> val]} {
+                    lappend errs "vector $i: no value for $p (ngspice failed, see $bdir/extsim_$cn.log)"
+                    continue
+                }
+                set val [expr {double($val)}]
+                if {$bit eq "1"} { set ok [expr {$val > 0.9*$vdd}] } elseif {$bit eq "0"} { set ok [expr {$val < 0.1*$vdd}] } else { set ok 0 }
+                set invec [lmap q $ins {set _ x}]
+                set vbits [join [lmap q $ins {expr {($i >> [lsearch $ins $q]) & 1}}] ""]
+                if {!$ok} { lappend errs [format "%s=%s: %s=%.3f V, model says %s" [join $ins ""] $vbits $p $val $bit] }
+                lappend worst [format "%s=%.3f" $p $val]
+            }
+        }
+        if {[llength $errs]} {
+            report FAIL $name extsim "$cn ${temp}C ${vdd}V: [join [lrange $errs 0 3] {; }]"
+        } else {
+            set how [expr {[llength $ins] ? "$nvec vectors match the Verilog model" : "DC level under 100k load to the opposite rail: [join $worst { }]"}]
+            report PASS $name extsim "$cn ${temp}C ${vdd}V RC-extracted: $how"
+        }
+    }
+}
+
+# LEF of the cell: structure, and equality with the library LEF (when the cell is in it)
+proc check_lef {c bdir m} {
+    set name [dict get $c name]
+    set lef [file join $bdir $name.lef]
+    if {![file exists $lef]} { report FAIL $name lef "Magic wrote no LEF"; return }
+    set macro [lef_macro [slurp $lef] $name]
+    set errs {}
+    lassign [dict get $m bbox] x1 y1 x2 y2
+    set size [format "SIZE %.3f BY %.3f ;" [expr {($x2-$x1)*0.005}] [expr {($y2-$y1)*0.005}]]
+    if {[string first $size $macro] < 0} { lappend errs "no '$size'" }
+    if {![regexp "SITE $::zv7t::SITE ;" $macro]} { lappend errs "no SITE $::zv7t::SITE" }
+    if {![regexp {CLASS CORE ;} $macro]} { lappend errs "no CLASS CORE" }
+    foreach {all pin body} [regexp -all -inline {PIN (\S+)\n(.*?)END \1} $macro] {
+        if {[regexp {USE SIGNAL} $body]} {
+            set layers [lsort -unique [regexp -all -inline {LAYER \S+} $body]]
+            if {$layers ne {{LAYER li1}}} { lappend errs "signal pin $pin on [join $layers ,], not li1 only" }
+        }
+    }
+    set libf [file join $::ZV_ROOT lef zv7t.lef]
+    set inlib ""
+    if {[file exists $libf]} {
+        set lm [lef_macro [slurp $libf] $name]
+        if {$lm eq ""} {
+            set inlib ", not in lef/zv7t.lef"
+        } elseif {$lm ne $macro} {
+            lappend errs "lef/zv7t.lef MACRO $name differs from the LEF regenerated from the layout"
+        } else { set inlib ", equals lef/zv7t.lef" }
+    }
+    if {[llength $errs]} { report FAIL $name lef [join $errs "; "] } else { report PASS $name lef "$size SITE $::zv7t::SITE CLASS CORE, signal pins on li1$inlib" }
+}
+
+proc lef_macro {s name} {
+    if {[regexp "(MACRO $name\n.*?END $name\n)" $s -> m]} { return $m }
+    return ""
+}
+
+# --- driver ---------------------------------------------------------------------------------
+proc check_cell {dir} {
+    if {[catch {cell_inputs $dir} c]} {
+        puts "ERROR $c"
+        incr ::failures
+        return
+    }
+    set name [dict get $c name]
+    set bdir [file join $::ZV_ROOT build check $name]
+    file mkdir $bdir
+    if {[catch {
+        set m [mag::read [dict get $c mag]]
+        if {[check_template $c $m]} {
+            set md [magic_run $c $bdir]
+            check_drc_magic $c $md
+            check_drc_klayout $c $bdir
+            set schnet [xschem_netlist $c $bdir]
+            check_lvs $c $bdir $schnet
+            check_extsim $c $bdir $schnet $md
+            check_lef $c $bdir $m
+        }
+    } e]} {
+        puts "ERROR $e"
+        incr ::failures
+    }
+}
+
+proc usage {} {
+    puts stderr "usage: zvqa check CELLDIR...    run every per-cell check on each cell folder"
+    exit 2
+}
+
+proc main {argv} {
+    set cmd [lindex $argv 0]
+    switch -- $cmd {
+        check {
+            if {[llength $argv] < 2} usage
+            foreach d [lrange $argv 1 end] { check_cell $d }
+            puts "zvqa: $::passes passed, $::failures failed"
+            exit [expr {$::failures ? 1 : 0}]
+        }
+        default usage
+    }
+}
