@@ -65,16 +65,18 @@ ext2spice -o ${cell}.rc.spice
 extract no resistance
 
 # connectivity of the supplies (structural test for tap and fill)
-proc node_at {x y} {
+proc node_at {x y layer} {
     box values ${x} ${y} [expr {$x+1}] [expr {$y+1}]
-    select area
+    select area $layer
     set r [getnode]
     select clear
+    if {$r eq ""} { set r none }
     return $r
 }
-res node VPWR [node_at 46 476]
-res node VGND [node_at 46 0]
-res node NWELL [node_at 0 [expr {476 + 30}]]
+res node VPWR [node_at 5 476 metal1]
+res node VGND [node_at 5 0 metal1]
+res node NWELL [node_at 0 512 nwell]
+res node PWELL [node_at 1 150 pwell]
 
 # LEF of the cell alone
 lef write $cell.lef

@@ -181,6 +181,22 @@ proc check_lvs {c bdir schnet} {
     set lay [file join $bdir $name.lvs.spice]
     set comp [file join $bdir lvs.comp]
     file delete -force $comp
+    set schs [slurp $schnet]
+    if {[llength [regexp -all -inline -line {^X\S*} $schs]] == 0} {
+        # physical-only cell: netgen has nothing to compare; compare devices and ports directly
+        set ls [slurp $lay]
+        set ldev [llength [regexp -all -inline -line {^X\S*} $ls]]
+        regexp -line "^\\.subckt ${name}(.*)\$" $schs -> sp
+        set lp {}
+        regexp -line "^\\.subckt ${name}(.*)\$" $ls -> lp
+        set sp [lsort [string trim $sp]]; set lp [lsort [string trim $lp]]
+        if {$ldev == 0 && $sp eq $lp} {
+            report PASS $name lvs "no devices in schematic or layout; ports equal: $sp"
+        } else {
+            report FAIL $name lvs "schematic has no devices; layout has $ldev; ports schematic {$sp} layout {$lp}"
+        }
+        return
+    }
     lassign [run sh -c "cd '$bdir' && netgen -batch lvs '$lay $name' '$schnet $name' '[file join $::TECH netgen sky130A_setup.tcl]' '$comp' -json"] rc out
     spit [file join $bdir netgen.log] $out
     if {![file exists $comp]} { report FAIL $name lvs "netgen wrote no report (see $bdir/netgen.log)"; return }
@@ -249,12 +265,14 @@ proc check_extsim {c bdir schnet md} {
     set ndev [llength [regexp -all -inline -line {^X\S*} $lay]]
     if {[llength $outs] == 0} {
         # physical-only cell (tap, fill): structural test on the extracted layout
-        set vp [dict get $md node VPWR]; set vg [dict get $md node VGND]; set nw [dict get $md node NWELL]
+        set vp [dict get $md node VPWR]; set vg [dict get $md node VGND]
+        set nw [dict get $md node NWELL]; set pw [dict get $md node PWELL]
         set errs {}
         if {$ndev} { lappend errs "$ndev devices extracted, expected none" }
         if {[lindex $vp 0] eq [lindex $vg 0]} { lappend errs "VPWR and VGND are one node" }
         if {[regexp {tap} $name]} {
-            if {[lindex $nw 0] ne [lindex $vp 0]} { lappend errs "nwell is node '[lindex $nw 0]', not VPWR" }
+            if {[lindex $nw 0] ne [lindex $vp 0]} { lappend errs "nwell at (0.000,2.560) is node '[lindex $nw 0]', not VPWR" }
+            if {[lindex $pw 0] ne [lindex $vg 0]} { lappend errs "substrate at (0.005,0.750) is node '[lindex $pw 0]', not VGND" }
             set what "no devices; nwell tied to VPWR, substrate tap on VGND, rails apart"
         } else {
             set what "no devices; VPWR and VGND apart"
@@ -345,17 +363,27 @@ proc check_lef {c bdir m} {
             if {$layers ne {{LAYER li1}}} { lappend errs "signal pin $pin on [join $layers ,], not li1 only" }
         }
     }
-    set libf [file join $::ZV_ROOT lef zv7t.lef]
+    set libf [expr {[info exists ::env(ZV_LEF)] ? $::env(ZV_LEF) : [file join $::ZV_ROOT lef zv7t.lef]}]
     set inlib ""
     if {[file exists $libf]} {
         set lm [lef_macro [slurp $libf] $name]
         if {$lm eq ""} {
-            set inlib ", not in lef/zv7t.lef"
+            set inlib ", not in [file tail $libf]"
         } elseif {$lm ne $macro} {
-            lappend errs "lef/zv7t.lef MACRO $name differs from the LEF regenerated from the layout"
-        } else { set inlib ", equals lef/zv7t.lef" }
+            lappend errs "[file tail $libf] MACRO $name differs from the LEF regenerated from the layout: [lef_diff $lm $macro]"
+        } else { set inlib ", equals [file tail $libf]" }
     }
     if {[llength $errs]} { report FAIL $name lef [join $errs "; "] } else { report PASS $name lef "$size SITE $::zv7t::SITE CLASS CORE, signal pins on li1$inlib" }
+}
+
+proc lef_diff {a b} {
+    set la [split $a "\n"]; set lb [split $b "\n"]
+    for {set i 0} {$i < max([llength $la],[llength $lb])} {incr i} {
+        if {[lindex $la $i] ne [lindex $lb $i]} {
+            return "line [expr {$i+1}] of the macro: library '[string trim [lindex $la $i]]', layout '[string trim [lindex $lb $i]]'"
+        }
+    }
+    return ""
 }
 
 proc lef_macro {s name} {
@@ -371,7 +399,10 @@ proc check_cell {dir} {
         return
     }
     set name [dict get $c name]
-    set bdir [file join $::ZV_ROOT build check $name]
+    # build folder per cell folder: build/qa/<folder path, / as _> (damaged copies never share one)
+    set d [dict get $c dir]
+    if {[string first $::ZV_ROOT/ $d] == 0} { set d [string range $d [string length $::ZV_ROOT/] end] }
+    set bdir [file join $::ZV_ROOT build qa [string map {/ _} [string trimleft $d /]]]
     file mkdir $bdir
     if {[catch {
         set m [mag::read [dict get $c mag]]

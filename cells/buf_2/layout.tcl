@@ -13,7 +13,7 @@ zl::gatecont 1890 1260 2025 1805 1975
 zl::cut viali 260 1020
 zl::cut viali 1550 1700
 zl::rect metal1 145 875 375 1815
-zl::rect metal1 145 1585 1665 1815
+zl::rect metal1 145 1585 1695 1815
 zl::port_label A locali 1805 855 1975 1185 input
 zl::port_label X locali 605 935 875 1105 output
 zl::finish zv7t__buf_2

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797387861
+timestamp 1797388110
 << checkpaint >>
 rect -1298 -1040 1758 1774
 rect -1260 -1294 1720 -1040
@@ -161,10 +161,10 @@ rect 247 459 305 493
 rect 339 459 397 493
 rect 431 459 460 493
 rect 0 442 460 459
-rect 29 357 333 363
+rect 29 357 339 363
 rect 29 323 293 357
-rect 327 323 333 357
-rect 29 317 333 323
+rect 327 323 339 357
+rect 29 317 339 323
 rect 29 221 75 317
 rect 29 187 35 221
 rect 69 187 75 221

@@ -1,0 +1,70 @@
+# zv7t standard-cell library and its QA kit.
+#   make          build every cell from source and run every check (reports in reports/)
+#   make test     the same, plus the kit's own tests; closes with "N passed, N failed"
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
+LYP := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sky130A.lyp
+
+CELLS := tap inv_1 inv_2 inv_4 buf_2 tiehi tielo fill_1 fill_2 fill_4
+B := build
+CHECKS := $(CELLS:%=$(B)/check/zv7t__%.txt)
+PNGS := $(CELLS:%=reports/png/zv7t__%.png)
+
+.PHONY: all setup layouts check lef reports test update-layouts update-lef clean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: check lef reports
+	@tclsh kit/summary.tcl $(CHECKS) $(B)/layouts.txt $(B)/lef.txt
+
+setup: $(B)/setup.ok
+$(B)/setup.ok: tools/setup.sh
+	@mkdir -p $(B)
+	bash tools/setup.sh > $(B)/versions.txt
+	@touch $@
+
+# 1. layouts regenerated from cells/*/layout.tcl; the committed .mag must equal them
+$(B)/gen/stamp: $(B)/setup.ok kit/layout.tcl kit/gen_layouts.tcl template/zv7t.tcl $(CELLS:%=cells/%/layout.tcl)
+	@rm -rf $(B)/gen && mkdir -p $(B)/gen
+	cd $(B)/gen && printf 'set ::argv_root %s\nset ::argv_cells {%s}\nsource %s/kit/gen_layouts.tcl\n' \
+	  "$(CURDIR)" "$(CELLS)" "$(CURDIR)" > gen.tcl && \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) gen.tcl > gen.log 2>&1 || { cat gen.log; exit 1; }
+	@touch $@
+$(B)/layouts.txt: $(B)/gen/stamp $(foreach c,$(CELLS),cells/$(c)/zv7t__$(c).mag)
+	tclsh kit/same_layouts.tcl $(B)/gen $(CELLS) > $@
+layouts: $(B)/layouts.txt
+update-layouts: $(B)/gen/stamp
+	for c in $(CELLS); do cp $(B)/gen/zv7t__$$c.mag cells/$$c/; done
+
+# 2. every per-cell check, one zvqa process per cell (run with make -j)
+check: $(CHECKS)
+$(B)/check/zv7t__%.txt: $(B)/layouts.txt cells/$$*/zv7t__$$*.mag cells/$$*/zv7t__$$*.sch cells/$$*/zv7t__$$*.v kit/*.tcl template/zv7t.tcl cells/tap/zv7t__tap.mag lef/zv7t.lef
+	@mkdir -p $(B)/check
+	-./zvqa check cells/$* > $@.tmp 2>&1; mv $@.tmp $@; cat $@
+
+# 3. library LEF from the per-cell LEFs; the committed lef/zv7t.lef must equal it
+$(B)/lef/zv7t.lef: $(CHECKS) kit/lef_lib.tcl
+	@mkdir -p $(B)/lef
+	tclsh kit/lef_lib.tcl $@ $(foreach c,$(CELLS),$(B)/qa/cells_$(c)/zv7t__$(c).lef)
+$(B)/lef.txt: $(B)/lef/zv7t.lef
+	@if cmp -s $< lef/zv7t.lef; then echo "PASS library lef lef/zv7t.lef equals the LEF regenerated from the layouts" > $@; \
+	 else echo "FAIL library lef lef/zv7t.lef differs from $< (run make update-lef and review)" > $@; fi; cat $@
+lef: $(B)/lef.txt
+update-lef: $(B)/lef/zv7t.lef
+	cp $< lef/zv7t.lef
+
+# 4. reports
+reports: reports/cells.md $(PNGS)
+reports/cells.md: $(CHECKS) kit/report_cells.tcl
+	tclsh kit/report_cells.tcl $@ $(CELLS)
+reports/png/zv7t__%.png: $(B)/check/zv7t__%.txt kit/png.py
+	@mkdir -p reports/png
+	klayout -zz -r kit/png.py -rd gds=$(CURDIR)/$(B)/qa/cells_$*/zv7t__$*.gds -rd png=$(CURDIR)/$@ -rd lyp=$(LYP)
+
+# 5. the kit's own tests: bad input, good cell
+test: all
+	@tclsh tests/run.tcl $(CHECKS) $(B)/layouts.txt $(B)/lef.txt
+
+clean:
+	rm -rf $(B)
