@@ -10,13 +10,20 @@ CELLS := tap inv_1 inv_2 inv_4 buf_2 tiehi tielo fill_1 fill_2 fill_4
 B := build
 CHECKS := $(CELLS:%=$(B)/check/zv7t__%.txt)
 PNGS := $(CELLS:%=reports/png/zv7t__%.png)
+FAULTS := template_height li_spacing contact_removed inner_net_cut model_wrong lef_pin_moved
+
+# Result files: every line PASS|FAIL|ERROR. RESULTS are what `make` checks; TEST_RESULTS are
+# the kit's own tests that `make test` adds. Other parts of the kit (mk/*.mk) append to both.
+RESULTS := $(CHECKS) $(B)/layouts.txt $(B)/lef.txt
+TEST_RESULTS := $(B)/tests.txt $(FAULTS:%=$(B)/faults/%.txt)
+-include $(wildcard mk/*.mk)
 
 .PHONY: all setup layouts check lef reports test update-layouts update-lef clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: check lef reports
-	@tclsh kit/summary.tcl $(CHECKS) $(B)/layouts.txt $(B)/lef.txt
+all: $(RESULTS) reports
+	@tclsh kit/summary.tcl $(RESULTS)
 
 setup: $(B)/setup.ok
 $(B)/setup.ok: tools/setup.sh
@@ -62,9 +69,15 @@ reports/png/zv7t__%.png: $(B)/check/zv7t__%.txt kit/png.py
 	@mkdir -p reports/png
 	klayout -zz -r kit/png.py -rd gds=$(CURDIR)/$(B)/qa/cells_$*/zv7t__$*.gds -rd png=$(CURDIR)/$@ -rd lyp=$(LYP)
 
-# 5. the kit's own tests: bad input, good cell
-test: all
-	@tclsh tests/run.tcl $(CHECKS) $(B)/layouts.txt $(B)/lef.txt
+# 5. the kit's own tests: bad input, and planted faults that each named check must catch
+$(B)/tests.txt: tests/run.tcl $(CHECKS) $(wildcard tests/cases/*/*)
+	@mkdir -p $(B)
+	tclsh tests/run.tcl > $@.tmp 2>&1; mv $@.tmp $@; cat $@
+$(B)/faults/%.txt: tests/fault.tcl tests/faults/faults.tcl tests/faults/damage.tcl $(CHECKS)
+	@mkdir -p $(B)/faults
+	tclsh tests/fault.tcl $* > $@.tmp 2>&1; mv $@.tmp $@; cat $@
+test: $(RESULTS) $(TEST_RESULTS) reports
+	@tclsh kit/summary.tcl $(RESULTS) $(TEST_RESULTS)
 
 clean:
 	rm -rf $(B)

@@ -1,0 +1,12 @@
+// zv7t__inv_1: functional model, power pins under USE_POWER_PINS as in the kit's libraries.
+`timescale 1ns / 1ps
+`default_nettype none
+module zv7t__inv_1 (
+    output wire Y, input wire A
+`ifdef USE_POWER_PINS
+    , inout wire VPWR, inout wire VGND, inout wire VPB, inout wire VNB
+`endif
+);
+    assign Y = ~A;
+endmodule
+`default_nettype wire

@@ -1,0 +1,149 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1797388110
+<< checkpaint >>
+rect -1298 -1040 1574 1774
+rect -1260 -1294 1536 -1040
+<< nwell >>
+rect -38 220 314 514
+<< pwell >>
+rect 0 0 276 220
+<< nmos >>
+rect 80 47 110 149
+rect 166 47 196 149
+<< pmoshvt >>
+rect 80 269 110 429
+rect 166 269 196 429
+<< ndiff >>
+rect 27 115 80 149
+rect 27 81 35 115
+rect 69 81 80 115
+rect 27 47 80 81
+rect 110 115 166 149
+rect 110 81 121 115
+rect 155 81 166 115
+rect 110 47 166 81
+rect 196 115 249 149
+rect 196 81 207 115
+rect 241 81 249 115
+rect 196 47 249 81
+<< pdiff >>
+rect 27 395 80 429
+rect 27 361 35 395
+rect 69 361 80 395
+rect 27 327 80 361
+rect 27 293 35 327
+rect 69 293 80 327
+rect 27 269 80 293
+rect 110 395 166 429
+rect 110 361 121 395
+rect 155 361 166 395
+rect 110 327 166 361
+rect 110 293 121 327
+rect 155 293 166 327
+rect 110 269 166 293
+rect 196 395 249 429
+rect 196 361 207 395
+rect 241 361 249 395
+rect 196 327 249 361
+rect 196 293 207 327
+rect 241 293 249 327
+rect 196 269 249 293
+<< ndiffc >>
+rect 35 81 69 115
+rect 121 81 155 115
+rect 207 81 241 115
+<< pdiffc >>
+rect 35 361 69 395
+rect 35 293 69 327
+rect 121 361 155 395
+rect 121 293 155 327
+rect 207 361 241 395
+rect 207 293 241 327
+<< poly >>
+rect 80 429 110 455
+rect 166 429 196 455
+rect 80 237 110 269
+rect 166 237 196 269
+rect 25 221 196 237
+rect 25 187 35 221
+rect 69 187 196 221
+rect 25 171 196 187
+rect 80 149 110 171
+rect 166 149 196 171
+rect 80 21 110 47
+rect 166 21 196 47
+<< polycont >>
+rect 35 187 69 221
+<< locali >>
+rect 0 459 29 493
+rect 63 459 121 493
+rect 155 459 213 493
+rect 247 459 276 493
+rect 35 395 69 459
+rect 35 327 69 361
+rect 35 277 69 293
+rect 121 395 155 411
+rect 121 327 155 361
+rect 19 221 69 237
+rect 19 187 35 221
+rect 19 171 69 187
+rect 121 221 155 293
+rect 207 395 241 459
+rect 207 327 241 361
+rect 207 277 241 293
+rect 121 187 175 221
+rect 35 115 69 131
+rect 35 17 69 81
+rect 121 115 155 187
+rect 121 65 155 81
+rect 207 115 241 131
+rect 207 17 241 81
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 276 17
+<< viali >>
+rect 29 459 63 493
+rect 121 459 155 493
+rect 213 459 247 493
+rect 29 -17 63 17
+rect 121 -17 155 17
+rect 213 -17 247 17
+<< metal1 >>
+rect 0 493 276 510
+rect 0 459 29 493
+rect 63 459 121 493
+rect 155 459 213 493
+rect 247 459 276 493
+rect 0 442 276 459
+rect 0 17 276 34
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 276 17
+rect 0 -34 276 -17
+<< labels >>
+flabel locali 19 171 69 237 0 FreeSans 1 0 0 0 A
+port 1 nsew signal input
+flabel locali 121 187 175 221 0 FreeSans 1 0 0 0 Y
+port 2 nsew signal output
+flabel metal1 0 442 276 510 0 FreeSans 1 0 0 0 VPWR
+port 3 nsew power bidirectional
+flabel metal1 0 -34 276 34 0 FreeSans 1 0 0 0 VGND
+port 4 nsew ground bidirectional
+flabel nwell 0 456 276 476 0 FreeSans 1 0 0 0 VPB
+port 5 nsew power bidirectional
+flabel pwell 0 0 276 17 0 FreeSans 1 0 0 0 VNB
+port 6 nsew ground bidirectional
+<< properties >>
+string FIXED_BBOX 0 0 276 476
+string LEFclass CORE
+string LEFsite zv7t_site
+string LEFsymmetry X Y
+string MASKHINTS_HVTP 0 220 276 476
+string MASKHINTS_NSDM 0 0 276 220
+string MASKHINTS_PSDM 0 220 276 476
+string MASKHINTS_STDCELL 0 0 276 476
+<< end >>

@@ -1,0 +1,47 @@
+# Procedures that make a damaged copy of a cell's .mag text (internal units, 5 nm).
+namespace eval damage {}
+
+proc damage::load {path} { set h [open $path]; set t [read $h]; close $h; return [split $t "\n"] }
+proc damage::save {path lines} { set h [open $path w]; puts -nonewline $h [join $lines "\n"]; close $h }
+
+# move every rect of type $from lying inside box to type $to
+proc damage::retype {lines from to box} {
+    lassign $box bx1 by1 bx2 by2
+    set out {}; set moved {}; set sec ""
+    foreach l $lines {
+        if {[regexp {^<< (\S+) >>$} $l -> sec]} { lappend out $l; continue }
+        if {$sec eq $from && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $l -> x1 y1 x2 y2]
+            && $x1 >= $bx1 && $y1 >= $by1 && $x2 <= $bx2 && $y2 <= $by2} {
+            lappend moved $l; continue
+        }
+        lappend out $l
+    }
+    if {![llength $moved]} { error "damage::retype: no $from inside $box" }
+    return [addrects $out $to $moved]
+}
+proc damage::addrects {lines type rects} {
+    set i [lsearch -exact $lines "<< $type >>"]
+    if {$i < 0} {
+        set i [lsearch -exact $lines "<< labels >>"]
+        if {$i < 0} { set i [lsearch -exact $lines "<< properties >>"] }
+        set lines [linsert $lines $i "<< $type >>"]
+    }
+    return [linsert $lines [expr {$i+1}] {*}$rects]
+}
+proc damage::delete_rects {lines type box} {
+    lassign $box bx1 by1 bx2 by2
+    set out {}; set sec ""; set n 0
+    foreach l $lines {
+        if {[regexp {^<< (\S+) >>$} $l -> sec]} { lappend out $l; continue }
+        if {$sec eq $type && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $l -> x1 y1 x2 y2]
+            && $x1 >= $bx1 && $y1 >= $by1 && $x2 <= $bx2 && $y2 <= $by2} { incr n; continue }
+        lappend out $l
+    }
+    if {!$n} { error "damage::delete_rects: no $type inside $box" }
+    return $out
+}
+proc damage::replace {lines pattern with} {
+    set i [lsearch -regexp $lines $pattern]
+    if {$i < 0} { error "damage::replace: no line matches $pattern" }
+    return [lreplace $lines $i $i $with]
+}
