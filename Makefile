@@ -16,6 +16,7 @@ FAULTS := template_height li_spacing contact_removed inner_net_cut model_wrong l
 # the kit's own tests that `make test` adds. Other parts of the kit (mk/*.mk) append to both.
 RESULTS := $(CHECKS) $(B)/layouts.txt $(B)/lef.txt
 TEST_RESULTS := $(B)/tests.txt $(FAULTS:%=$(B)/faults/%.txt)
+.DEFAULT_GOAL := all
 -include $(wildcard mk/*.mk)
 
 .PHONY: all setup layouts check lef reports test update-layouts update-lef clean
