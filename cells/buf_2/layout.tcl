@@ -6,14 +6,17 @@ lassign [zl::chain 135 3] s0 x s1 n1
 zl::src $s0
 zl::src $s1
 zl::drain $x
-zl::drain $n1
+# n1 li1 steps 0.02 left beside A's pad (li.3 0.17 to it) so the pad takes an mcon on grid x 1.87
+zl::nstrip $n1 775
+zl::rect locali 1445 655 1615 1385
+zl::pstrip $n1 1265
 zl::rect locali 605 935 875 1105
 zl::gatecont 260 125 980 175 345
-zl::gatecont 1890 1260 2025 1805 1975
+zl::gatecont 1890 1260 2025 1785 1975
 zl::cut viali 260 1020
 zl::cut viali 1550 1700
 zl::rect metal1 145 875 375 1815
 zl::rect metal1 145 1585 1695 1815
-zl::port_label A locali 1805 855 1975 1185 input
+zl::port_label A locali 1785 855 1975 1185 input
 zl::port_label X locali 605 935 875 1105 output
 zl::finish zv7t__buf_2

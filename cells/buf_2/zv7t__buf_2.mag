@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797388110
+timestamp 1797389204
 << checkpaint >>
 rect -1298 -1040 1758 1774
 rect -1260 -1294 1720 -1040
@@ -121,16 +121,21 @@ rect 207 327 241 361
 rect 207 277 241 293
 rect 293 395 327 411
 rect 293 357 327 361
+rect 293 277 327 293
+rect 289 253 327 277
 rect 121 187 175 221
 rect 35 115 69 131
 rect 35 17 69 81
 rect 121 115 155 187
+rect 289 155 323 253
+rect 357 221 395 237
+rect 357 187 361 221
+rect 357 171 395 187
+rect 289 131 327 155
 rect 121 65 155 81
 rect 207 115 241 131
 rect 207 17 241 81
-rect 293 115 327 293
-rect 361 221 395 237
-rect 361 171 395 187
+rect 293 115 327 131
 rect 293 65 327 81
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -178,7 +183,7 @@ rect 339 -17 397 17
 rect 431 -17 460 17
 rect 0 -34 460 -17
 << labels >>
-flabel locali 361 171 395 237 0 FreeSans 1 0 0 0 A
+flabel locali 357 171 395 237 0 FreeSans 1 0 0 0 A
 port 1 nsew signal input
 flabel locali 121 187 175 221 0 FreeSans 1 0 0 0 X
 port 2 nsew signal output

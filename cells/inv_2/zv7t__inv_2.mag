@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797388110
+timestamp 1797389204
 << checkpaint >>
 rect -1298 -1040 1574 1774
 rect -1260 -1294 1536 -1040

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797388110
+timestamp 1797389204
 << checkpaint >>
 rect -1298 -1040 1390 1774
 rect -1260 -1294 1352 -1040
@@ -10,22 +10,22 @@ rect -38 220 130 514
 << pwell >>
 rect 0 0 92 220
 << psubdiff >>
-rect 29 84 63 109
-rect 29 25 63 50
+rect 29 122 63 147
+rect 29 63 63 88
 << nsubdiff >>
-rect 29 426 63 451
-rect 29 367 63 392
+rect 29 384 63 413
+rect 29 321 63 350
 << psubdiffcont >>
-rect 29 50 63 84
+rect 29 88 63 122
 << nsubdiffcont >>
-rect 29 392 63 426
+rect 29 350 63 384
 << locali >>
 rect 0 459 29 493
 rect 63 459 92 493
-rect 29 426 63 459
-rect 29 376 63 392
-rect 29 84 63 100
-rect 29 17 63 50
+rect 29 384 63 459
+rect 29 334 63 350
+rect 29 122 63 138
+rect 29 17 63 88
 rect 0 -17 29 17
 rect 63 -17 92 17
 << viali >>
@@ -51,7 +51,7 @@ string LEFclass CORE
 string LEFsite zv7t_site
 string LEFsymmetry X Y
 string MASKHINTS_HVTP 0 220 92 476
-string MASKHINTS_NSDM 0 340 92 476 0 136 92 220
-string MASKHINTS_PSDM 0 220 92 340 0 0 92 136
+string MASKHINTS_NSDM 0 296 92 438
+string MASKHINTS_PSDM 0 38 92 296
 string MASKHINTS_STDCELL 0 0 92 476
 << end >>
