@@ -17,15 +17,19 @@ snap internal
 select top cell
 set bb [box values]
 res bbox {*}$bb
+# the cell's width is its boundary (FIXED_BBOX), not the extent of its paint (nwell reaches past it)
+set fb [property FIXED_BBOX]
+set w [expr {[lindex $fb 2] - [lindex $fb 0]}]
 gds write $cell.gds
 
 # tap | cell | tap, the arrangement both DRC tools check
 set tap zv7t__tap
+# a ${cell}__taps.mag left by an earlier run would be loaded with its instances: start afresh
+file delete -force ${cell}__taps.mag
 load ${cell}__taps -silent
 snap internal
 box values 0 0 0 0
 getcell $tap child 0 0 parent 0i 0i
-set w [expr {[lindex $bb 2] - [lindex $bb 0]}]
 getcell $cell child 0 0 parent 92i 0i
 getcell $tap child 0 0 parent [expr {92 + $w}]i 0i
 save ${cell}__taps
@@ -43,6 +47,11 @@ foreach {why boxes} [drc listall why] {
     }
 }
 res drccount $n
+
+# pins: an mcon and a minimum met1 pad at every pin grid point of the cell, one at a time, in a
+# scratch cell holding tap | cell | tap; drc(full) errors beyond the arrangement's own
+source [file join $env(ZV_ROOT) kit row pinpads.tcl]
+pinpads $cell $w $n
 
 # extraction of the cell alone: LVS netlist and R+C netlist
 load $cell
@@ -80,6 +89,11 @@ res node PWELL [node_at 1 150 pwell]
 
 # LEF of the cell alone
 lef write $cell.lef
+# pins hold only the shape of their label's layer connected to the label; the rest goes to OBS
+source [file join $env(ZV_ROOT) kit row ports.tcl]
+set h [open $cell.lef]; set t [read $h]; close $h
+set t [zvrow::lef_pinshapes $t $cell [zvrow::mag_ports [file join $env(ZV_DIR) $cell.mag]]]
+set h [open $cell.lef w]; puts -nonewline $h $t; close $h
 res done 1
 close $out
 quit -noprompt

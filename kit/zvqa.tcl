@@ -3,6 +3,8 @@
 set ::ZV_ROOT [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::ZV_ROOT template zv7t.tcl]
 source [file join $::ZV_ROOT kit mag.tcl]
+source [file join $::ZV_ROOT kit row checks.tcl]
+source [file join $::ZV_ROOT kit row array.tcl]
 
 set ::PDK_ROOT [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set ::PDK [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
@@ -67,6 +69,7 @@ proc magic_run {c bdir} {
         switch -- $k {
             drc { dict lappend d drc [lrange $line 1 end] }
             node { dict set d node [lindex $line 1] [lrange $line 2 end] }
+            pinpt { dict lappend d pinpt [lrange $line 1 end] }
             error { error "[dict get $c mag]: [lrange $line 1 end]" }
             default { dict set d $k [lrange $line 1 end] }
         }
@@ -392,7 +395,8 @@ proc lef_macro {s name} {
 }
 
 # --- driver ---------------------------------------------------------------------------------
-proc check_cell {dir} {
+# only: if given, the checks to report besides template (e.g. {pins wells lef_pins})
+proc check_cell {dir {only {}}} {
     if {[catch {cell_inputs $dir} c]} {
         puts "ERROR $c"
         incr ::failures
@@ -408,12 +412,15 @@ proc check_cell {dir} {
         set m [mag::read [dict get $c mag]]
         if {[check_template $c $m]} {
             set md [magic_run $c $bdir]
-            check_drc_magic $c $md
-            check_drc_klayout $c $bdir
-            set schnet [xschem_netlist $c $bdir]
-            check_lvs $c $bdir $schnet
-            check_extsim $c $bdir $schnet $md
-            check_lef $c $bdir $m
+            if {![llength $only]} {
+                check_drc_magic $c $md
+                check_drc_klayout $c $bdir
+                set schnet [xschem_netlist $c $bdir]
+                check_lvs $c $bdir $schnet
+                check_extsim $c $bdir $schnet $md
+                check_lef $c $bdir $m
+            }
+            check_row_cell $c $bdir $m $md $only
         }
     } e]} {
         puts "ERROR $e"
@@ -423,6 +430,10 @@ proc check_cell {dir} {
 
 proc usage {} {
     puts stderr "usage: zvqa check CELLDIR...    run every per-cell check on each cell folder"
+    puts stderr "       zvqa array \[--arr 'NAME...'\] \[--out DIR\] \[--cells\] \[CELLDIR...\]"
+    puts stderr "           row checks: every pair side by side and stacked, arrays, latch-up (cells/* by default);"
+    puts stderr "           --cells adds the per-cell checks pins, wells, lef_pins"
+    puts stderr "       zvqa xor \[CELLDIR...\]    no cell equals a sky130_fd_sc_hd cell (diff, poly, li1, met1)"
     exit 2
 }
 
@@ -432,6 +443,11 @@ proc main {argv} {
         check {
             if {[llength $argv] < 2} usage
             foreach d [lrange $argv 1 end] { check_cell $d }
+            puts "zvqa: $::passes passed, $::failures failed"
+            exit [expr {$::failures ? 1 : 0}]
+        }
+        array {
+            row_array [lrange $argv 1 end]
             puts "zvqa: $::passes passed, $::failures failed"
             exit [expr {$::failures ? 1 : 0}]
         }

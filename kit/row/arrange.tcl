@@ -1,0 +1,210 @@
+# Magic: build the row arrangements of the QA kit (abutment, stacking, arrays), run drc(full)
+# on each, write its GDS and, for arrays, a flattened copy for the latch-up check.
+# Runs in the output folder. env:
+#   ZV_ROOT      repository (template)
+#   ZV_CELLDIRS  cell folders (one .mag each); the tap cell is the one named <lib>__tap
+#   ZV_ARRS      arrangements to build (names below)
+# Writes for each arrangement A: A.gds, A.groups ("name x1 y1 x2 y2", nm, top coordinates),
+# A.drc ("drc x1 y1 x2 y2 why" in nm, then "count N"), A_flat.mag for arrays.
+# Coordinates in nm, placed on the 5 nm internal grid.
+source [file join $env(ZV_ROOT) template zv7t.tcl]
+set H $::zv7t::H
+set SW $::zv7t::SITE_W
+proc iu {nm} { return [expr {$nm / 5}]i }
+proc spit {path s} { set f [open $path w]; puts -nonewline $f $s; close $f }
+
+set cells {}
+set width [dict create]
+foreach d $env(ZV_CELLDIRS) {
+    set mag [lindex [glob -directory $d *.mag] 0]
+    set name [file rootname [file tail $mag]]
+    addpath $d
+    load $name -silent
+    set fb [property FIXED_BBOX]
+    dict set width $name [expr {([lindex $fb 2] - [lindex $fb 0]) * 5}]
+    lappend cells $name
+}
+set tap ${::zv7t::lib}__tap
+if {$tap ni $cells} { puts stderr "no $tap among the cells"; quit -noprompt }
+set plain [lsearch -all -inline -not -exact $cells $tap]
+
+# place cell c with orientation o (N FS FN S) so that its boundary's lower-left is at (x, y)
+proc zv_place {c o x y} {
+    set w [dict get $::width $c]
+    switch -- $o {
+        N  { getcell $c child 0i 0i parent [iu $x] [iu $y] }
+        FS { getcell $c v child 0i 0i parent [iu $x] [iu [expr {$y + $::H}]] }
+        FN { getcell $c h child 0i 0i parent [iu [expr {$x + $w}]] [iu $y] }
+        S  { getcell $c 180 child 0i 0i parent [iu [expr {$x + $w}]] [iu [expr {$y + $::H}]] }
+    }
+    return [expr {$x + $w}]
+}
+proc short {c} { regsub "^${::zv7t::lib}__" $c "" }
+# mirror an orientation about the y axis (N<->FN, FS<->S)
+proc mirr {o} { dict get {N FN FN N FS S S FS} $o }
+
+# a row of cells {cell orient ...} from x, in a row of orientation N (y) or FS
+proc zv_row {list x y} {
+    foreach {c o} $list { set x [zv_place $c $o $x $y] }
+    return $x
+}
+
+set GAP 2500     ;# between groups: more than 2 um boundary to boundary
+proc new_top {name} {
+    # a $name.mag of an earlier run would be loaded with its instances: start afresh
+    file delete -force $name.mag ${name}_flat.mag
+    load $name -silent
+    snap internal
+    select top cell
+    erase *
+    box values 0 0 0 0
+    set ::groups {}
+}
+proc zv_group {name x1 y1 x2 y2} { lappend ::groups "[list $name] $x1 $y1 $x2 $y2" }
+
+proc zv_build {arr} {
+    global H SW GAP tap plain cells
+    new_top $arr
+    switch -glob -- $arr {
+        pairs_* {
+            # tap | A | B | tap for every ordered pair, orientations as named
+            set ors [dict get {pairs_N_N {N N} pairs_N_FN {N FN} pairs_FN_N {FN N}} $arr]
+            lassign $ors oa ob
+            set maxw [expr {2*$SW + 2*[::tcl::mathfunc::max {*}[dict values $::width]]}]
+            set k 0
+            foreach a $cells {
+                foreach b $cells {
+                    set x0 [expr {($k % 10) * ($maxw + $GAP)}]
+                    set y0 [expr {($k / 10) * ($H + $GAP)}]
+                    set x1 [zv_row [list $tap N $a $oa $b $ob $tap N] $x0 $y0]
+                    zv_group "[short $a]|[short $b] $oa|$ob" $x0 $y0 $x1 [expr {$y0 + $H}]
+                    incr k
+                }
+            }
+        }
+        stack_* {
+            # tap | A | tap in a row N, tap | B | tap in a row FS on top of it (shared VPWR), or
+            # B in FS below A in N (shared VGND); taps at the left and right end of each row
+            set maxw [expr {2*$SW + [::tcl::mathfunc::max {*}[dict values $::width]]}]
+            set k 0
+            foreach a $cells {
+                foreach b $cells {
+                    set x0 [expr {($k % 10) * ($maxw + $GAP)}]
+                    set y0 [expr {($k / 10) * (2*$H + $GAP)}]
+                    if {$arr eq "stack_vpwr"} {
+                        set xa [zv_row [list $tap N $a N $tap N] $x0 $y0]
+                        set xb [zv_row [list $tap FS $b FS $tap FS] $x0 [expr {$y0 + $H}]]
+                        set nm "[short $a]/[short $b] N/FS"
+                    } else {
+                        set xb [zv_row [list $tap FS $b FS $tap FS] $x0 $y0]
+                        set xa [zv_row [list $tap N $a N $tap N] $x0 [expr {$y0 + $H}]]
+                        set nm "[short $b]/[short $a] FS/N"
+                    }
+                    zv_group $nm $x0 $y0 [expr {max($xa,$xb)}] [expr {$y0 + 2*$H}]
+                    incr k
+                }
+            }
+        }
+        array {
+            # 10 rows alternating N and FS (shared rails), 10 mixed plain cells per row, every
+            # other cell mirrored (FN in N rows, S in FS rows), a tap at both row ends; rows
+            # topped up with fill to one length so that the right-hand taps line up
+            set n [llength $plain]
+            set fills [lsort -command {apply {{a b} {expr {[dict get $::width $b] - [dict get $::width $a]}}}} \
+                [lsearch -all -inline -glob $plain *fill*]]
+            set rows {}; set wmax 0
+            for {set r 0} {$r < 10} {incr r} {
+                set o [expr {$r % 2 ? "FS" : "N"}]
+                set l [list $tap $o]
+                set w [dict get $::width $tap]
+                for {set c 0} {$c < 10} {incr c} {
+                    set cell [lindex $plain [expr {($c + 3*$r) % $n}]]
+                    lappend l $cell [expr {($c + $r) % 2 ? [mirr $o] : $o}]
+                    incr w [dict get $::width $cell]
+                }
+                lappend rows $l; set wmax [expr {max($wmax, $w)}]
+            }
+            for {set r 0} {$r < 10} {incr r} {
+                set o [expr {$r % 2 ? "FS" : "N"}]
+                set x [zv_row [lindex $rows $r] 0 [expr {$r*$H}]]
+                foreach f $fills {
+                    while {$x + [dict get $::width $f] <= $wmax} { set x [zv_place $f $o $x [expr {$r*$H}]] }
+                }
+                if {$x != $wmax} { error "array row $r: cannot top up to $wmax with fill" }
+                set x [zv_place $tap $o $x [expr {$r*$H}]]
+                zv_group "row$r $o" 0 [expr {$r*$H}] $x [expr {($r+1)*$H}]
+            }
+        }
+        array_lu* {
+            # 10 rows with tap columns at the template's largest tap pitch (TAP_PITCH_MAX):
+            # columns at 0, P, 2P; mixed plain cells between them, topped up with fill
+            set P [expr {($::zv7t::TAP_PITCH_MAX / $SW) * $SW}]
+            set fills [lsort -command {apply {{a b} {expr {[dict get $::width $b] - [dict get $::width $a]}}}} \
+                [lsearch -all -inline -glob $plain *fill*]]
+            set logic [lsearch -all -inline -not -glob $plain *fill*]
+            if {![llength $logic]} { set logic $plain }
+            set drop [expr {$arr eq "array_lu_notap" ? 1 : -1}]
+            set n [llength $logic]
+            set k 0
+            for {set r 0} {$r < 10} {incr r} {
+                set o [expr {$r % 2 ? "FS" : "N"}]
+                set y [expr {$r*$H}]
+                set x 0
+                for {set t 0} {$t < 3} {incr t} {
+                    if {$t == $drop} {
+                        # the tap left out: its site is filled with the narrowest filler
+                        set x [zv_place [lindex $fills end] $o $x $y]
+                    } else {
+                        set x [zv_place $tap $o $x $y]
+                    }
+                    if {$t == 2} break
+                    set end [expr {($t+1)*$P}]
+                    while 1 {
+                        set cell [lindex $logic [expr {$k % $n}]]
+                        if {$x + [dict get $::width $cell] > $end} break
+                        set x [zv_place $cell [expr {$k % 2 ? [mirr $o] : $o}] $x $y]
+                        incr k
+                    }
+                    foreach f $fills {
+                        while {$x + [dict get $::width $f] <= $end} { set x [zv_place $f $o $x $y] }
+                    }
+                }
+                zv_group "row$r $o" 0 $y $x [expr {$y + $H}]
+            }
+        }
+        default { error "unknown arrangement $arr" }
+    }
+    save $arr
+    gds write $arr.gds
+    set out "# groups of $arr: name x1 y1 x2 y2 (nm)\n[join $::groups \n]\n"
+    spit $arr.groups $out
+    # drc(full) of the whole arrangement
+    drc style drc(full)
+    select top cell
+    drc check
+    drc catchup
+    set lines {}
+    set n 0
+    foreach {why boxes} [drc listall why] {
+        foreach b $boxes {
+            incr n
+            lassign $b x1 y1 x2 y2
+            lappend lines "drc [expr {$x1*5}] [expr {$y1*5}] [expr {$x2*5}] [expr {$y2*5}] [list $why]"
+        }
+    }
+    lappend lines "count $n"
+    spit $arr.drc "[join $lines \n]\n"
+    if {[string match array* $arr]} {
+        select top cell
+        set bb [box values]
+        flatten -nolabels ${arr}_flat
+        magic::load ${arr}_flat
+        property FIXED_BBOX $bb
+        save ${arr}_flat
+    }
+}
+
+foreach arr $env(ZV_ARRS) {
+    if {[catch {zv_build $arr} e]} { spit $arr.drc "error [list $e]\n" }
+}
+quit -noprompt

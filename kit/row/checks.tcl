@@ -1,0 +1,211 @@
+# Per-cell row checks of zvqa check (sourced by kit/zvqa.tcl): pins, wells, lef_pins.
+# They judge facts of the GDS Magic wrote (kit/row/cellgeom.py, KLayout) and the pin pad DRC
+# runs of the Magic session (kit/row/pinpads.tcl).
+source [file join $::ZV_ROOT kit row ports.tcl]
+
+proc um3 {nm} { format %.3f [expr {$nm / 1000.0}] }
+proc umbox {b} { join [lmap v $b {um3 $v}] " " }
+
+# the LEF macro the checks judge: the library's (lef/zv7t.lef or $ZV_LEF) when the cell is in
+# it, else the one Magic wrote for the cell
+proc row_lef {c bdir} {
+    set name [dict get $c name]
+    set libf [expr {[info exists ::env(ZV_LEF)] ? $::env(ZV_LEF) : [file join $::ZV_ROOT lef zv7t.lef]}]
+    if {[file exists $libf]} {
+        set t [slurp $libf]
+        set m [lef_macro $t $name]
+        if {$m ne ""} { return [list $m [file tail $libf] $t] }
+    }
+    set f [file join $bdir $name.lef]
+    if {![file exists $f]} { return [list "" "" ""] }
+    set t [slurp $f]
+    return [list [lef_macro $t $name] "the cell's LEF" $t]
+}
+
+# run cellgeom.py on the cell's GDS; returns a dict of facts
+proc row_geom {c bdir m md} {
+    set name [dict get $c name]
+    lassign [dict get $m bbox] x1 y1 x2 y2
+    set W [expr {($x2-$x1)*5}]; set H [expr {($y2-$y1)*5}]
+    set job "box $W $H\n"
+    set ports [zvrow::mag_ports [dict get $c mag]]
+    foreach p $ports {
+        append job "label [dict get $p name] [dict get $p lef] [dict get $p x1] [dict get $p y1] [dict get $p x2] [dict get $p y2]\n"
+    }
+    lassign [row_lef $c $bdir] macro lefsrc
+    set lef [zvrow::lef_parse $macro]
+    foreach {pin layers} [dict get $lef pins] {
+        foreach {ly rects} $layers { foreach r $rects { append job "lef $pin $ly $r\n" } }
+    }
+    foreach {ly rects} [dict get $lef obs] { foreach r $rects { append job "lef OBS $ly $r\n" } }
+    set pts [expr {[dict exists $md pinpt] ? [dict get $md pinpt] : {}}]
+    foreach p $pts { append job "grid [lindex $p 0] [lindex $p 1]\n" }
+    spit [file join $bdir geom.job] $job
+    set res [file join $bdir geom.txt]
+    file delete -force $res
+    lassign [run klayout -b -r [file join $::ZV_ROOT kit row cellgeom.py] \
+        -rd gds=[file join $bdir $name.gds] -rd cell=$name -rd job=[file join $bdir geom.job] \
+        -rd result=$res -rd ynw=$::zv7t::Y_NW -rd ext=$::zv7t::NW_EXT] rc out
+    spit [file join $bdir geom.log] $out
+    if {![file exists $res]} { error "[dict get $c mag]: KLayout wrote no geometry facts (see $bdir/geom.log)" }
+    set g [dict create W $W H $H ports $ports lef $lef lefsrc $lefsrc pts $pts grid {} pin {}]
+    foreach line [split [slurp $res] "\n"] {
+        set w [lindex $line 0]
+        switch -- $w {
+            edge { dict set g edge [lindex $line 1] [lindex $line 2] [lrange $line 3 end] }
+            outside - outside_below - missing - uncovered { dict set g $w [lindex $line 1] [lrange $line 2 end] }
+            inner { dict set g inner [lindex $line 1] [lindex $line 2] }
+            pin { dict set g pin [lindex $line 1] [lrange $line 2 end] }
+            grid { dict lappend g grid [lrange $line 1 end] }
+        }
+    }
+    return $g
+}
+
+# pins: every signal pin on li1 covers a pin grid point where an mcon and a minimum met1 pad
+# pass drc(full)
+proc check_pins {c g} {
+    set name [dict get $c name]
+    set errs {}; set offers {}
+    set sig {}
+    foreach p [dict get $g ports] { if {[dict get $p use] ni {power ground}} { lappend sig $p } }
+    if {![llength $sig]} { report PASS $name pins "no signal pins"; return }
+    set drcat [dict create]
+    foreach p [dict get $g pts] { dict set drcat "[lindex $p 0] [lindex $p 1]" [lrange $p 2 end] }
+    set rows [join [lmap j $::zv7t::PIN_J {um3 [expr {$j*$::zv7t::TRACK_Y}]}] ,]
+    foreach p $sig {
+        set pin [dict get $p name]
+        if {[dict get $p layer] ne "locali"} {
+            lappend errs "$pin is labelled on [dict get $p layer], not li1"
+            continue
+        }
+        set good {}; set bad {}
+        foreach gp [dict get $g grid] {
+            lassign $gp gpin x y enc
+            if {$gpin ne $pin} continue
+            set pt "([um3 $x],[um3 $y])"
+            lassign [dict get $drcat "$x $y"] ne whys
+            if {$ne == 0} {
+                lappend good "$pt[expr {$enc ? "" : "*"}]"
+            } else {
+                lappend bad "$pt: $ne drc errors ([join $whys {, }])"
+            }
+        }
+        if {[llength $good]} {
+            lappend offers "$pin [join $good { }]"
+        } elseif {[llength $bad]} {
+            lappend errs "$pin reaches met1 at no grid point: [join $bad {; }]"
+        } else {
+            lappend errs "$pin covers no pin grid point (x = 0.170 + 0.340 i, y = $rows)"
+        }
+    }
+    if {[llength $errs]} {
+        report FAIL $name pins "[join $errs {; }][expr {[llength $offers] ? "; good: [join $offers {; }]" : ""}]"
+    } else {
+        report PASS $name pins "mcon + [join [lmap v $::zv7t::M1PAD {um3 $v}] x] met1 pad drc(full) clean at: [join $offers {; }] (* = the mcon's li1 reaches past the pin shape)"
+    }
+}
+
+# closed intervals: a inside b
+proc iv_in {a b} { expr {[lindex $a 0] >= [lindex $b 0] && [lindex $a 1] <= [lindex $b 1]} }
+# closed intervals: apart (no common point)
+proc iv_apart {a b} { expr {[lindex $a 1] < [lindex $b 0] || [lindex $a 0] > [lindex $b 1]} }
+proc ivs {l} { join [lmap v $l {format {[%s, %s]} [um3 [lindex $v 0]] [um3 [lindex $v 1]]}] " " }
+
+# wells: nwell, nsdm, psdm, hvtp and lvtn follow the template's edge rules, judged on the GDS
+proc check_wells {c g m} {
+    set name [dict get $c name]
+    set W [dict get $g W]; set H [dict get $g H]; set Y $::zv7t::Y_NW
+    set errs {}
+    set tapcell [expr {[dict exists $m rects psubdiff] || [dict exists $m rects nsubdiff] ||
+                       [dict exists $m rects psubdiffcont] || [dict exists $m rects nsubdiffcont]}]
+    set band [dict create nwell [list [list $Y $H]] hvtp [list [list $Y $H]] \
+        nsdm [list [list 0 $Y]] psdm [list [list $Y $H]]]
+    foreach ly {nwell hvtp nsdm psdm} {
+        foreach side {left right} {
+            set have [dict get $g edge $ly $side]
+            set x [expr {$side eq "left" ? 0 : $W}]
+            if {$have eq [dict get $band $ly]} continue
+            if {$tapcell && $ly in {nsdm psdm}} {
+                # tap cell: every island meets the band only along a whole edge
+                set b [lindex [dict get $band $ly] 0]
+                foreach iv $have {
+                    if {![iv_in $iv $b] && ![iv_apart $iv $b]} {
+                        lappend errs "$ly island [ivs [list $iv]] at the $side edge (x [um3 $x]) meets the band [ivs [list $b]] of a neighbour along part of an edge or at a corner"
+                    }
+                }
+                continue
+            }
+            lappend errs "$ly at the $side edge (x [um3 $x]) covers y [expr {[llength $have] ? [ivs $have] : "nothing"}], template [ivs [dict get $band $ly]]"
+        }
+    }
+    lassign [dict get $g missing nwell] a x1 y1 x2 y2
+    if {$a > 0} { lappend errs "nwell does not reach [um3 $::zv7t::NW_EXT] past the side and top edges: [format %.4f [expr {$a/1e6}]] um2 missing in ([umbox [list $x1 $y1 $x2 $y2]])" }
+    lassign [dict get $g outside_below nwell] a x1 y1 x2 y2
+    if {$a > 0} { lappend errs "nwell outside the cell below Y_NW [um3 $Y] in ([umbox [list $x1 $y1 $x2 $y2]])" }
+    foreach ly {nsdm psdm hvtp lvtn} {
+        lassign [dict get $g outside $ly] a x1 y1 x2 y2
+        if {$a > 0} { lappend errs "$ly reaches outside the cell boundary in ([umbox [list $x1 $y1 $x2 $y2]])" }
+    }
+    set d [dict get $g inner lvtn]
+    if {$d ne "none" && $d < $::zv7t::LVTN_EDGE} {
+        lappend errs "lvtn [um3 $d] from a cell edge, template keeps it [um3 $::zv7t::LVTN_EDGE] away"
+    }
+    if {[llength $errs]} {
+        report FAIL $name wells [join $errs "; "]
+    } else {
+        set lv [expr {$d eq "none" ? "no lvtn" : "lvtn [um3 $d] from the edges"}]
+        set imp [expr {$tapcell ? "nsdm/psdm islands meet the bands along whole edges only" : "nsdm \[0, [um3 $Y]\] psdm \[[um3 $Y], [um3 $H]\] at both side edges"}]
+        report PASS $name wells "nwell from y [um3 $Y] to both side edges and [um3 $::zv7t::NW_EXT] past them and the top; $imp; hvtp \[[um3 $Y], [um3 $H]\] at both side edges; implants inside the boundary; $lv"
+    }
+}
+
+# lef_pins: LEF pin rectangles equal the pin shapes (label's layer connected to the label), OBS
+# covers the rest of li1 and met1, SIZE and SITE match the template
+proc check_lef_pins {c g} {
+    set name [dict get $c name]
+    set lef [dict get $g lef]
+    set src [dict get $g lefsrc]
+    set errs {}
+    set W [dict get $g W]; set H [dict get $g H]
+    if {$src eq ""} { report FAIL $name lef_pins "no LEF macro for the cell"; return }
+    if {[dict get $lef size] ne [list $W $H]} {
+        lappend errs "SIZE [join [lmap v [dict get $lef size] {um3 $v}] { BY }] is not the boundary [um3 $W] BY [um3 $H]"
+    }
+    if {$H != $::zv7t::H || $W % $::zv7t::SITE_W} { lappend errs "SIZE is not whole sites of [um3 $::zv7t::SITE_W] x [um3 $::zv7t::H]" }
+    if {[dict get $lef site] ne $::zv7t::SITE} { lappend errs "SITE '[dict get $lef site]', template $::zv7t::SITE" }
+    set npins 0
+    foreach p [dict get $g ports] {
+        set pin [dict get $p name]; set ly [dict get $p lef]
+        if {$ly ni {li1 met1}} continue
+        if {![dict exists $lef pins $pin]} { lappend errs "no PIN $pin"; continue }
+        set other [lsearch -all -inline -not -exact [dict keys [dict get $lef pins $pin]] $ly]
+        if {[llength $other]} { lappend errs "PIN $pin has rectangles on [join $other ,] besides its shape on $ly" }
+        lassign [dict get $g pin $pin] l a xa x1 y1 x2 y2
+        if {$a == 0} { lappend errs "$pin: no $ly shape under its label"; continue }
+        if {$xa > 0} {
+            lappend errs "PIN $pin differs from its $ly shape by [format %.4f [expr {$xa/1e6}]] um2 (XOR) in ([umbox [list $x1 $y1 $x2 $y2]])"
+        }
+        incr npins
+    }
+    foreach ly {li1 met1} {
+        lassign [dict get $g uncovered $ly] a x1 y1 x2 y2
+        if {$a > 0} { lappend errs "$ly not in any PIN or OBS: [format %.4f [expr {$a/1e6}]] um2 in ([umbox [list $x1 $y1 $x2 $y2]])" }
+    }
+    if {[llength $errs]} {
+        report FAIL $name lef_pins "$src: [join $errs {; }]"
+    } else {
+        report PASS $name lef_pins "$src: $npins pins equal their li1/met1 shapes, OBS covers the rest of li1 and met1, SIZE [um3 $W] BY [um3 $H] SITE $::zv7t::SITE"
+    }
+}
+
+proc check_row_cell {c bdir m md {only {}}} {
+    set name [dict get $c name]
+    if {[catch {row_geom $c $bdir $m $md} g]} {
+        puts "ERROR $g"; incr ::failures; return
+    }
+    foreach {ck cmd} [list pins {check_pins $c $g} wells {check_wells $c $g $m} lef_pins {check_lef_pins $c $g}] {
+        if {[llength $only] && $ck ni $only} continue
+        if {[catch $cmd e]} { report FAIL $name $ck "internal error: $e" }
+    }
+}
