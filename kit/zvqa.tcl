@@ -5,6 +5,7 @@ source [file join $::ZV_ROOT template zv7t.tcl]
 source [file join $::ZV_ROOT kit mag.tcl]
 source [file join $::ZV_ROOT kit row checks.tcl]
 source [file join $::ZV_ROOT kit row array.tcl]
+source [file join $::ZV_ROOT kit row xor.tcl]
 
 set ::PDK_ROOT [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set ::PDK [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
@@ -433,7 +434,7 @@ proc usage {} {
     puts stderr "       zvqa array \[--arr 'NAME...'\] \[--out DIR\] \[--cells\] \[CELLDIR...\]"
     puts stderr "           row checks: every pair side by side and stacked, arrays, latch-up (cells/* by default);"
     puts stderr "           --cells adds the per-cell checks pins, wells, lef_pins"
-    puts stderr "       zvqa xor \[CELLDIR...\]    no cell equals a sky130_fd_sc_hd cell (diff, poly, li1, met1)"
+    puts stderr "       zvqa xor \[--out DIR\] \[CELLDIR... | --gds FILE CELL...\]  no cell equals a sky130_fd_sc_hd cell (diff, poly, li1, met1)"
     exit 2
 }
 
@@ -448,6 +449,11 @@ proc main {argv} {
         }
         array {
             row_array [lrange $argv 1 end]
+            puts "zvqa: $::passes passed, $::failures failed"
+            exit [expr {$::failures ? 1 : 0}]
+        }
+        xor {
+            row_xor [lrange $argv 1 end]
             puts "zvqa: $::passes passed, $::failures failed"
             exit [expr {$::failures ? 1 : 0}]
         }

@@ -43,10 +43,6 @@ MACRO zv7t__buf_2
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 2.295 2.300 2.465 ;
-        RECT 0.175 1.385 0.345 2.295 ;
-        RECT 1.035 1.385 1.205 2.295 ;
       LAYER met1 ;
         RECT 0.000 2.210 2.300 2.550 ;
     END
@@ -55,10 +51,6 @@ MACRO zv7t__buf_2
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 0.175 0.085 0.345 0.655 ;
-        RECT 1.035 0.085 1.205 0.655 ;
-        RECT 0.000 -0.085 2.300 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.170 2.300 0.170 ;
     END
@@ -83,6 +75,12 @@ MACRO zv7t__buf_2
       LAYER li1 ;
         RECT 0.175 0.855 0.345 1.185 ;
         RECT 1.465 0.325 1.635 2.055 ;
+        RECT 0.000 2.295 2.300 2.465 ;
+        RECT 0.175 1.385 0.345 2.295 ;
+        RECT 1.035 1.385 1.205 2.295 ;
+        RECT 0.175 0.085 0.345 0.655 ;
+        RECT 1.035 0.085 1.205 0.655 ;
+        RECT 0.000 -0.085 2.300 0.085 ;
       LAYER met1 ;
         RECT 0.145 1.585 1.695 1.815 ;
         RECT 0.145 0.875 0.375 1.585 ;
@@ -100,8 +98,6 @@ MACRO zv7t__fill_1
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 2.295 0.460 2.465 ;
       LAYER met1 ;
         RECT 0.000 2.210 0.460 2.550 ;
     END
@@ -110,8 +106,6 @@ MACRO zv7t__fill_1
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 -0.085 0.460 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.170 0.460 0.170 ;
     END
@@ -132,6 +126,11 @@ MACRO zv7t__fill_1
         RECT 0.000 0.000 0.460 1.100 ;
     END
   END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 2.295 0.460 2.465 ;
+        RECT 0.000 -0.085 0.460 0.085 ;
+  END
 END zv7t__fill_1
 
 MACRO zv7t__fill_2
@@ -145,8 +144,6 @@ MACRO zv7t__fill_2
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 2.295 0.920 2.465 ;
       LAYER met1 ;
         RECT 0.000 2.210 0.920 2.550 ;
     END
@@ -155,8 +152,6 @@ MACRO zv7t__fill_2
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 -0.085 0.920 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.170 0.920 0.170 ;
     END
@@ -177,6 +172,11 @@ MACRO zv7t__fill_2
         RECT 0.000 0.000 0.920 1.100 ;
     END
   END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 2.295 0.920 2.465 ;
+        RECT 0.000 -0.085 0.920 0.085 ;
+  END
 END zv7t__fill_2
 
 MACRO zv7t__fill_4
@@ -190,8 +190,6 @@ MACRO zv7t__fill_4
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 2.295 1.840 2.465 ;
       LAYER met1 ;
         RECT 0.000 2.210 1.840 2.550 ;
     END
@@ -200,8 +198,6 @@ MACRO zv7t__fill_4
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 -0.085 1.840 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.170 1.840 0.170 ;
     END
@@ -222,6 +218,11 @@ MACRO zv7t__fill_4
         RECT 0.000 0.000 1.840 1.100 ;
     END
   END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 2.295 1.840 2.465 ;
+        RECT 0.000 -0.085 1.840 0.085 ;
+  END
 END zv7t__fill_4
 
 MACRO zv7t__inv_1
@@ -253,9 +254,6 @@ MACRO zv7t__inv_1
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 2.295 1.380 2.465 ;
-        RECT 0.390 1.385 0.560 2.295 ;
       LAYER met1 ;
         RECT 0.000 2.210 1.380 2.550 ;
     END
@@ -264,9 +262,6 @@ MACRO zv7t__inv_1
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 0.390 0.085 0.560 0.655 ;
-        RECT 0.000 -0.085 1.380 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.170 1.380 0.170 ;
     END
@@ -287,6 +282,13 @@ MACRO zv7t__inv_1
         RECT 0.000 0.000 1.380 1.100 ;
     END
   END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 2.295 1.380 2.465 ;
+        RECT 0.390 1.385 0.560 2.295 ;
+        RECT 0.390 0.085 0.560 0.655 ;
+        RECT 0.000 -0.085 1.380 0.085 ;
+  END
 END zv7t__inv_1
 
 MACRO zv7t__inv_2
@@ -320,10 +322,6 @@ MACRO zv7t__inv_2
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 2.295 1.380 2.465 ;
-        RECT 0.175 1.385 0.345 2.295 ;
-        RECT 1.035 1.385 1.205 2.295 ;
       LAYER met1 ;
         RECT 0.000 2.210 1.380 2.550 ;
     END
@@ -332,10 +330,6 @@ MACRO zv7t__inv_2
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 0.175 0.085 0.345 0.655 ;
-        RECT 1.035 0.085 1.205 0.655 ;
-        RECT 0.000 -0.085 1.380 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.170 1.380 0.170 ;
     END
@@ -356,6 +350,15 @@ MACRO zv7t__inv_2
         RECT 0.000 0.000 1.380 1.100 ;
     END
   END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 2.295 1.380 2.465 ;
+        RECT 0.175 1.385 0.345 2.295 ;
+        RECT 1.035 1.385 1.205 2.295 ;
+        RECT 0.175 0.085 0.345 0.655 ;
+        RECT 1.035 0.085 1.205 0.655 ;
+        RECT 0.000 -0.085 1.380 0.085 ;
+  END
 END zv7t__inv_2
 
 MACRO zv7t__inv_4
@@ -391,11 +394,6 @@ MACRO zv7t__inv_4
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 2.295 2.300 2.465 ;
-        RECT 0.175 1.385 0.345 2.295 ;
-        RECT 1.035 1.385 1.205 2.295 ;
-        RECT 1.895 1.385 2.065 2.295 ;
       LAYER met1 ;
         RECT 0.000 2.210 2.300 2.550 ;
     END
@@ -404,11 +402,6 @@ MACRO zv7t__inv_4
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 0.175 0.085 0.345 0.655 ;
-        RECT 1.035 0.085 1.205 0.655 ;
-        RECT 1.895 0.085 2.065 0.655 ;
-        RECT 0.000 -0.085 2.300 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.170 2.300 0.170 ;
     END
@@ -429,6 +422,17 @@ MACRO zv7t__inv_4
         RECT 0.000 0.000 2.300 1.100 ;
     END
   END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 2.295 2.300 2.465 ;
+        RECT 0.175 1.385 0.345 2.295 ;
+        RECT 1.035 1.385 1.205 2.295 ;
+        RECT 1.895 1.385 2.065 2.295 ;
+        RECT 0.175 0.085 0.345 0.655 ;
+        RECT 1.035 0.085 1.205 0.655 ;
+        RECT 1.895 0.085 2.065 0.655 ;
+        RECT 0.000 -0.085 2.300 0.085 ;
+  END
 END zv7t__inv_4
 
 MACRO zv7t__tap
@@ -442,11 +446,6 @@ MACRO zv7t__tap
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER nwell ;
-        RECT -0.190 1.100 0.650 2.570 ;
-      LAYER li1 ;
-        RECT 0.000 2.295 0.460 2.465 ;
-        RECT 0.145 1.880 0.315 2.295 ;
       LAYER met1 ;
         RECT 0.000 2.210 0.460 2.550 ;
     END
@@ -455,15 +454,21 @@ MACRO zv7t__tap
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER pwell ;
-        RECT 0.000 0.000 0.460 1.100 ;
-      LAYER li1 ;
-        RECT 0.145 0.085 0.315 0.500 ;
-        RECT 0.000 -0.085 0.460 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.170 0.460 0.170 ;
     END
   END VGND
+  OBS
+      LAYER nwell ;
+        RECT -0.190 1.100 0.650 2.570 ;
+      LAYER li1 ;
+        RECT 0.000 2.295 0.460 2.465 ;
+        RECT 0.145 1.880 0.315 2.295 ;
+        RECT 0.145 0.085 0.315 0.500 ;
+        RECT 0.000 -0.085 0.460 0.085 ;
+      LAYER pwell ;
+        RECT 0.000 0.000 0.460 1.100 ;
+  END
 END zv7t__tap
 
 MACRO zv7t__tiehi
@@ -486,9 +491,6 @@ MACRO zv7t__tiehi
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 2.295 1.380 2.465 ;
-        RECT 0.390 1.385 0.560 2.295 ;
       LAYER met1 ;
         RECT 0.000 2.210 1.380 2.550 ;
     END
@@ -497,9 +499,6 @@ MACRO zv7t__tiehi
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 0.390 0.085 0.560 0.655 ;
-        RECT 0.000 -0.085 1.380 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.170 1.380 0.170 ;
     END
@@ -526,6 +525,10 @@ MACRO zv7t__tiehi
         RECT 0.390 0.935 0.990 1.105 ;
         RECT 0.390 0.855 0.560 0.935 ;
         RECT 0.820 0.325 0.990 0.935 ;
+        RECT 0.000 2.295 1.380 2.465 ;
+        RECT 0.390 1.385 0.560 2.295 ;
+        RECT 0.390 0.085 0.560 0.655 ;
+        RECT 0.000 -0.085 1.380 0.085 ;
   END
 END zv7t__tiehi
 
@@ -549,9 +552,6 @@ MACRO zv7t__tielo
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 2.295 1.380 2.465 ;
-        RECT 0.390 1.385 0.560 2.295 ;
       LAYER met1 ;
         RECT 0.000 2.210 1.380 2.550 ;
     END
@@ -560,9 +560,6 @@ MACRO zv7t__tielo
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 0.390 0.085 0.560 0.655 ;
-        RECT 0.000 -0.085 1.380 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.170 1.380 0.170 ;
     END
@@ -589,6 +586,10 @@ MACRO zv7t__tielo
         RECT 0.820 1.105 0.990 2.055 ;
         RECT 0.390 0.935 0.990 1.105 ;
         RECT 0.390 0.855 0.560 0.935 ;
+        RECT 0.000 2.295 1.380 2.465 ;
+        RECT 0.390 1.385 0.560 2.295 ;
+        RECT 0.390 0.085 0.560 0.655 ;
+        RECT 0.000 -0.085 1.380 0.085 ;
   END
 END zv7t__tielo
 

@@ -17,16 +17,21 @@ set magf [file join $dir zv7t__$cell.mag]
 set mag [damage::load $magf]
 eval [dict get $f damage]
 damage::save $magf $mag
-set rc [catch {exec [file join $::ROOT zvqa] check $dir 2>@1} out]
+# run: zvqa arguments (default: check the damaged copy); $dir and $fdir may appear in them.
+# subject: what the result lines name (default: the cell)
+set fdir [file join $::ROOT build faults $name]
+set zargs [expr {[dict exists $f run] ? [subst [dict get $f run]] : [list check $dir]}]
+set subj [expr {[dict exists $f subject] ? [dict get $f subject] : "zv7t__$cell"}]
+set rc [catch {exec [file join $::ROOT zvqa] {*}$zargs 2>@1} out]
 set h [open [file join $::ROOT build faults $name zvqa.out] w]; puts $h $out; close $h
 set missed {}
 foreach ck [dict get $f check] {
-    if {![regexp -line "^FAIL zv7t__$cell $ck (.*)$" $out -> detail]} { lappend missed $ck }
+    if {![regexp -line "^FAIL [string map {| \\|} $subj] $ck (.*)$" $out -> detail]} { lappend missed $ck }
 }
 if {$rc == 0} { lappend missed "(zvqa exited 0)" }
 if {[llength $missed]} {
     puts "FAIL fault $name [dict get $f what]: not caught by [join $missed {, }] (see build/faults/$name/zvqa.out)"
 } else {
-    regexp -line "^FAIL zv7t__$cell [lindex [dict get $f check] 0] (.*)$" $out -> detail
+    regexp -line "^FAIL [string map {| \\|} $subj] [lindex [dict get $f check] 0] (.*)$" $out -> detail
     puts "PASS fault $name [dict get $f what]: caught by [join [dict get $f check] { and }]: [string range $detail 0 160]"
 }

@@ -201,9 +201,13 @@ proc check_lef_pins {c g} {
 
 proc check_row_cell {c bdir m md {only {}}} {
     set name [dict get $c name]
+    set t0 [::tcl::clock::milliseconds]
     if {[catch {row_geom $c $bdir $m $md} g]} {
         puts "ERROR $g"; incr ::failures; return
     }
+    set pt [expr {[dict exists $md pintime] ? [lindex [dict get $md pintime] 0] : 0}]
+    puts [format "INFO %s row checks: pin pad drc(full) in Magic %.1f s, geometry in KLayout %.1f s" \
+        $name [expr {$pt/1000.0}] [expr {([::tcl::clock::milliseconds]-$t0)/1000.0}]]
     foreach {ck cmd} [list pins {check_pins $c $g} wells {check_wells $c $g $m} lef_pins {check_lef_pins $c $g}] {
         if {[llength $only] && $ck ni $only} continue
         if {[catch $cmd e]} { report FAIL $name $ck "internal error: $e" }

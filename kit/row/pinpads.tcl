@@ -11,6 +11,7 @@ proc pinpads {cell w nbase} {
     lassign $::zv7t::M1PAD pw ph
     drc style drc(full)
     set k 0
+    set t0 [::tcl::clock::milliseconds]
     for {set x $::zv7t::TRACK_X0} {$x < $W} {incr x $::zv7t::TRACK_X} {
         foreach j $::zv7t::PIN_J {
             set y [expr {$j * $::zv7t::TRACK_Y}]
@@ -32,4 +33,5 @@ proc pinpads {cell w nbase} {
             res pinpt $x $y [expr {$ne - $nbase}] [list $whys]
         }
     }
+    res pintime [expr {[::tcl::clock::milliseconds] - $t0}]
 }

@@ -31,7 +31,7 @@ set ::FAULTS {
         }
     }
     lef_pin_moved {
-        cell inv_1 check lef
+        cell inv_1 check {lef lef_pins}
         what "library LEF with inv_1's pin A moved 0.34 um right of its li1 shape"
         damage {
             set h [open [file join $::ROOT lef zv7t.lef]]; set t [read $h]; close $h
@@ -41,5 +41,54 @@ set ::FAULTS {
             set h [open [file join $dir zv7t.lef] w]; puts -nonewline $h $t; close $h
             set ::env(ZV_LEF) [file join $dir zv7t.lef]
         }
+    }
+    nwell_short {
+        cell inv_1 check wells
+        what "nwell stops 0.08 um short of inv_1's right edge (x 1.30 of 1.38)"
+        damage { set mag [damage::replace $mag {^rect -38 220 314 514$} "rect -38 220 260 514"] }
+    }
+    pin_off_track {
+        cell inv_1 check pins
+        what "inv_1's pin A (li1 pad and poly contact) shifted 0.10 um left, off the x = 0.51 track"
+        damage {
+            set mag [damage::retype $mag polycont poly {78 187 112 221}]
+            set mag [damage::delete_rects $mag locali {78 221 112 237}]
+            set mag [damage::delete_rects $mag locali {78 171 112 187}]
+            set mag [damage::addrects $mag poly {{rect 42 171 62 237}}]
+            set mag [damage::addrects $mag polycont {{rect 58 187 92 221}}]
+            set mag [damage::addrects $mag locali {{rect 58 171 92 187} {rect 58 221 92 237}}]
+            set mag [damage::replace $mag {^flabel locali 78 171 112 237 } "flabel locali 58 171 92 237 0 FreeSans 1 0 0 0 A"]
+        }
+    }
+    lef_obs_missing {
+        cell buf_2 check lef_pins
+        what "library LEF without buf_2's OBS (its inner net n1 on li1 and met1, the rails' li1)"
+        damage {
+            set h [open [file join $::ROOT lef zv7t.lef]]; set t [read $h]; close $h
+            set t [regsub {(MACRO zv7t__buf_2\n.*?)  OBS\n.*?\n  END\n(END zv7t__buf_2)} $t {\1\2}]
+            set h [open [file join $dir zv7t.lef] w]; puts -nonewline $h $t; close $h
+            set ::env(ZV_LEF) [file join $dir zv7t.lef]
+        }
+    }
+    poly_at_edge {
+        cell inv_1 check {drc_magic drc_klayout}
+        subject pairs_N_FN
+        run {array --arr pairs_N_FN --out $fdir/row $dir}
+        what "inv_1 with poly 0.05 um from its right edge: alone between taps it is clean, inv_1 N | inv_1 FN puts poly 0.10 apart"
+        damage { set mag [damage::addrects $mag poly {{rect 153 180 266 210}}] }
+    }
+    tap_column_removed {
+        cell tap check latchup
+        subject array_lu_notap
+        run {array --arr array_lu_notap --out $fdir/row}
+        what "array_lu (tap columns every TAP_PITCH_MAX) with its middle tap column replaced by fill"
+        damage {}
+    }
+    kit_cell_xor {
+        cell inv_1 check xor_kit
+        subject sky130_fd_sc_hd__inv_1
+        run {xor --out $fdir/xor --gds [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd gds sky130_fd_sc_hd.gds] sky130_fd_sc_hd__inv_1}
+        what "the kit's own sky130_fd_sc_hd__inv_1 XORed against the kit: must be found equal"
+        damage {}
     }
 }
