@@ -29,16 +29,16 @@ build/row/xor.txt, build/check/*.txt; violations by group: build/row/<arrangemen
 
 | cell | pins (grid points where an mcon + min met1 pad pass drc(full); * = the mcon's li1 reaches past the pin) | wells | lef_pins |
 |---|---|---|---|
-| zv7t__buf_2 | FAIL: A reaches met1 at no grid point: (1.870,1.020): 4 drc errors (Local interconnect spacing < 34 (li.3)); good: X (0.850,1.020)* | PASS | PASS |
-| zv7t__fill_1 | PASS: no signal pins | PASS | PASS |
-| zv7t__fill_2 | PASS: no signal pins | PASS | PASS |
-| zv7t__fill_4 | PASS: no signal pins | PASS | PASS |
+| zv7t__tap | PASS: no signal pins | PASS | PASS |
 | zv7t__inv_1 | PASS: A (0.510,1.020)*; Y (0.850,0.680)* (0.850,1.020)* (0.850,1.360)* (0.850,1.700)* | PASS | PASS |
 | zv7t__inv_2 | PASS: A (0.170,1.020)*; Y (0.850,1.020)* | PASS | PASS |
 | zv7t__inv_4 | PASS: A (0.170,1.020)*; Y (0.850,1.020) (1.190,1.020) (1.530,0.680)* (1.530,1.020) (1.530,1.360)* (1.530,1.700)* | PASS | PASS |
-| zv7t__tap | PASS: no signal pins | PASS | PASS |
+| zv7t__buf_2 | FAIL: A reaches met1 at no grid point: (1.870,1.020): 4 drc errors (Local interconnect spacing < 34 (li.3)); good: X (0.850,1.020)* | PASS | PASS |
 | zv7t__tiehi | PASS: HI (0.850,1.700)* | PASS | PASS |
 | zv7t__tielo | PASS: LO (0.850,0.680)* | PASS | PASS |
+| zv7t__fill_1 | PASS: no signal pins | PASS | PASS |
+| zv7t__fill_2 | PASS: no signal pins | PASS | PASS |
+| zv7t__fill_4 | PASS: no signal pins | PASS | PASS |
 
 ## No cell equals a sky130_fd_sc_hd cell (KLayout XOR of diff, poly, li1, met1)
 
@@ -55,6 +55,6 @@ build/row/xor.txt, build/check/*.txt; violations by group: build/row/<arrangemen
 
 ## Run time
 
-- row arrangements 7: Magic build + drc(full) 7.3 s, KLayout deck 14.1 s (8 jobs), judging 5.3 s, total 26.7 s
-- xor_kit 10 cells against the kit in 3.6 s
-- per-cell row checks (pins, wells, lef_pins) summed over the cells: 24.3 s (run inside `zvqa check`)
+- row arrangements 7: Magic build + drc(full) 3.3 s, KLayout deck 13.4 s (2 jobs), judging 1.7 s, total 18.4 s
+- xor_kit 10 cells against the kit in 2.2 s
+- per-cell row checks (pins, wells, lef_pins) summed over the cells: 13.4 s (run inside `zvqa check`)
