@@ -25,7 +25,7 @@ MACRO zv7t__buf_2
     ANTENNAGATEAREA 0.196500 ;
     PORT
       LAYER li1 ;
-        RECT 1.805 0.855 1.975 1.185 ;
+        RECT 1.785 0.855 1.975 1.185 ;
     END
   END A
   PIN X
@@ -73,8 +73,12 @@ MACRO zv7t__buf_2
   END VNB
   OBS
       LAYER li1 ;
+        RECT 1.465 1.385 1.635 2.055 ;
+        RECT 1.445 1.265 1.635 1.385 ;
         RECT 0.175 0.855 0.345 1.185 ;
-        RECT 1.465 0.325 1.635 2.055 ;
+        RECT 1.445 0.775 1.615 1.265 ;
+        RECT 1.445 0.655 1.635 0.775 ;
+        RECT 1.465 0.325 1.635 0.655 ;
         RECT 0.000 2.295 2.300 2.465 ;
         RECT 0.175 1.385 0.345 2.295 ;
         RECT 1.035 1.385 1.205 2.295 ;
@@ -463,8 +467,8 @@ MACRO zv7t__tap
         RECT -0.190 1.100 0.650 2.570 ;
       LAYER li1 ;
         RECT 0.000 2.295 0.460 2.465 ;
-        RECT 0.145 1.880 0.315 2.295 ;
-        RECT 0.145 0.085 0.315 0.500 ;
+        RECT 0.145 1.670 0.315 2.295 ;
+        RECT 0.145 0.085 0.315 0.690 ;
         RECT 0.000 -0.085 0.460 0.085 ;
       LAYER pwell ;
         RECT 0.000 0.000 0.460 1.100 ;

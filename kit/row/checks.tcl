@@ -127,11 +127,18 @@ proc check_wells {c g m} {
             set x [expr {$side eq "left" ? 0 : $W}]
             if {$have eq [dict get $band $ly]} continue
             if {$tapcell && $ly in {nsdm psdm}} {
-                # tap cell: every island meets the band only along a whole edge
+                # tap cell: an island either joins the neighbour's band along at least the
+                # implant's minimum width (0.38) or keeps the implant spacing (0.38) from it;
+                # a corner touch or a shorter contact is a width/spacing error waiting to happen
                 set b [lindex [dict get $band $ly] 0]
+                set wmin 380
                 foreach iv $have {
-                    if {![iv_in $iv $b] && ![iv_apart $iv $b]} {
-                        lappend errs "$ly island [ivs [list $iv]] at the $side edge (x [um3 $x]) meets the band [ivs [list $b]] of a neighbour along part of an edge or at a corner"
+                    set ov [expr {min([lindex $iv 1],[lindex $b 1]) - max([lindex $iv 0],[lindex $b 0])}]
+                    if {$ov >= $wmin || -$ov >= $wmin} continue
+                    if {$ov >= 0} {
+                        lappend errs "$ly island [ivs [list $iv]] at the $side edge (x [um3 $x]) meets the band [ivs [list $b]] of a neighbour along only [um3 $ov] (corner or short contact; needs >= [um3 $wmin])"
+                    } else {
+                        lappend errs "$ly island [ivs [list $iv]] at the $side edge (x [um3 $x]) is [um3 [expr {-$ov}]] from the band [ivs [list $b]] of a neighbour (spacing [um3 $wmin])"
                     }
                 }
                 continue
@@ -155,7 +162,7 @@ proc check_wells {c g m} {
         report FAIL $name wells [join $errs "; "]
     } else {
         set lv [expr {$d eq "none" ? "no lvtn" : "lvtn [um3 $d] from the edges"}]
-        set imp [expr {$tapcell ? "nsdm/psdm islands meet the bands along whole edges only" : "nsdm \[0, [um3 $Y]\] psdm \[[um3 $Y], [um3 $H]\] at both side edges"}]
+        set imp [expr {$tapcell ? "nsdm/psdm islands join the neighbours' bands along >= 0.38 or keep 0.38 from them" : "nsdm \[0, [um3 $Y]\] psdm \[[um3 $Y], [um3 $H]\] at both side edges"}]
         report PASS $name wells "nwell from y [um3 $Y] to both side edges and [um3 $::zv7t::NW_EXT] past them and the top; $imp; hvtp \[[um3 $Y], [um3 $H]\] at both side edges; implants inside the boundary; $lv"
     }
 }

@@ -47,6 +47,11 @@ set ::FAULTS {
         what "nwell stops 0.08 um short of inv_1's right edge (x 1.30 of 1.38)"
         damage { set mag [damage::replace $mag {^rect -38 220 314 514$} "rect -38 220 260 514"] }
     }
+    tap_island_corner {
+        cell tap check wells
+        what "tap's psdm column cut back to end at Y_NW: it would touch the neighbours' psdm band at a corner"
+        damage { set mag [damage::replace $mag {^string MASKHINTS_PSDM } "string MASKHINTS_PSDM 0 38 92 220"] }
+    }
     pin_off_track {
         cell inv_1 check pins
         what "inv_1's pin A (li1 pad and poly contact) shifted 0.10 um left, off the x = 0.51 track"

@@ -38,8 +38,13 @@ Device models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`.
 - **nwell** runs from Y_NW to 0.19 past the top edge and 0.19 past both side edges, so it merges with
   the neighbours and with the mirrored row above.
 - **nsdm / psdm** are drawn (Magic mask hints) as full-width bands: nsdm [0, Y_NW], psdm [Y_NW, 2.38].
-  Only the tap cell leaves them: psdm island [0, 0.68] around its p-tap and nsdm island [1.70, 2.38]
-  around its n-tap, each 0.46 wide; both meet the bands only along whole edges (no corner contact).
+  Only the tap cell leaves them: a psdm column [0.19, 1.48] around its p-tap (it joins the
+  neighbours' psdm band along [1.10, 1.48], 0.38 = the implant width) and an nsdm island
+  [1.48, 2.19] around its n-tap (0.38 above Y_NW = the implant spacing to the neighbours' nsdm).
+  Both keep 0.19 from the top and bottom edges, so taps in neighbouring rows keep 0.38 between
+  their islands whatever their x; tap diffusions keep 0.315 from those edges (difftap.3 0.27 across
+  a shared rail). The edge rule the `wells` check applies to an island: it joins the neighbour's
+  band along at least 0.38 or keeps 0.38 from it; never a corner or shorter contact.
 - **hvtp** is the full-width band [Y_NW, 2.38] in every cell, so rows in any orientation merge it.
   **lvtn** (domino cells) never comes nearer than 0.19 to any cell edge (half the 0.38 spacing).
 - **areaid.standardc** covers every cell's boundary (mask hint STDCELL); the boundary is FIXED_BBOX.
@@ -64,5 +69,19 @@ Device models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`.
   devices, nwell on VPWR and substrate on VGND, rails apart; fill: no devices, rails apart.
 - `lef`: Magic's LEF of the cell has SIZE, SITE zv7t_site, CLASS CORE, signal pins on li1 only, and
   equals the cell's MACRO in lef/zv7t.lef.
+- `pins`: every signal pin is on li1 and covers a grid point where an mcon and a minimum met1 pad
+  pass drc(full) in a scratch copy; it lists the grid points each pin offers.
+- `wells`: on the GDS Magic writes: nwell, nsdm, psdm, hvtp meet both side edges on the template's
+  bands (tap: the island rule above), nwell 0.19 past the side and top edges, implants inside the
+  boundary, lvtn at least 0.19 from every edge.
+- `lef_pins`: every LEF pin rectangle equals the pin's shape on its label layer, OBS covers the rest
+  of li1 and met1, SIZE and SITE match the template.
+
+Row checks (`./zvqa array`, `make rows`, part of `make`): every ordered pair of cells in N|N, N|FN,
+FN|N and stacked across VPWR and VGND, a 10 x 10 mixed array (rows N/FS, cells mirrored), and an
+array with tap columns at TAP_PITCH_MAX: Magic drc(full) and the KLayout deck, plus the latch-up
+distance check. `./zvqa xor` XORs diff, poly, li1, met1 of each cell against every sky130_fd_sc_hd
+cell read from PDK_ROOT (no cell of ours equals one). Results: reports/rows.md.
+
 `make` adds `layout_source` (the committed .mag equals what layout.tcl regenerates, all but the
 timestamp) and `library lef` (lef/zv7t.lef equals the regenerated one, byte for byte).

@@ -14,16 +14,16 @@ build/row/xor.txt, build/check/*.txt; violations by group: build/row/<arrangemen
 | pairs_N_FN | drc_klayout | PASS | sky130A_mr.drc feol beol offgrid: 0 violations in 100 groups |
 | pairs_FN_N | drc_magic | PASS | drc(full) 0 errors in 100 groups: every ordered pair tap \| A FN \| B N \| tap |
 | pairs_FN_N | drc_klayout | PASS | sky130A_mr.drc feol beol offgrid: 0 violations in 100 groups |
-| stack_vpwr | drc_magic | FAIL | drc(full) 127 errors (Diffusion spacing < 54 (diff/tap.3) x127) in 100 of 100 groups (every ordered pair, tap \| A \| tap in a row N under tap \| B \| tap in a row FS (shared VPWR)); by group: count (first errors, um from the group's lower-left): fill_4/tap N/FS: 1 (Diffusion spacing < 54 (diff/tap.3) at (0.230,2.515)) \| fill_4/inv_1 N/FS: 1 (Diffusion spacing < 54 (diff/tap.3) at (0.230,2.515)) \... |
-| stack_vpwr | drc_klayout | FAIL | sky130A_mr.drc: 135 violations (difftap.3 x127, nsdm.2 x8) in 100 of 100 groups; by group: count (first ones, um from the group's lower-left): tielo/fill_4 N/FS: 1 (difftap.3 at (0.145,2.255)) \| fill_1/fill_4 N/FS: 1 (difftap.3 at (0.145,2.255)) \| fill_4/fill_2 N/FS: 1 (difftap.3 at (0.145,2.255)) \| tiehi/tielo N/FS: 2 (difftap.3 at (0.145,2.255); difftap.3 at (1.985,2.255)) \| fill_2/tiehi N/FS... |
-| stack_vgnd | drc_magic | FAIL | drc(full) 127 errors (Diffusion spacing < 54 (diff/tap.3) x127) in 100 of 100 groups (every ordered pair, tap \| B \| tap in a row FS under tap \| A \| tap in a row N (shared VGND)); by group: count (first errors, um from the group's lower-left): tap/fill_4 FS/N: 1 (Diffusion spacing < 54 (diff/tap.3) at (0.230,2.515)) \| inv_1/fill_4 FS/N: 1 (Diffusion spacing < 54 (diff/tap.3) at (0.230,2.515)) \... |
-| stack_vgnd | drc_klayout | FAIL | sky130A_mr.drc: 135 violations (difftap.3 x127, psdm.2 x8) in 100 of 100 groups; by group: count (first ones, um from the group's lower-left): tielo/tielo FS/N: 2 (difftap.3 at (0.145,2.255); difftap.3 at (1.985,2.255)) \| fill_2/fill_1 FS/N: 1 (difftap.3 at (0.145,2.255)) \| tielo/fill_4 FS/N: 1 (difftap.3 at (0.145,2.255)) \| fill_2/fill_2 FS/N: 2 (difftap.3 at (0.145,2.255); difftap.3 at (1.525,... |
-| array | drc_magic | FAIL | drc(full) 18 errors (Diffusion spacing < 54 (diff/tap.3) x18) in 9 of 10 groups (10 rows N/FS x 10 mixed cells (every other one mirrored FN/S), taps at both row ends); by group: count (first errors, um from the group's lower-left): row9 FS: 2 (Diffusion spacing < 54 (diff/tap.3) at (0.230,0.135); Diffusion spacing < 54 (diff/tap.3) at (16.330,0.135)) \| row8 N: 2 (Diffusion spacing < 54 (diff/tap.3... |
-| array | drc_klayout | FAIL | sky130A_mr.drc: 9 violations (difftap.3 x9) in 5 of 10 groups; by group: count (first ones, um from the group's lower-left): row5 FS: 2 (difftap.3 at (0.145,2.255); difftap.3 at (16.245,2.255)) \| row7 FS: 2 (difftap.3 at (0.145,2.255); difftap.3 at (16.245,2.255)) \| row1 FS: 2 (difftap.3 at (0.145,2.255); difftap.3 at (16.245,2.255)) \| row3 FS: 2 (difftap.3 at (0.145,2.255); difftap.3 at (16.245... |
-| array | latchup | PASS | LU.2/LU.3 of the Magic sky130A deck (diffusion to tap < 15.0um): n-diff: all 1133 within 15.0 um of one of 20 p-tap contacts, worst 8.08 um at (8.170,23.055) to (16.245,23.380); p-diff: all 1933 within 15.0 um of one of 20 n-tap contacts, worst 8.10 um at (8.170,22.335) to (16.245,21.670) |
-| array_lu | drc_magic | FAIL | drc(full) 27 errors (Diffusion spacing < 54 (diff/tap.3) x27) in 9 of 10 groups (10 rows N/FS, tap columns every TAP_PITCH_MAX between mixed cells and fill); by group: count (first errors, um from the group's lower-left): row9 FS: 3 (Diffusion spacing < 54 (diff/tap.3) at (0.230,0.135); Diffusion spacing < 54 (diff/tap.3) at (28.750,0.135); Diffusion spacing < 54 (diff/tap.3) at (57.270,0.135)) \| ... |
-| array_lu | drc_klayout | FAIL | sky130A_mr.drc: 13 violations (difftap.3 x13) in 5 of 10 groups; by group: count (first ones, um from the group's lower-left): row7 FS: 3 (difftap.3 at (0.145,2.255); difftap.3 at (28.665,2.255); difftap.3 at (57.185,2.255)) \| row5 FS: 3 (difftap.3 at (0.145,2.255); difftap.3 at (28.665,2.255); difftap.3 at (57.185,2.255)) \| row3 FS: 3 (difftap.3 at (0.145,2.255); difftap.3 at (28.665,2.255); dif... |
-| array_lu | latchup | PASS | LU.2/LU.3 of the Magic sky130A deck (diffusion to tap < 15.0um): n-diff: all 5610 within 15.0 um of one of 30 p-tap contacts, worst 14.32 um at (42.870,23.055) to (28.665,23.380); p-diff: all 9570 within 15.0 um of one of 30 n-tap contacts, worst 14.33 um at (42.870,22.335) to (28.665,21.670) |
+| stack_vpwr | drc_magic | PASS | drc(full) 0 errors in 100 groups: every ordered pair, tap \| A \| tap in a row N under tap \| B \| tap in a row FS (shared VPWR) |
+| stack_vpwr | drc_klayout | PASS | sky130A_mr.drc feol beol offgrid: 0 violations in 100 groups |
+| stack_vgnd | drc_magic | PASS | drc(full) 0 errors in 100 groups: every ordered pair, tap \| B \| tap in a row FS under tap \| A \| tap in a row N (shared VGND) |
+| stack_vgnd | drc_klayout | PASS | sky130A_mr.drc feol beol offgrid: 0 violations in 100 groups |
+| array | drc_magic | PASS | drc(full) 0 errors in 10 groups: 10 rows N/FS x 10 mixed cells (every other one mirrored FN/S), taps at both row ends |
+| array | drc_klayout | PASS | sky130A_mr.drc feol beol offgrid: 0 violations in 10 groups |
+| array | latchup | PASS | LU.2/LU.3 of the Magic sky130A deck (diffusion to tap < 15.0um): n-diff: all 1133 within 15.0 um of one of 20 p-tap contacts, worst 8.08 um at (8.170,23.395) to (16.245,23.190); p-diff: all 1933 within 15.0 um of one of 20 n-tap contacts, worst 8.09 um at (8.170,22.335) to (16.245,21.880) |
+| array_lu | drc_magic | PASS | drc(full) 0 errors in 10 groups: 10 rows N/FS, tap columns every TAP_PITCH_MAX between mixed cells and fill |
+| array_lu | drc_klayout | PASS | sky130A_mr.drc feol beol offgrid: 0 violations in 10 groups |
+| array_lu | latchup | PASS | LU.2/LU.3 of the Magic sky130A deck (diffusion to tap < 15.0um): n-diff: all 5610 within 15.0 um of one of 30 p-tap contacts, worst 14.32 um at (42.870,23.395) to (28.665,23.190); p-diff: all 9570 within 15.0 um of one of 30 n-tap contacts, worst 14.32 um at (42.870,22.335) to (28.665,21.880) |
 
 ## Per-cell row checks
 
@@ -33,7 +33,7 @@ build/row/xor.txt, build/check/*.txt; violations by group: build/row/<arrangemen
 | zv7t__inv_1 | PASS: A (0.510,1.020)*; Y (0.850,0.680)* (0.850,1.020)* (0.850,1.360)* (0.850,1.700)* | PASS | PASS |
 | zv7t__inv_2 | PASS: A (0.170,1.020)*; Y (0.850,1.020)* | PASS | PASS |
 | zv7t__inv_4 | PASS: A (0.170,1.020)*; Y (0.850,1.020) (1.190,1.020) (1.530,0.680)* (1.530,1.020) (1.530,1.360)* (1.530,1.700)* | PASS | PASS |
-| zv7t__buf_2 | FAIL: A reaches met1 at no grid point: (1.870,1.020): 4 drc errors (Local interconnect spacing < 34 (li.3)); good: X (0.850,1.020)* | PASS | PASS |
+| zv7t__buf_2 | PASS: A (1.870,1.020); X (0.850,1.020)* | PASS | PASS |
 | zv7t__tiehi | PASS: HI (0.850,1.700)* | PASS | PASS |
 | zv7t__tielo | PASS: LO (0.850,0.680)* | PASS | PASS |
 | zv7t__fill_1 | PASS: no signal pins | PASS | PASS |
@@ -42,11 +42,11 @@ build/row/xor.txt, build/check/*.txt; violations by group: build/row/<arrangemen
 
 ## No cell equals a sky130_fd_sc_hd cell (KLayout XOR of diff, poly, li1, met1)
 
-- PASS zv7t__tap: differs from all 437 sky130_fd_sc_hd cells in diff, poly, li1, met1; least XOR 0.675 um2 with sky130_fd_sc_hd__fill_1
+- PASS zv7t__tap: differs from all 437 sky130_fd_sc_hd cells in diff, poly, li1, met1; least XOR 0.728 um2 with sky130_fd_sc_hd__tapvgnd_1
 - PASS zv7t__inv_1: differs from all 437 sky130_fd_sc_hd cells in diff, poly, li1, met1; least XOR 2.760 um2 with sky130_fd_sc_hd__inv_1
 - PASS zv7t__inv_2: differs from all 437 sky130_fd_sc_hd cells in diff, poly, li1, met1; least XOR 3.242 um2 with sky130_fd_sc_hd__inv_2
 - PASS zv7t__inv_4: differs from all 437 sky130_fd_sc_hd cells in diff, poly, li1, met1; least XOR 6.139 um2 with sky130_fd_sc_hd__nor2_2
-- PASS zv7t__buf_2: differs from all 437 sky130_fd_sc_hd cells in diff, poly, li1, met1; least XOR 6.135 um2 with sky130_fd_sc_hd__nor3_1
+- PASS zv7t__buf_2: differs from all 437 sky130_fd_sc_hd cells in diff, poly, li1, met1; least XOR 6.147 um2 with sky130_fd_sc_hd__inv_2
 - PASS zv7t__tiehi: differs from all 437 sky130_fd_sc_hd cells in diff, poly, li1, met1; least XOR 2.847 um2 with sky130_fd_sc_hd__inv_1
 - PASS zv7t__tielo: differs from all 437 sky130_fd_sc_hd cells in diff, poly, li1, met1; least XOR 2.828 um2 with sky130_fd_sc_hd__inv_1
 - PASS zv7t__fill_1: differs from all 437 sky130_fd_sc_hd cells in diff, poly, li1, met1; least XOR 0.534 um2 with sky130_fd_sc_hd__fill_1
@@ -55,6 +55,6 @@ build/row/xor.txt, build/check/*.txt; violations by group: build/row/<arrangemen
 
 ## Run time
 
-- row arrangements 7: Magic build + drc(full) 3.3 s, KLayout deck 13.4 s (2 jobs), judging 1.7 s, total 18.4 s
-- xor_kit 10 cells against the kit in 2.2 s
-- per-cell row checks (pins, wells, lef_pins) summed over the cells: 13.4 s (run inside `zvqa check`)
+- row arrangements 7: Magic build + drc(full) 6.2 s, KLayout deck 8.8 s (8 jobs), judging 1.8 s, total 16.8 s
+- xor_kit 10 cells against the kit in 4.2 s
+- per-cell row checks (pins, wells, lef_pins) summed over the cells: 29.6 s (run inside `zvqa check`)
