@@ -1,0 +1,78 @@
+# Readers for the library views the block flow is generated from (plain Tcl, no tool needed).
+#   lef_macros FILE      -> dict name -> {w W h H pins {{name dir use} ...}}
+#   lib_functions FILE   -> dict cell -> dict pin -> function (output pins with a function)
+#   model_functions DIR  -> dict cell -> dict pin -> Verilog expression (from cells/*/zv7t__*.v)
+namespace eval libread {}
+
+proc libread::slurp {f} { set h [open $f r]; set s [read $h]; close $h; return $s }
+
+proc libread::lef_macros {file} {
+    set s [slurp $file]
+    set out [dict create]
+    foreach {all name body} [regexp -all -inline {\nMACRO (\S+)\n(.*?)\nEND \1\n} $s] {
+        set body "\n$body"
+        set w 0; set h 0; set class ""
+        regexp {\n\s*SIZE ([0-9.]+) BY ([0-9.]+) ;} $body -> w h
+        regexp {\n\s*CLASS ([A-Z ]+?) ;} $body -> class
+        set pins {}
+        foreach {a pn pbody} [regexp -all -inline {\n\s*PIN (\S+)\n(.*?)\n\s*END \1\M} $body] {
+            set dir INOUT; set use SIGNAL
+            regexp {DIRECTION (\S+) ;} $pbody -> dir
+            regexp {USE (\S+) ;} $pbody -> use
+            lappend pins [list $pn $dir $use]
+        }
+        dict set out $name [dict create w $w h $h class $class pins $pins]
+    }
+    return $out
+}
+
+# signal pins of a macro by direction: {inputs outputs}
+proc libread::signal_pins {m} {
+    set ins {}; set outs {}
+    foreach p [dict get $m pins] {
+        lassign $p pn dir use
+        if {$use ne "SIGNAL"} continue
+        if {$dir eq "OUTPUT"} { lappend outs $pn } else { lappend ins $pn }
+    }
+    return [list $ins $outs]
+}
+
+# supply pins of a macro (USE POWER / GROUND), in LEF order
+proc libread::supply_pins {m} {
+    set r {}
+    foreach p [dict get $m pins] {
+        lassign $p pn dir use
+        if {$use eq "POWER" || $use eq "GROUND"} { lappend r [list $pn $use] }
+    }
+    return $r
+}
+
+# Liberty: cell (NAME) { ... pin (P) { ... function : "F" ... } }; enough for the output functions.
+proc libread::lib_functions {file} {
+    set out [dict create]
+    if {$file eq "" || ![file exists $file]} { return $out }
+    set s [slurp $file]
+    set cells [regexp -all -indices -inline {\n\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)} $s]
+    set starts {}
+    foreach {all nm} $cells { lappend starts [lindex $all 0] [string range $s {*}$nm] }
+    lappend starts [string length $s] {}
+    foreach {st name} [lrange $starts 0 end-2] {nx -} [lrange $starts 2 end] {
+        set body [string range $s $st $nx]
+        foreach {a pn fn} [regexp -all -inline {pin\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{[^{}]*?function\s*:\s*"([^"]*)"} $body] {
+            dict set out $name $pn $fn
+        }
+    }
+    return $out
+}
+
+# Verilog models: `assign OUT = expr;`
+proc libread::model_functions {cellsdir} {
+    set out [dict create]
+    foreach f [lsort [glob -nocomplain -directory $cellsdir */zv7t__*.v]] {
+        set name [file rootname [file tail $f]]
+        foreach {a pn ex} [regexp -all -inline -line {^\s*assign\s+(\w+)\s*=\s*(.*?)\s*;} [slurp $f]] {
+            dict set out $name $pn $ex
+        }
+    }
+    return $out
+}

@@ -1,0 +1,43 @@
+# Milestone 1d: a routed block that uses every cell, signed off in DRC and LVS (flow/, tests/cases/block/).
+#   make block        the block run; result lines in build/block/result.txt, reports/block.md + PNG
+#   make block-time   the block run on all cores and on two (taskset -c 0,1): reports/block_time.md
+BLK := $(B)/block
+BLOCK_TECHLEF := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK_RCX := $(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules
+# Liberty of the block: lib/zv7t__tt_025C_1v80.lib as soon as it exists; until then a PROVISIONAL one
+# (constant delays, flow/lib_provisional.tcl) generated into build/. Another file: make LIB_TT=...
+LIB_TT_PROVISIONAL := $(BLK)/zv7t__tt_provisional.lib
+LIB_TT ?= $(if $(wildcard lib/zv7t__tt_025C_1v80.lib),lib/zv7t__tt_025C_1v80.lib,$(LIB_TT_PROVISIONAL))
+BLOCK_MASTERS := $(foreach c,$(CELLS),$(B)/qa/cells_$(c)/zv7t__$(c).sch.spice)
+BLOCK_FLOW := flow/block.tcl flow/merge.tcl flow/sta.tcl flow/block_run.tcl flow/libread.tcl
+BLOCK_ARGS = $(BLK)/zv7t_block.v $(LIB_TT) $(BLOCK_TECHLEF) $(BLOCK_RCX) $(BLOCK_MASTERS)
+
+RESULTS += $(BLK)/result.txt
+.PHONY: block block-time
+block: $(BLK)/result.txt reports/block.md reports/png/zv7t_block.png
+	@tclsh kit/summary.tcl $(BLK)/result.txt
+reports: reports/block.md reports/png/zv7t_block.png
+
+$(LIB_TT_PROVISIONAL): flow/lib_provisional.tcl flow/libread.tcl lef/zv7t.lef template/zv7t.tcl $(wildcard cells/*/zv7t__*.v)
+	@mkdir -p $(BLK)
+	tclsh flow/lib_provisional.tcl $@ lef/zv7t.lef cells
+
+$(BLK)/zv7t_block.v: tests/cases/block/gen_block.tcl flow/libread.tcl lef/zv7t.lef $(LIB_TT)
+	@mkdir -p $(BLK)
+	tclsh tests/cases/block/gen_block.tcl $@ lef/zv7t.lef $(LIB_TT)
+
+$(BLK)/result.txt: $(BLOCK_FLOW) $(BLK)/zv7t_block.v $(LIB_TT) lef/zv7t.lef template/zv7t.tcl $(CHECKS) \
+		$(foreach c,$(CELLS),cells/$(c)/zv7t__$(c).mag)
+	tclsh flow/block_run.tcl $(BLK) $(BLOCK_ARGS) > $@.tmp 2>&1 || \
+	  echo "FAIL block run flow/block_run.tcl stopped with an error (see $@)" >> $@.tmp
+	@mv $@.tmp $@; cat $@
+
+reports/block.md: $(BLK)/result.txt flow/report_block.tcl
+	tclsh flow/report_block.tcl $@ $(BLK) $(LIB_TT)
+reports/png/zv7t_block.png: $(BLK)/result.txt kit/png.py
+	@mkdir -p reports/png
+	klayout -zz -r kit/png.py -rd gds=$(CURDIR)/$(BLK)/magic/zv7t_block.gds -rd png=$(CURDIR)/$@ -rd lyp=$(LYP)
+
+block-time: $(BLK)/zv7t_block.v $(LIB_TT) $(CHECKS)
+	tclsh flow/block_time.tcl reports/block_time.md $(B)/block_time $(BLOCK_ARGS)
