@@ -39,13 +39,13 @@ do not depend on it. The Makefile switches to lib/ as soon as the file exists (L
 
 | stage | s |
 |---|---|
-| cores | 8 |
-| openroad | 45.8 |
-| magic | 2.0 |
-| klayout | 5.3 |
-| netgen | 0.1 |
-| sta | 0.1 |
-| total | 55.9 |
+| cores | 2 |
+| openroad | 17.3 |
+| magic | 2.4 |
+| klayout | 3.1 |
+| netgen | 0.0 |
+| sta | 0.0 |
+| total | 26.1 |
 
 ## How the block is built
 - **Netlist**: gen_block.tcl reads lef/zv7t.lef (pins, directions) and the Liberty (functions). Tie cells are
