@@ -43,17 +43,13 @@ stamp floorplan
 
 # --- taps: columns in every row, centre-to-centre at most TAP_PITCH_MAX (62 sites, 28.52 um:
 # LU.2/LU.3 need every diffusion < 15.0 um from a tap), the first near the left and the last near
-# the right end of each row. Rows alternate between two column sets TAP_STAGGER sites apart:
-# zv7t__tap's tap diffusions sit 0.125 um from its top and bottom edges, so two taps stacked in one
-# column across a shared rail face each other at 0.25 um < 0.27 (diff/tap.3 in both decks); the
-# stagger of 2 sites also keeps the 0.46-wide nsdm/psdm islands of neighbouring rows one full site
-# (0.46 >= 0.38 implant spacing) apart instead of offset by a fraction of a site.
-# Each tap has a one-site fill cell on either side (TAP_GUARD): with a logic cell's diffusion next
-# to the tap, Magic's GDS implant generation (nsdm/psdm "bridge 380") joins that cell's implant to
-# the row below across the corner of the tap's 0.46-wide psdm/nsdm island and leaves a 0.02 um
-# sliver in the parent cell, which the KLayout deck reports as nsdm.1/psdm.1 (see reports/block.md).
-set TAP_STAGGER 2
-set TAP_GUARD 1
+# the right end of each row. zv7t__tap keeps its tap diffusions 0.315 um and its implant islands
+# 0.19 um from its top and bottom edges, so taps stack in aligned columns across shared rails
+# (TAP_STAGGER 0) with logic cells right beside them (TAP_GUARD 0). Both knobs stay for other
+# tap cells: TAP_STAGGER shifts odd rows' columns by that many sites, TAP_GUARD puts that many
+# one-site fills on either side of each tap.
+set TAP_STAGGER 0
+set TAP_GUARD 0
 set db [ord::get_db]
 set block [ord::get_db_block]
 set tapm [$db findMaster $TAP]

@@ -56,6 +56,7 @@ pinpads $cell $w $n
 # extraction of the cell alone: LVS netlist and R+C netlist
 load $cell
 select top cell
+extract path .
 extract style ngspice()
 extract all
 ext2spice lvs

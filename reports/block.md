@@ -14,12 +14,12 @@ do not depend on it. The Makefile switches to lib/ as soon as the file exists (L
 
 | result | check | detail |
 |---|---|---|
-| PASS | route | detailed_route 0 violations; 306 cells + 66 taps + 504 fills in 22 rows, core 51.98 x 52.36 um, cells+taps 53.7% of the core |
+| PASS | route | detailed_route 0 violations; 306 cells + 66 taps + 402 fills in 22 rows, core 51.98 x 52.36 um, cells+taps 53.7% of the core |
 | PASS | cells_used | all 10 cells of lef/zv7t.lef are placed in the routed block |
 | PASS | drc_magic | drc(full) 0 errors on the merged block (latch-up LU.2/LU.3 included) |
 | PASS | drc_klayout | sky130A_mr.drc feol beol offgrid: 0 violations on the merged block |
 | PASS | lvs | netgen: Circuits match uniquely (Circuit 1 contains 306 devices, Circuit 2 contains 306 devices.) |
-| PASS | sta | OpenSTA, PROVISIONAL Liberty zv7t__tt_provisional.lib (constant delays), OpenRCX SPEF: longest path 0.501 ns in3 -> out15 |
+| PASS | sta | OpenSTA, PROVISIONAL Liberty zv7t__tt_provisional.lib (constant delays), OpenRCX SPEF: longest path 0.501 ns in3 -> out12 |
 
 ## The block
 
@@ -29,23 +29,23 @@ do not depend on it. The Makefile switches to lib/ as soon as the file exists (L
 | core | 51.98 x 52.36 um = 2721.67 um2, 22 rows |
 | logic cells | 306 ( zv7t__tiehi=1 zv7t__tielo=1 zv7t__buf_2=112 zv7t__inv_1=64 zv7t__inv_2=64 zv7t__inv_4=64), 1390.40 um2 |
 | taps | 66, 72.26 um2 |
-| fill cells | 504 (incl. one-site guards beside every tap), 1259.02 um2 |
+| fill cells | 402 (incl. one-site guards beside every tap), 1259.02 um2 |
 | utilisation | 53.7 % of the core in logic cells and taps; 100.0 % with fill |
 | nets | 314 |
 | router violations | 0 |
-| longest path (OpenSTA, OpenRCX SPEF) | 0.501 ns, in3 -> out15 (provisional Liberty) |
+| longest path (OpenSTA, OpenRCX SPEF) | 0.501 ns, in3 -> out12 (provisional Liberty) |
 
 ## Run time of this run (s, wall)
 
 | stage | s |
 |---|---|
-| cores | 2 |
-| openroad | 17.3 |
-| magic | 2.4 |
-| klayout | 3.1 |
+| cores | 8 |
+| openroad | 12.4 |
+| magic | 2.9 |
+| klayout | 3.2 |
 | netgen | 0.0 |
 | sta | 0.0 |
-| total | 26.1 |
+| total | 23.4 |
 
 ## How the block is built
 - **Netlist**: gen_block.tcl reads lef/zv7t.lef (pins, directions) and the Liberty (functions). Tie cells are

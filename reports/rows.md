@@ -55,6 +55,6 @@ build/row/xor.txt, build/check/*.txt; violations by group: build/row/<arrangemen
 
 ## Run time
 
-- row arrangements 7: Magic build + drc(full) 6.2 s, KLayout deck 8.8 s (8 jobs), judging 1.8 s, total 16.8 s
+- row arrangements 7: Magic build + drc(full) 6.5 s, KLayout deck 11.3 s (8 jobs), judging 2.0 s, total 19.8 s
 - xor_kit 10 cells against the kit in 4.2 s
-- per-cell row checks (pins, wells, lef_pins) summed over the cells: 29.6 s (run inside `zvqa check`)
+- per-cell row checks (pins, wells, lef_pins) summed over the cells: 26.1 s (run inside `zvqa check`)
