@@ -33,7 +33,7 @@ if {[info exists n_logic]} {
     append s "| die | [join $die_um { x }] um |\n| core | [join $core_um { x }] um = $core_area um2, $rows rows |\n"
     regexp {// instances:([^\n]*)} $v -> inst
     append s "| logic cells | $n_logic ($inst), $area_logic um2 |\n"
-    append s "| taps | $n_tap, $area_tap um2 |\n| fill cells | $n_fill (incl. one-site guards beside every tap), $area_fill um2 |\n"
+    append s "| taps | $n_tap, $area_tap um2 |\n| fill cells | $n_fill, $area_fill um2 |\n"
     append s "| utilisation | $util_cells % of the core in logic cells and taps; $util_filled % with fill |\n"
     append s "| nets | $nets |\n| router violations | $route_violations |\n"
 }
