@@ -23,6 +23,7 @@ need iverilog iverilog
 need vvp iverilog
 need openroad ""
 need sta ""
+need gnuplot gnuplot-nox
 for f in "$PDK_ROOT/$PDK/libs.tech/magic/sky130A.magicrc" \
          "$PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice" \
          "$PDK_ROOT/$PDK/libs.tech/netgen/sky130A_setup.tcl" \
@@ -38,4 +39,5 @@ echo "xschem $(xschem -v 2>/dev/null | grep -m1 -o 'XSCHEM V[0-9.]*')"
 echo "klayout $(klayout -b -v 2>/dev/null)"
 echo "iverilog $(iverilog -V 2>/dev/null | head -1)"
 echo "openroad $(openroad -version 2>/dev/null | head -1)"
+echo "gnuplot $(gnuplot --version 2>/dev/null)"
 echo "pdk $PDK_ROOT/$PDK"

@@ -1,0 +1,276 @@
+#!/usr/bin/env tclsh
+# Characterize one cell at one corner on its Magic-extracted R+C netlist with ngspice and
+# write the cell's Liberty group to OUT (a fragment that kit/char/liberty.tcl assembles).
+#   usage: tclsh kit/char/char.tcl CELL CORNER OUT
+# One ngspice process per cell and corner: the models are loaded once; every grid point of
+# every arc is its own instance of the cell (own supply source, own input source, own load)
+# in one circuit, so one .tran measures the whole 7x7 grid, both edges, and `op` before it
+# gives the leakage of every input state.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+proc char::deck_comb {ci cn} {
+    variable T0; variable TWIN; variable TSTEP; variable SLEW_LO; variable SLEW_HI; variable DELAY_TH
+    variable CAP_POINT
+    set name [dict get $ci name]
+    set vdd [dict get $cn vdd]
+    set ins [dict get $ci ins]; set out [lindex [dict get $ci outs] 0]
+    set n [llength $ins]
+    set slews [slews]; set loads [loads [dict get $ci cell]]
+    set d "* zv7t characterization $name [dict get $cn name] (kit/char/char.tcl)\n"
+    append d ".lib [file join $::TECH combined sky130.lib.spice] [dict get $cn process]\n"
+    append d ".include [dict get $ci rc]\n.temp [dict get $cn temp]\n"
+    # leakage: one instance per input state, DC inputs, no load
+    for {set i 0} {$i < (1<<$n)} {incr i} {
+        set map [dict create VPWR vdl$i VPB vdl$i VGND 0 VNB 0 $out olk$i]
+        set k 0
+        foreach p $ins { dict set map $p [expr {(($i >> $k) & 1) ? "vdl$i" : "0"}]; incr k }
+        append d "Vlk$i vdl$i 0 $vdd\n"
+        append d "Xlk$i [lmap p [dict get $ci rcports] {dict get $map $p}] $name\n"
+    }
+    # timing and energy: arc a, slew i, load j
+    set t1 $T0; set t2 [expr {$T0 + $TWIN}]; set tend [expr {$T0 + 2*$TWIN}]
+    set meas {}
+    set a 0
+    foreach arc [arcs $ci] {
+        lassign $arc pin sense side
+        set k [lsearch $ins $pin]
+        for {set i 0} {$i < [llength $slews]} {incr i} {
+            set s [lindex $slews $i]
+            for {set j 0} {$j < [llength $loads]} {incr j} {
+                set id a${a}s${i}l${j}
+                lassign [instance $ci $arc $id $s [lindex $loads $j] $vdd] net m
+                append d $net
+                lappend meas {*}$m
+                if {[list $i $j] eq $CAP_POINT} {
+                    lappend meas [format "meas tran qi1_%s integ i(vi%s) from=%.6gn to=%.6gn" $id $id $t1 $t2]
+                    lappend meas [format "meas tran qi2_%s integ i(vi%s) from=%.6gn to=%.6gn" $id $id $t2 $tend]
+                }
+            }
+        }
+        incr a
+    }
+    append d ".control\nset noaskquit\nset num_threads=1\n$::char::LEAK_OPTIONS\nop\n"
+    for {set i 0} {$i < (1<<$n)} {incr i} { append d "let lk$i = -i(vlk$i)\nprint lk$i\n" }
+    append d [tran_lines]
+    append d [join $meas "\n"]\n
+    append d ".endc\n.end\n"
+    return $d
+}
+
+proc char::deck_tie {ci cn} {
+    set name [dict get $ci name]
+    set vdd [dict get $cn vdd]
+    set d "* zv7t characterization $name [dict get $cn name] (kit/char/char.tcl): leakage\n"
+    append d ".lib [file join $::TECH combined sky130.lib.spice] [dict get $cn process]\n"
+    append d ".include [dict get $ci rc]\n.temp [dict get $cn temp]\n"
+    set map [dict create VPWR vdl0 VPB vdl0 VGND 0 VNB 0]
+    foreach p [dict get $ci outs] { dict set map $p o_$p }
+    append d "Vlk0 vdl0 0 $vdd\nXlk0 [lmap p [dict get $ci rcports] {dict get $map $p}] $name\n"
+    append d ".control\nset noaskquit\nset num_threads=1\n$::char::LEAK_OPTIONS\nop\nlet lk0 = -i(vlk0)\nprint lk0\n"
+    foreach p [dict get $ci outs] { append d "let vo_[string tolower $p] = v(o_$p)\nprint vo_[string tolower $p]\n" }
+    append d ".endc\n.end\n"
+    return $d
+}
+
+proc char::need {vals key deck} {
+    if {![dict exists $vals $key]} {
+        error "measurement $key missing from the ngspice output (see [file rootname $deck].log)"
+    }
+    return [dict get $vals $key]
+}
+
+# --- Liberty text ---------------------------------------------------------------------------
+proc char::table {ind tn tmpl i1 i2 rows} {
+    set p [string repeat " " $ind]
+    set s "$p$tn (\"$tmpl\") \{\n"
+    append s "$p    index_1(\"[join $i1 {, }]\");\n"
+    append s "$p    index_2(\"[join $i2 {, }]\");\n"
+    set rl [lmap r $rows {format {"%s"} [join [lmap x $r {num $x}] {, }]}]
+    append s "$p    values([join $rl ", \\\n$p        "]);\n"
+    append s "$p\}\n"
+    return $s
+}
+
+# pg_pins of the cell: the supply ports its schematic has (the tap has no VPB/VNB)
+proc char::pg_pins {ci} {
+    set ports [dict get $ci ports]
+    set s ""
+    foreach {pin type extra} {
+        VGND primary_ground {related_bias_pin : "VNB";}
+        VNB pwell {physical_connection : "device_layer";}
+        VPB nwell {physical_connection : "device_layer";}
+        VPWR primary_power {related_bias_pin : "VPB";}
+    } {
+        if {$pin ni $ports} continue
+        if {[regexp {"(V.B)"} $extra -> b] && $b ni $ports} { set extra "" }
+        append s "        pg_pin (\"$pin\") \{\n            pg_type : \"$type\";\n"
+        if {$extra ne ""} { append s "            $extra\n" }
+        append s "            voltage_name : \"$pin\";\n        \}\n"
+    }
+    return $s
+}
+
+proc char::signal_related {ci} {
+    set b [lmap p {VPB VNB} {if {$p ni [dict get $ci ports]} continue; set p}]
+    set s ""
+    if {[llength $b]} { append s "            related_bias_pin : \"$b\";\n" }
+    append s "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n"
+    return $s
+}
+
+proc char::characterize {cell corner out} {
+    set cn [corner $corner]
+    set rdir [file join $::ZV_ROOT build char $corner $cell]
+    file mkdir $rdir
+    set ci [cellinfo $cell $rdir]
+    set kind [kind $ci]
+    set name [dict get $ci name]
+    set vdd [dict get $cn vdd]
+    set s "    cell (\"$name\") \{\n"
+    if {$kind eq "physical"} {
+        if {[dict get $ci ndev]} { error "cell $cell: no signal pins but [dict get $ci ndev] devices in [dict get $ci rc]" }
+        append s "        area : [num [dict get $ci area]];\n"
+        append s "        cell_footprint : \"$name\";\n"
+        append s "        cell_leakage_power : [num 0];\n"
+        append s [pg_pins $ci]
+        append s "    \}\n"
+        write_atomic $out $s
+        return
+    }
+    set deck [file join $rdir char.spice]
+    spit $deck [expr {$kind eq "tie" ? [deck_tie $ci $cn] : [deck_comb $ci $cn]}]
+    set vals [spice_values [ngspice $deck]]
+    set ins [dict get $ci ins]; set n [llength $ins]
+    # leakage power in nW per input state (VPWR and VPB drawn from one source)
+    set leak {}
+    for {set i 0} {$i < (1<<$n)} {incr i} {
+        set I [need $vals lk$i $deck]
+        if {abs($I) < $::char::LEAK_FLOOR} { set I 0.0 }
+        lappend leak [expr {$I * $vdd * 1e9}]
+    }
+    set mean [expr {[tcl::mathop::+ {*}$leak] / double([llength $leak])}]
+    if {$n} {
+        set groups {}
+        for {set i 0} {$i < (1<<$n)} {incr i} {
+            lappend groups [list [when_of $ins $i] [lindex $leak $i]]
+        }
+        foreach g [lsort -index 0 $groups] {
+            append s "        leakage_power () \{\n            value : [num [lindex $g 1]];\n"
+            append s "            when : \"[lindex $g 0]\";\n        \}\n"
+        }
+    }
+    append s "        area : [num [dict get $ci area]];\n"
+    append s "        cell_footprint : \"[regsub {_\d+$} $name {}]\";\n"
+    append s "        cell_leakage_power : [num $mean];\n"
+    append s [pg_pins $ci]
+    if {$kind eq "tie"} {
+        foreach p [dict get $ci outs] bit [lindex [dict get $ci truth] 0] {
+            set v [need $vals vo_[string tolower $p] $deck]
+            set want [expr {$bit ? $vdd : 0.0}]
+            if {abs($v - $want) > 0.1*$vdd} {
+                error "cell $cell: output $p at [format %.3f $v] V, model says $bit (see [file rootname $deck].log)"
+            }
+            append s "        pin (\"$p\") \{\n            direction : \"output\";\n"
+            append s "            function : \"$bit\";\n"
+            append s "            power_down_function : \"(!VPWR + VGND)\";\n"
+            append s [signal_related $ci]
+            append s "        \}\n"
+        }
+        append s "    \}\n"
+        write_atomic $out $s
+        return
+    }
+    # combinational: pin capacitance, then the output with its arcs
+    variable CAP_POINT
+    set slews [slews]; set loads [loads $cell]
+    set out_pin [lindex [dict get $ci outs] 0]
+    set arcs [arcs $ci]
+    set a 0
+    foreach arc $arcs {
+        lassign $arc pin sense side
+        set id a${a}s[lindex $CAP_POINT 0]l[lindex $CAP_POINT 1]
+        set cr [expr {abs([need $vals qi1_$id $deck]) / $vdd * 1e12}]
+        set cf [expr {abs([need $vals qi2_$id $deck]) / $vdd * 1e12}]
+        append s "        pin (\"$pin\") \{\n"
+        append s "            capacitance : [num [expr {($cr+$cf)/2}]];\n"
+        append s "            direction : \"input\";\n"
+        append s "            fall_capacitance : [num $cf];\n"
+        append s "            max_transition : [num [lindex $slews end]];\n"
+        append s [signal_related $ci]
+        append s "            rise_capacitance : [num $cr];\n"
+        append s "        \}\n"
+        incr a
+    }
+    append s "        pin (\"$out_pin\") \{\n            direction : \"output\";\n"
+    append s "            function : \"[function $ci]\";\n"
+    set ip ""; set tg ""
+    set a 0
+    foreach arc $arcs {
+        lassign $arc pin sense side
+        set k [lsearch $ins $pin]
+        # states after the rising (1) and falling (2) input edge, for leakage subtraction
+        set st1 [expr {$side | (1<<$k)}]; set st2 $side
+        foreach t {cr cf rt ft pr pf} { set $t {} }
+        for {set i 0} {$i < [llength $slews]} {incr i} {
+            foreach t {cr cf rt ft pr pf} { set row_$t {} }
+            for {set j 0} {$j < [llength $loads]} {incr j} {
+                set id a${a}s${i}l${j}
+                set C [lindex $loads $j]
+                foreach e {1 2} {
+                    set vend [need $vals v${e}_$id $deck]
+                    set oe [expr {($e == 1) == ($sense eq "positive_unate") ? "rise" : "fall"}]
+                    set want [expr {$oe eq "rise" ? $vdd : 0.0}]
+                    if {abs($vend - $want) > 0.01*$vdd} {
+                        error "cell $cell arc $pin slew [lindex $slews $i] load $C: output not settled within the [set ::char::TWIN] ns window ([format %.3f $vend] V)"
+                    }
+                    set dl [expr {[need $vals dl${e}_$id $deck] * 1e9}]
+                    set tr [expr {[need $vals tr${e}_$id $deck] * 1e9}]
+                    # energy drawn from VPWR+VPB over the edge's window, less the leakage of
+                    # the state after the edge, less the 1/2 C V^2 counted as switching power
+                    set st [expr {$e == 1 ? $st1 : $st2}]
+                    set q [need $vals q${e}_$id $deck]
+                    set E [expr {-$q*$vdd*1e12 - [lindex $leak $st]*1e-9*$::char::TWIN*1e-9*1e12 - 0.5*$C*$vdd*$vdd}]
+                    if {$oe eq "rise"} {
+                        lappend row_cr $dl; lappend row_rt $tr; lappend row_pr $E
+                    } else {
+                        lappend row_cf $dl; lappend row_ft $tr; lappend row_pf $E
+                    }
+                }
+            }
+            foreach t {cr cf rt ft pr pf} { lappend $t [set row_$t] }
+        }
+        append ip "            internal_power () \{\n"
+        append ip [table 16 fall_power power_7x7 $slews $loads $pf]
+        append ip "                related_pin : \"$pin\";\n"
+        append ip [table 16 rise_power power_7x7 $slews $loads $pr]
+        append ip "            \}\n"
+        append tg "            timing () \{\n"
+        append tg [table 16 cell_fall delay_7x7 $slews $loads $cf]
+        append tg [table 16 cell_rise delay_7x7 $slews $loads $cr]
+        append tg [table 16 fall_transition delay_7x7 $slews $loads $ft]
+        append tg "                related_pin : \"$pin\";\n"
+        append tg [table 16 rise_transition delay_7x7 $slews $loads $rt]
+        append tg "                timing_sense : \"$sense\";\n"
+        append tg "                timing_type : \"combinational\";\n"
+        append tg "            \}\n"
+        incr a
+    }
+    append s $ip
+    append s "            max_capacitance : [num [lindex $loads end]];\n"
+    append s "            power_down_function : \"(!VPWR + VGND)\";\n"
+    append s [signal_related $ci]
+    append s $tg
+    append s "        \}\n    \}\n"
+    write_atomic $out $s
+}
+
+if {[info script] eq $argv0} {
+    if {[llength $argv] != 3} {
+        puts stderr "usage: tclsh kit/char/char.tcl CELL CORNER OUT"
+        exit 2
+    }
+    if {[catch {char::characterize {*}$argv} e]} {
+        puts stderr "ERROR char [lindex $argv 0] [lindex $argv 1]: $e"
+        exit 1
+    }
+}

@@ -1,0 +1,460 @@
+# zv7t characterizer: what every part of it shares (corners, grids, cell facts, number format,
+# a reader for our own Liberty tables, bilinear interpolation).
+# Cell facts are never retyped: pins and directions from the xschem netlist's PININFO, logic
+# from the Verilog model (run in iverilog), area from the .mag FIXED_BBOX, ports of the
+# extracted netlist from its .subckt line.
+source [file join [file dirname [file normalize [info script]]] .. zvqa.tcl]
+
+namespace eval char {
+    # Liberty corners (names as the kit's files): name process temperature(C) VDD
+    variable CORNERS {
+        tt_025C_1v80 {tt 25 1.80}
+        ss_100C_1v60 {ss 100 1.60}
+        ff_n40C_1v95 {ff -40 1.95}
+    }
+    # NLDM grid: input slews (20-80 %, ns) and loads (pF) are geometric series between
+    # these ends; the top load scales with the drive strength (the _N suffix of the name).
+    variable SLEW_MIN 0.01
+    variable SLEW_MAX 1.5
+    variable LOAD_MIN 0.0005
+    variable LOAD_MAX_X1 0.2
+    variable N 7
+    # measurement thresholds (fractions of VDD), written into the Liberty header
+    variable SLEW_LO 0.2
+    variable SLEW_HI 0.8
+    variable DELAY_TH 0.5
+    # the grid point whose input charge gives the pin capacitance (slew index, load index)
+    variable CAP_POINT {3 3}
+    # time of the first input edge and the window each edge gets to settle (ns)
+    variable T0 0.2
+    variable TWIN 25.0
+    # ngspice transient: print step and maximum internal step (ns), and tolerances. Tight
+    # reltol/trtol let the step grow in the long settling tails and shrink on the edges:
+    # on inv_1 (tt) every table entry lies within 2.2 % of a run with a 1 ps maximum step
+    # (the worst is a 4 ps delay), at a twelfth of its time.
+    variable TSTEP 0.001
+    variable TMAX 0.02
+    variable SPICE_OPTIONS "option reltol=1e-5 trtol=1 gmin=1e-12 abstol=1e-12"
+    # leakage (op): ngspice's default gmin (1e-12 S across every junction) and abstol (1 pA)
+    # are as large as an off transistor's current; these make them negligible
+    variable LEAK_OPTIONS "option gmin=1e-15 abstol=1e-16"
+    # supply currents below this (A, ten times that abstol) are below the solver's resolution
+    # and are written as 0
+    variable LEAK_FLOOR 1e-15
+}
+
+proc char::corner {name} {
+    variable CORNERS
+    if {![dict exists $CORNERS $name]} {
+        error "unknown corner '$name' (known: [join [dict keys $CORNERS] {, }])"
+    }
+    lassign [dict get $CORNERS $name] proc temp vdd
+    return [dict create name $name process $proc temp $temp vdd $vdd]
+}
+
+# number format used everywhere in the Liberty: 4 significant digits, fixed point, no exponent
+proc char::num {x} {
+    set x [expr {double($x)}]
+    if {$x == 0.0} { return "0.0000" }
+    set e [expr {int(floor(log10(abs($x))))}]
+    set r [format %.3e $x]            ;# round to 4 significant digits first
+    set x [expr {double($r)}]
+    set e [expr {int(floor(log10(abs($x))))}]
+    set dec [expr {3 - $e}]
+    if {$dec < 0} { set dec 0 }
+    set s [format "%.${dec}f" $x]
+    if {$s eq "-0" || [regexp {^-0\.0*$} $s]} { set s [string range $s 1 end] }
+    return $s
+}
+
+proc char::geom {a b n} {
+    set l {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend l [num [expr {$a * pow(double($b)/$a, double($i)/($n-1))}]]
+    }
+    return $l
+}
+
+proc char::drive {cell} {
+    if {[regexp {_(\d+)$} $cell -> d]} { return $d }
+    return 1
+}
+
+proc char::slews {} { variable SLEW_MIN; variable SLEW_MAX; variable N; return [geom $SLEW_MIN $SLEW_MAX $N] }
+proc char::loads {cell} {
+    variable LOAD_MIN; variable LOAD_MAX_X1; variable N
+    return [geom $LOAD_MIN [expr {$LOAD_MAX_X1 * [drive $cell]}] $N]
+}
+
+# Everything known about cell CELL (short name, e.g. inv_1) from the repository and the
+# per-cell QA build folder; WORK is a scratch folder for the model's test bench.
+# Raises an error naming the missing file.
+proc char::cellinfo {cell {work ""}} {
+    set name zv7t__$cell
+    set cdir [file join $::ZV_ROOT cells $cell]
+    set bdir [file join $::ZV_ROOT build qa cells_$cell]
+    set mag [file join $cdir $name.mag]
+    set sch [file join $bdir $name.sch.spice]
+    set rc [file join $bdir $name.rc.spice]
+    set v [file join $cdir $name.v]
+    if {![file isdirectory $cdir]} { error "cell $cell: no folder $cdir" }
+    foreach {f what} [list $mag layout $sch "schematic netlist (made by zvqa check)" \
+                          $rc "extracted R+C netlist (made by zvqa check)" $v "Verilog model"] {
+        if {![file exists $f]} { error "cell $cell: $what $f missing" }
+        if {[file size $f] == 0} { error "cell $cell: $what $f is empty" }
+    }
+    set m [mag::read $mag]
+    lassign [dict get $m bbox] x1 y1 x2 y2
+    # FIXED_BBOX is in Magic internal units of 5 nm (magscale 1 2)
+    set w_nm [expr {($x2-$x1)*5}]; set h_nm [expr {($y2-$y1)*5}]
+    set area [expr {$w_nm*$h_nm/1.0e6}]
+    lassign [pininfo $sch $name] ins outs ports
+    if {[llength $ports] == 0} { error "cell $cell: $sch has no *.PININFO line" }
+    set rcs [slurp $rc]
+    if {![regexp -line "^\\.subckt $name (.*)$" $rcs -> rcports]} {
+        error "cell $cell: $rc has no '.subckt $name' line"
+    }
+    set rcports [string trim $rcports]
+    foreach p $ports {
+        if {$p ni $rcports} { error "cell $cell: port $p of the schematic missing from '.subckt $name' in $rc" }
+    }
+    set ndev [llength [regexp -all -inline -line {^X\S*} $rcs]]
+    set d [dict create cell $cell name $name area $area width [expr {$w_nm/1000.0}] \
+        ins $ins outs $outs ports $ports rc $rc rcports $rcports ndev $ndev bdir $bdir]
+    if {[llength $outs]} {
+        # the model runs in the caller's own work folder (parallel runs never share one)
+        set tmp [expr {$work ne "" ? $work : [file join $::ZV_ROOT build char model_${cell}_[pid]]}]
+        file mkdir $tmp
+        set tt [model_truth [dict create name $name v $v] $tmp $ins $outs]
+        dict set d truth $tt
+    }
+    return $d
+}
+
+# kind: physical (no signal pins), tie (outputs, no inputs), comb (inputs and one output)
+proc char::kind {ci} {
+    if {[llength [dict get $ci outs]] == 0} { return physical }
+    if {[llength [dict get $ci ins]] == 0} { return tie }
+    if {[llength [dict get $ci outs]] != 1} {
+        error "cell [dict get $ci cell]: [llength [dict get $ci outs]] outputs; the characterizer handles one"
+    }
+    return comb
+}
+
+# output bit for input vector i (bit k of i is input k, as model_truth enumerates)
+proc char::outbit {ci i} { return [lindex [dict get $ci truth] $i 0] }
+
+# Liberty function of the single output from the truth table
+proc char::function {ci} {
+    set ins [dict get $ci ins]
+    set n [llength $ins]
+    set tt [dict get $ci truth]
+    if {$n == 0} { return [lindex $tt 0 0] }
+    # a single literal?
+    foreach p $ins {
+        set k [lsearch $ins $p]
+        set pos 1; set neg 1
+        for {set i 0} {$i < (1<<$n)} {incr i} {
+            set b [expr {($i >> $k) & 1}]
+            if {[outbit $ci $i] != $b} { set pos 0 }
+            if {[outbit $ci $i] != !$b} { set neg 0 }
+        }
+        if {$pos} { return "($p)" }
+        if {$neg} { return "(!$p)" }
+    }
+    set terms {}
+    for {set i 0} {$i < (1<<$n)} {incr i} {
+        if {[outbit $ci $i] ne "1"} continue
+        lappend terms "([when_of $ins $i])"
+    }
+    if {[llength $terms] == 0} { return "0" }
+    return "([join $terms { | }])"
+}
+
+# Liberty boolean of the input state i: "A&!B"
+proc char::when_of {ins i} {
+    set l {}
+    set k 0
+    foreach p $ins {
+        lappend l [expr {(($i >> $k) & 1) ? $p : "!$p"}]
+        incr k
+    }
+    return [join $l &]
+}
+
+# timing arcs of a one-output cell: for every input, the first state of the other inputs in
+# which the input toggles the output. Returns {pin sense sidestate} where sidestate is the
+# input vector with the pin at 0.
+proc char::arcs {ci} {
+    set ins [dict get $ci ins]
+    set n [llength $ins]
+    set arcs {}
+    set k 0
+    foreach p $ins {
+        set found 0
+        for {set i 0} {$i < (1<<$n)} {incr i} {
+            if {($i >> $k) & 1} continue
+            set o0 [outbit $ci $i]; set o1 [outbit $ci [expr {$i | (1<<$k)}]]
+            if {$o0 eq $o1} continue
+            set sense [expr {$o1 eq "1" ? "positive_unate" : "negative_unate"}]
+            # the other states must agree on the sense, else the arc is non-unate
+            for {set j 0} {$j < (1<<$n)} {incr j} {
+                if {($j >> $k) & 1} continue
+                set a [outbit $ci $j]; set b [outbit $ci [expr {$j | (1<<$k)}]]
+                if {$a ne $b && ($b eq "1") != ($o1 eq "1")} {
+                    error "cell [dict get $ci cell]: pin $p is non-unate; the characterizer handles unate arcs only"
+                }
+            }
+            lappend arcs [list $p $sense $i]
+            set found 1
+            break
+        }
+        if {!$found} { error "cell [dict get $ci cell]: input $p never changes the output" }
+        incr k
+    }
+    return $arcs
+}
+
+# --- Liberty, read back ----------------------------------------------------------------------
+# A small Liberty parser: text -> group {type args attrs groups}; attrs a list of
+# {name value} (simple attribute) or {name {arg ...}} (complex attribute, e.g. values).
+proc char::lib_tokens {s} {
+    # drop comments and line continuations
+    set out ""
+    set i 0
+    while {[set j [string first "/*" $s $i]] >= 0} {
+        append out [string range $s $i [expr {$j-1}]]
+        set k [string first "*/" $s [expr {$j+2}]]
+        if {$k < 0} { error "unterminated comment" }
+        set i [expr {$k+2}]
+    }
+    append out [string range $s $i end]
+    set out [string map [list "\\\n" " " "\\\r\n" " "] $out]
+    return [regexp -all -inline {"[^"]*"|[{}();:,]|[^\s{}();:,"]+} $out]
+}
+proc char::unq {t} { if {[string index $t 0] eq "\""} { return [string range $t 1 end-1] }; return $t }
+proc char::lib_group {toks iv} {
+    upvar $iv i
+    # at: type ( args ) then the group body
+    set type [lindex $toks $i]; incr i
+    if {[lindex $toks $i] ne "("} { error "expected ( after $type" }
+    incr i
+    set args {}
+    while {[lindex $toks $i] ne ")"} {
+        if {$i >= [llength $toks]} { error "unterminated ( after $type" }
+        if {[lindex $toks $i] ne ","} { lappend args [unq [lindex $toks $i]] }
+        incr i
+    }
+    incr i
+    if {[lindex $toks $i] ne "\{"} { error "expected \{ after $type ($args)" }
+    incr i
+    set attrs {}; set groups {}
+    while {1} {
+        if {$i >= [llength $toks]} { error "unterminated group $type ($args)" }
+        set t [lindex $toks $i]
+        if {$t eq "\}"} { incr i; break }
+        set nx [lindex $toks $i+1]
+        if {$nx eq ":"} {
+            lappend attrs [list $t [unq [lindex $toks $i+2]]]
+            incr i 3
+            if {[lindex $toks $i] eq ";"} { incr i }
+        } elseif {$nx eq "("} {
+            # complex attribute or group: find the matching ) then look at what follows
+            set j [expr {$i+2}]
+            set cargs {}
+            while {[lindex $toks $j] ne ")"} {
+                if {$j >= [llength $toks]} { error "unterminated ( after $t" }
+                if {[lindex $toks $j] ne ","} { lappend cargs [unq [lindex $toks $j]] }
+                incr j
+            }
+            if {[lindex $toks $j+1] eq "\{"} {
+                lappend groups [lib_group $toks i]
+            } else {
+                lappend attrs [list $t $cargs]
+                set i [expr {$j+1}]
+                if {[lindex $toks $i] eq ";"} { incr i }
+            }
+        } else {
+            error "unexpected '$t' in group $type ($args)"
+        }
+    }
+    return [list $type $args $attrs $groups]
+}
+proc char::lib_parse {s} {
+    set toks [lib_tokens $s]
+    set i 0
+    return [lib_group $toks i]
+}
+proc char::gattr {g name {default ""}} {
+    foreach a [lindex $g 2] { if {[lindex $a 0] eq $name} { return [lindex $a 1] } }
+    return $default
+}
+proc char::gchildren {g type} {
+    return [lmap c [lindex $g 3] { if {[lindex $c 0] ne $type} continue; set c }]
+}
+# the text of cell NAME's group in a (large) Liberty text, found by brace matching
+proc char::cell_text {s name} {
+    set a [string first "cell (\"$name\")" $s]
+    if {$a < 0} { set a [string first "cell(\"$name\")" $s] }
+    if {$a < 0} { return "" }
+    set i [string first "\{" $s $a]
+    set depth 0
+    set n [string length $s]
+    while {$i < $n} {
+        set o [string first "\{" $s $i]; set c [string first "\}" $s $i]
+        if {$c < 0} { return "" }
+        if {$o >= 0 && $o < $c} { incr depth; set i [expr {$o+1}] } else {
+            incr depth -1; set i [expr {$c+1}]
+            if {$depth == 0} { return [string range $s $a $c] }
+        }
+    }
+    return ""
+}
+# a cell group -> dict {area .. cell_leakage_power .. leakage {when value ...}
+#   pins {pin {capacitance .. direction .. function ..}} tables {"OUT REL TABLE" {idx1 idx2 rows}}}
+proc char::cell_dict {g} {
+    set d [dict create tables {} leakage {} pins {}]
+    foreach k {area cell_leakage_power} { dict set d $k [gattr $g $k] }
+    foreach lp [gchildren $g leakage_power] {
+        dict lappend d leakage [gattr $lp when] [gattr $lp value]
+    }
+    foreach p [gchildren $g pin] {
+        set pin [lindex $p 1 0]
+        set pd [dict create]
+        foreach k {capacitance rise_capacitance fall_capacitance direction function} { dict set pd $k [gattr $p $k] }
+        dict set d pins $pin $pd
+        foreach grp [concat [gchildren $p timing] [gchildren $p internal_power]] {
+            set rel [gattr $grp related_pin]
+            foreach t [lindex $grp 3] {
+                set i1 [lmap x [split [lindex [gattr $t index_1] 0] ,] {string trim $x}]
+                set i2 [lmap x [split [lindex [gattr $t index_2] 0] ,] {string trim $x}]
+                set rows [lmap r [gattr $t values] {lmap x [split $r ,] {string trim $x}}]
+                if {[llength $rows] != [llength $i1] || [llength [lindex $rows 0]] != [llength $i2]} {
+                    error "cell [lindex $g 1 0] pin $pin [lindex $t 0]: table is [llength $rows]x[llength [lindex $rows 0]], index [llength $i1]x[llength $i2]"
+                }
+                dict set d tables "$pin $rel [lindex $t 0]" [list $i1 $i2 $rows]
+            }
+        }
+    }
+    return $d
+}
+# our Liberty file -> dict cell -> cell_dict
+proc char::read_liberty {path} {
+    if {![file exists $path]} { error "$path: Liberty file not found" }
+    if {[catch {lib_parse [slurp $path]} g]} { error "$path: $g" }
+    if {[lindex $g 0] ne "library"} { error "$path: not a Liberty library" }
+    set lib [dict create]
+    foreach c [gchildren $g cell] {
+        if {[catch {cell_dict $c} cd]} { error "$path: $cd" }
+        dict set lib [lindex $c 1 0] $cd
+    }
+    if {[dict size $lib] == 0} { error "$path: no cell groups" }
+    return $lib
+}
+# one cell of a large Liberty (the kit's), without parsing the whole file
+proc char::read_lib_cell {path name} {
+    if {![file exists $path]} { error "$path: Liberty file not found" }
+    set t [cell_text [slurp $path] $name]
+    if {$t eq ""} { error "$path: no cell $name" }
+    if {[catch {lib_parse $t} g]} { error "$path: cell $name: $g" }
+    return [cell_dict $g]
+}
+
+# bilinear interpolation in a table {idx1 idx2 rows} at (x along index_1, y along index_2);
+# outside the grid it extrapolates from the outermost cell, as STA tools do
+proc char::bilinear {tab x y} {
+    lassign $tab i1 i2 rows
+    set a [seg $i1 $x]; set b [seg $i2 $y]
+    set x0 [lindex $i1 $a]; set x1 [lindex $i1 $a+1]
+    set y0 [lindex $i2 $b]; set y1 [lindex $i2 $b+1]
+    set u [expr {($x - $x0) / double($x1 - $x0)}]
+    set v [expr {($y - $y0) / double($y1 - $y0)}]
+    set f00 [lindex $rows $a $b];   set f01 [lindex $rows $a $b+1]
+    set f10 [lindex $rows $a+1 $b]; set f11 [lindex $rows $a+1 $b+1]
+    return [expr {(1-$u)*(1-$v)*$f00 + (1-$u)*$v*$f01 + $u*(1-$v)*$f10 + $u*$v*$f11}]
+}
+proc char::seg {idx x} {
+    set n [llength $idx]
+    for {set i 0} {$i < $n-2} {incr i} {
+        if {$x < [lindex $idx $i+1]} { return $i }
+    }
+    return [expr {$n-2}]
+}
+
+# write a file atomically: never leaves a half-written file under the final name
+proc char::write_atomic {path s} {
+    file mkdir [file dirname $path]
+    set f [open $path.tmp w]
+    puts -nonewline $f $s
+    close $f
+    file rename -force $path.tmp $path
+}
+
+# run ngspice on DECK in its folder (with the PDK's spinit as .spiceinit); return its output
+proc char::ngspice {deck} {
+    set dir [file dirname $deck]
+    set spinit [file join $::TECH ngspice spinit]
+    if {![file exists $spinit]} { error "$spinit missing (PDK_ROOT=$::PDK_ROOT)" }
+    file copy -force $spinit [file join $dir .spiceinit]
+    lassign [run sh -c "cd '$dir' && ngspice -b '[file tail $deck]'"] rc out
+    spit [file rootname $deck].log $out
+    if {$rc} { error "ngspice failed on $deck (exit $rc, see [file rootname $deck].log)" }
+    return $out
+}
+
+# values printed by ngspice: "name = value" lines (meas results and print), lower-case names
+proc char::spice_values {out} {
+    set d [dict create]
+    foreach {all k v} [regexp -all -inline -line {^([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)} $out] {
+        dict set d $k $v
+    }
+    return $d
+}
+
+# One instance of a one-output cell for arc ARC = {pin sense sidestate}, named ID, with its own
+# supply source vdID (VPWR and VPB), input source viID and load clID at output node oID.
+# The input rises at T0 and falls at T0+TWIN: a linear ramp whose 20-80 % time is SLEW (ns).
+# Returns {netlist-text measure-lines}: delays dl1/dl2 (50 %-50 %), transitions tr1/tr2
+# (20-80 %), supply charge q1/q2 over each edge's window, output v1/v2 at each window's end.
+# the .control lines that run the transient of a characterization deck
+proc char::tran_lines {} {
+    variable TSTEP; variable TMAX; variable SPICE_OPTIONS; variable T0; variable TWIN
+    return "$SPICE_OPTIONS\n[format "tran %gn %gn 0 %gn" $TSTEP [expr {$T0 + 2*$TWIN}] $TMAX]\n"
+}
+
+proc char::instance {ci arc id slew load vdd} {
+    variable T0; variable TWIN; variable SLEW_LO; variable SLEW_HI; variable DELAY_TH
+    lassign $arc pin sense side
+    set name [dict get $ci name]
+    set ins [dict get $ci ins]; set out [lindex [dict get $ci outs] 0]
+    set t1 $T0; set t2 [expr {$T0 + $TWIN}]; set tend [expr {$T0 + 2*$TWIN}]
+    set ramp [expr {$slew / ($SLEW_HI - $SLEW_LO)}]
+    set map [dict create VPWR vd$id VPB vd$id VGND 0 VNB 0 $out o$id $pin i$id]
+    set q 0
+    foreach p $ins {
+        if {$p ne $pin} { dict set map $p [expr {(($side >> $q) & 1) ? "vd$id" : "0"}] }
+        incr q
+    }
+    set d "Vd$id vd$id 0 $vdd\n"
+    append d [format "Vi%s i%s 0 PWL(0 0 %.6gn 0 %.6gn %s %.6gn %s %.6gn 0)\n" $id $id \
+        $t1 [expr {$t1+$ramp}] $vdd $t2 $vdd [expr {$t2+$ramp}]]
+    append d "X$id [lmap p [dict get $ci rcports] {dict get $map $p}] $name\n"
+    append d "Cl$id o$id 0 ${load}p\n"
+    set oe1 [expr {$sense eq "positive_unate" ? "rise" : "fall"}]
+    set oe2 [expr {$oe1 eq "rise" ? "fall" : "rise"}]
+    set vm [expr {$DELAY_TH*$vdd}]; set vl [expr {$SLEW_LO*$vdd}]; set vh [expr {$SLEW_HI*$vdd}]
+    set meas {}
+    foreach {e ie oe} [list 1 rise $oe1 2 fall $oe2] {
+        lappend meas "meas tran dl${e}_$id trig v(i$id) val=$vm $ie=1 targ v(o$id) val=$vm $oe=1"
+        if {$oe eq "rise"} {
+            lappend meas "meas tran tr${e}_$id trig v(o$id) val=$vl rise=1 targ v(o$id) val=$vh rise=1"
+        } else {
+            lappend meas "meas tran tr${e}_$id trig v(o$id) val=$vh fall=1 targ v(o$id) val=$vl fall=1"
+        }
+    }
+    lappend meas [format "meas tran q1_%s integ i(vd%s) from=%.6gn to=%.6gn" $id $id $t1 $t2]
+    lappend meas [format "meas tran q2_%s integ i(vd%s) from=%.6gn to=%.6gn" $id $id $t2 $tend]
+    lappend meas [format "meas tran v1_%s find v(o%s) at=%.6gn" $id $id [expr {$t2 - 0.001}]]
+    lappend meas [format "meas tran v2_%s find v(o%s) at=%.6gn" $id $id [expr {$tend - 0.001}]]
+    return [list $d $meas]
+}

@@ -1,0 +1,95 @@
+#!/usr/bin/env tclsh
+# Re-simulation check: for every cell with timing in LIB, its first arc is simulated afresh on
+# the extracted R+C netlist at an input slew and a load that lie between grid points, and the
+# measured cell_rise, cell_fall, rise_transition and fall_transition must each lie within
+# TOL of the Liberty's value there (bilinear interpolation, kit/char/common.tcl).
+#   usage: tclsh kit/char/resim.tcl CORNER LIB CELL...
+# Prints one line per cell: PASS|FAIL zv7t__<cell> resim <corner> <detail>.
+# One ngspice process per call (models loaded once), every cell an instance in one circuit.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+namespace eval char {
+    variable RESIM_TOL 0.10
+    # the point: geometric middle of slew cell (3,4) and of load cell (2,3) of the grid
+    variable RESIM_CELL {3 2}
+}
+
+proc char::resim {corner libf cells} {
+    variable RESIM_TOL; variable RESIM_CELL; variable TSTEP; variable T0; variable TWIN
+    set cn [corner $corner]
+    set vdd [dict get $cn vdd]
+    set lib [read_liberty $libf]
+    set rdir [file join $::ZV_ROOT build char resim [file rootname [file tail $libf]]]
+    file mkdir $rdir
+    set d "* zv7t re-simulation check [dict get $cn name] against $libf (kit/char/resim.tcl)\n"
+    append d ".lib [file join $::TECH combined sky130.lib.spice] [dict get $cn process]\n"
+    append d ".temp [dict get $cn temp]\n"
+    set meas {}
+    set todo {}
+    foreach cell $cells {
+        set ci [cellinfo $cell [file join $rdir $cell]]
+        if {[kind $ci] ne "comb"} continue
+        set name [dict get $ci name]
+        if {![dict exists $lib $name]} { lappend todo [list $cell missing]; continue }
+        set arc [lindex [arcs $ci] 0]
+        lassign $RESIM_CELL si li
+        set sl [slews]; set ld [loads $cell]
+        set slew [num [expr {sqrt([lindex $sl $si]*[lindex $sl $si+1])}]]
+        set load [num [expr {sqrt([lindex $ld $li]*[lindex $ld $li+1])}]]
+        append d ".include [dict get $ci rc]\n"
+        lassign [instance $ci $arc r_$cell $slew $load $vdd] net m
+        append d $net
+        lappend meas {*}$m
+        lappend todo [list $cell $ci $arc $slew $load]
+    }
+    append d ".control\nset noaskquit\nset num_threads=1\n"
+    append d [tran_lines]
+    append d [join $meas "\n"]\n.endc\n.end\n
+    set vals {}
+    if {[llength $meas]} {
+        set deck [file join $rdir resim.spice]
+        spit $deck $d
+        set vals [spice_values [ngspice $deck]]
+    }
+    set out {}
+    foreach t $todo {
+        lassign $t cell ci arc slew load
+        set name zv7t__$cell
+        if {$ci eq "missing"} { lappend out "FAIL $name resim $corner: no cell $name in $libf"; continue }
+        lassign $arc pin sense
+        set outp [lindex [dict get $ci outs] 0]
+        set rise_e [expr {$sense eq "positive_unate" ? 1 : 2}]
+        set fall_e [expr {3 - $rise_e}]
+        set errs {}; set info {}
+        set worst 0.0
+        foreach {tn key} [list cell_rise dl${rise_e} cell_fall dl${fall_e} rise_transition tr${rise_e} fall_transition tr${fall_e}] {
+            set tk "$outp $pin $tn"
+            if {![dict exists $lib $name tables $tk]} { lappend errs "no $tn table for $pin->$outp"; continue }
+            set want [bilinear [dict get $lib $name tables $tk] $slew $load]
+            set mk ${key}_r_[string tolower $cell]
+            if {![dict exists $vals $mk]} { lappend errs "$tn not measured (see $rdir/resim.log)"; continue }
+            set got [expr {[dict get $vals $mk]*1e9}]
+            set err [expr {($got - $want)/$want}]
+            set worst [expr {max($worst, abs($err))}]
+            set txt [format "%s sim %.4f lib %.4f ns (%+.1f%%)" $tn $got $want [expr {100*$err}]]
+            lappend info $txt
+            if {abs($err) > $RESIM_TOL} { lappend errs $txt }
+        }
+        set where "$corner arc $pin->$outp at slew $slew ns, load $load pF"
+        if {[llength $errs]} {
+            lappend out "FAIL $name resim $where: outside [expr {round(100*$RESIM_TOL)}]%: [join $errs {; }]"
+        } else {
+            lappend out [format "PASS %s resim %s: worst %.1f%% (tol %d%%): %s" $name $where [expr {100*$worst}] [expr {round(100*$RESIM_TOL)}] [join $info {; }]]
+        }
+    }
+    return $out
+}
+
+if {[info script] eq $argv0} {
+    if {[llength $argv] < 3} { puts stderr "usage: tclsh kit/char/resim.tcl CORNER LIB CELL..."; exit 2 }
+    if {[catch {char::resim [lindex $argv 0] [lindex $argv 1] [lrange $argv 2 end]} r]} {
+        puts "ERROR resim [lindex $argv 0] [lindex $argv 1]: $r"
+        exit 1
+    }
+    puts [join $r "\n"]
+}

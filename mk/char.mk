@@ -1,0 +1,66 @@
+# Milestone 1c: characterization (kit/char), Liberty at three corners, checks on them.
+#   one ngspice process per cell and corner (run with make -j), then one Liberty per corner.
+#   lib equality:  the committed lib/zv7t__<corner>.lib must be byte-equal to the regenerated one
+#   resim:         a fresh simulation off the grid agrees with the committed Liberty within 10 %
+#   sta:           OpenSTA / OpenROAD read every Liberty with the LEF, no warnings, one path report
+#   make update-lib copies the regenerated Liberty files into lib/.
+CHAR_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+CHAR_SRC := kit/char/common.tcl kit/zvqa.tcl kit/mag.tcl
+CHAR_LIBS := $(CHAR_CORNERS:%=$(B)/lib/zv7t__%.lib)
+CHAR_RESULTS := $(CHAR_CORNERS:%=$(B)/char/libeq_%.txt) $(CHAR_CORNERS:%=$(B)/char/resim_%.txt) $(B)/char/sta.txt
+RESULTS += $(CHAR_RESULTS)
+TEST_RESULTS += $(B)/faults/lib_halved_delay.txt
+
+.PHONY: char update-lib compare-hd
+
+# one target per cell and corner: the cell's Liberty group
+define CHAR_CELL_RULE
+$(B)/char/$(1)/zv7t__$(2).frag: $(B)/check/zv7t__$(2).txt kit/char/char.tcl $(CHAR_SRC)
+	@mkdir -p $$(@D)
+	tclsh kit/char/char.tcl $(2) $(1) $$@
+endef
+$(foreach k,$(CHAR_CORNERS),$(foreach c,$(CELLS),$(eval $(call CHAR_CELL_RULE,$(k),$(c)))))
+
+# one Liberty per corner, cells in the order of CELLS
+define CHAR_LIB_RULE
+$(B)/lib/zv7t__$(1).lib: $(foreach c,$(CELLS),$(B)/char/$(1)/zv7t__$(c).frag) kit/char/liberty.tcl $(CHAR_SRC)
+	@mkdir -p $$(@D)
+	tclsh kit/char/liberty.tcl $(1) $$@ $(foreach c,$(CELLS),$(B)/char/$(1)/zv7t__$(c).frag)
+$(B)/char/libeq_$(1).txt: $(B)/lib/zv7t__$(1).lib lib/zv7t__$(1).lib
+	@if [ ! -f lib/zv7t__$(1).lib ]; then \
+	   echo "FAIL zv7t__$(1) lib_equal lib/zv7t__$(1).lib missing (run make update-lib and review)" > $$@; \
+	 elif cmp -s $$< lib/zv7t__$(1).lib; then \
+	   echo "PASS zv7t__$(1) lib_equal lib/zv7t__$(1).lib is byte-equal to the regenerated $$< (numbers with 4 significant digits)" > $$@; \
+	 else \
+	   echo "FAIL zv7t__$(1) lib_equal lib/zv7t__$(1).lib differs from the regenerated $$<: $$$$(cmp $$< lib/zv7t__$(1).lib | head -1) (run make update-lib and review)" > $$@; \
+	 fi; cat $$@
+$(B)/char/resim_$(1).txt: lib/zv7t__$(1).lib kit/char/resim.tcl $(CHAR_SRC) $(CHECKS)
+	@mkdir -p $$(@D)
+	-tclsh kit/char/resim.tcl $(1) lib/zv7t__$(1).lib $(CELLS) > $$@.tmp 2>&1; mv $$@.tmp $$@; cat $$@
+endef
+$(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_LIB_RULE,$(k))))
+
+# lib/*.lib as a prerequisite: a missing committed file is reported by libeq, not by make
+lib/zv7t__%.lib:
+	@echo "note: lib/zv7t__$*.lib missing; run make update-lib"
+
+char: $(CHAR_LIBS)
+update-lib: $(CHAR_LIBS)
+	@mkdir -p lib
+	for k in $(CHAR_CORNERS); do cp $(B)/lib/zv7t__$$k.lib lib/; done
+
+# OpenSTA and OpenROAD read every committed Liberty with the LEF and time a small netlist
+$(B)/char/sta.txt: $(CHAR_CORNERS:%=lib/zv7t__%.lib) lef/zv7t.lef kit/char/sta.tcl kit/char/sta_run.tcl tests/cases/sta/zv7t_chain.v
+	@mkdir -p $(B)/char/sta
+	-tclsh kit/char/sta.tcl $(B)/char/sta $(CHAR_CORNERS) > $@.tmp 2>&1; mv $@.tmp $@; cat $@
+
+# planted fault: a copy of the tt Liberty with inv_1's cell_rise table halved must fail resim
+$(B)/faults/lib_halved_delay.txt: tests/char_fault.tcl lib/zv7t__tt_025C_1v80.lib kit/char/resim.tcl $(CHAR_SRC) $(CHECKS)
+	@mkdir -p $(B)/faults
+	-tclsh tests/char_fault.tcl > $@.tmp 2>&1; mv $@.tmp $@; cat $@
+
+# comparison with sky130_fd_sc_hd (the kit's Liberty read at run time)
+reports: reports/compare_hd.md
+compare-hd: reports/compare_hd.md
+reports/compare_hd.md: lib/zv7t__tt_025C_1v80.lib kit/char/compare_hd.tcl kit/char/common.tcl $(B)/setup.ok
+	tclsh kit/char/compare_hd.tcl $@ reports/compare_hd_delay.png lib/zv7t__tt_025C_1v80.lib
