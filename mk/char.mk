@@ -9,7 +9,7 @@ CHAR_SRC := kit/char/common.tcl kit/zvqa.tcl kit/mag.tcl
 CHAR_LIBS := $(CHAR_CORNERS:%=$(B)/lib/zv7t__%.lib)
 CHAR_RESULTS := $(CHAR_CORNERS:%=$(B)/char/libeq_%.txt) $(CHAR_CORNERS:%=$(B)/char/resim_%.txt) $(B)/char/sta.txt
 RESULTS += $(CHAR_RESULTS)
-TEST_RESULTS += $(B)/faults/lib_halved_delay.txt
+TEST_RESULTS += $(B)/faults/lib_halved_delay.txt $(B)/tests_char.txt
 
 .PHONY: char update-lib compare-hd
 
@@ -58,6 +58,10 @@ $(B)/char/sta.txt: $(CHAR_CORNERS:%=lib/zv7t__%.lib) lef/zv7t.lef kit/char/sta.t
 $(B)/faults/lib_halved_delay.txt: tests/char_fault.tcl lib/zv7t__tt_025C_1v80.lib kit/char/resim.tcl $(CHAR_SRC) $(CHECKS)
 	@mkdir -p $(B)/faults
 	-tclsh tests/char_fault.tcl > $@.tmp 2>&1; mv $@.tmp $@; cat $@
+
+# the characterizer's own tests on bad input (clear errors, nothing half-written)
+$(B)/tests_char.txt: tests/char_errors.tcl kit/char/char.tcl kit/char/liberty.tcl $(CHAR_SRC) $(B)/char/tt_025C_1v80/zv7t__inv_1.frag $(B)/check/zv7t__inv_1.txt
+	tclsh tests/char_errors.tcl > $@.tmp 2>&1; mv $@.tmp $@; cat $@
 
 # comparison with sky130_fd_sc_hd (the kit's Liberty read at run time)
 reports: reports/compare_hd.md

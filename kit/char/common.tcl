@@ -92,7 +92,9 @@ proc char::loads {cell} {
 proc char::cellinfo {cell {work ""}} {
     set name zv7t__$cell
     set cdir [file join $::ZV_ROOT cells $cell]
-    set bdir [file join $::ZV_ROOT build qa cells_$cell]
+    # the QA build folder holding the netlists (ZV_CHAR_QA points elsewhere, for the kit's tests)
+    set qa [expr {[info exists ::env(ZV_CHAR_QA)] ? $::env(ZV_CHAR_QA) : [file join $::ZV_ROOT build qa]}]
+    set bdir [file join $qa cells_$cell]
     set mag [file join $cdir $name.mag]
     set sch [file join $bdir $name.sch.spice]
     set rc [file join $bdir $name.rc.spice]

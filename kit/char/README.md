@@ -1,0 +1,89 @@
+# kit/char: the zv7t characterizer
+
+Our own Tcl, driving ngspice-45 on the **Magic R+C-extracted netlist** of each cell
+(`build/qa/cells_<c>/zv7t__<c>.rc.spice`, written by `zvqa check`), never the schematic.
+Make rules: `mk/char.mk`. Output: `lib/zv7t__tt_025C_1v80.lib`, `lib/zv7t__ss_100C_1v60.lib`,
+`lib/zv7t__ff_n40C_1v95.lib`.
+
+| file | what |
+|---|---|
+| `common.tcl` | corners, NLDM grid, cell facts, number format, the instance + measurements of one grid point, a Liberty parser, bilinear interpolation |
+| `char.tcl CELL CORNER OUT` | one cell at one corner: one ngspice process, writes the cell's Liberty group |
+| `liberty.tcl CORNER OUT FRAG...` | header + cell groups -> one Liberty (written to .tmp, renamed) |
+| `resim.tcl CORNER LIB CELL...` | re-simulation check against a Liberty |
+| `sta.tcl`, `sta_run.tcl` | OpenROAD / OpenSTA read every Liberty (with the tech LEF and lef/zv7t.lef) and time `tests/cases/sta/zv7t_chain.v` |
+| `compare_hd.tcl` | `reports/compare_hd.md` and `reports/compare_hd_delay.png` against sky130_fd_sc_hd |
+
+## Where the facts come from (nothing retyped)
+- Cell list: `CELLS` of the Makefile. Area: width x height of the `.mag` FIXED_BBOX (kit/mag.tcl).
+- Pins and directions: the `*.PININFO` line of the xschem netlist; supply pins present (the tap
+  has VPWR/VGND only) decide the pg_pins. Subckt port order: the `.subckt` line of the rc netlist.
+- Function, unateness and the sensitizing state of side inputs: the Verilog model, run in
+  iverilog (`model_truth` of kit/zvqa.tcl).
+- Corners (`char::CORNERS` in common.tcl): tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V, named
+  as the kit's files. template/zv7t.tcl's CORNERS are the extsim corners (tt 27 C) and stay as they are.
+
+## Method
+- **Grid** 7 x 7: input slews 0.01 .. 1.5 ns and loads 0.0005 .. 0.2 x drive pF (drive = the `_N`
+  of the name), both geometric series, rounded to 4 significant digits *before* simulation so the
+  index printed is the point simulated.
+- **One ngspice process per cell and corner** (models loaded once). Every grid point is its own
+  instance of the cell in one circuit, with its own supply source (VPWR and VPB), input source and
+  load; one `tran` measures all 49 points and both edges (input rises at 0.2 ns, falls 25 ns later).
+  `op` before it gives the leakage of every input state from one instance per state.
+  `set num_threads=1`: parallelism comes from make, one target per cell and corner.
+- **Input**: linear ramp, 20-80 % time = slew (`slew_derate_from_library 1`).
+  **Delay** 50 % in to 50 % out; **transition** 20-80 % of the output.
+- **Settling**: each output must be within 1 % of its rail at the end of its 25 ns window, else the
+  run stops with an error naming the grid point (the window is long enough for ss with the largest
+  load and slowest slew).
+- **Accuracy of the transient**: `reltol=1e-5 trtol=1`, maximum step 20 ps. On inv_1 (tt) every
+  table entry lies within 2.2 % of a run with a 1 ps maximum step (worst: a 4 ps delay) at a
+  twelfth of its run time; the default-tolerance 20 ps run was off by up to 31 % on transitions.
+- **Internal energy** (pJ, `rise_power`/`fall_power`): energy drawn from VPWR+VPB over the edge's
+  window, less the leakage of the state after the edge over the window, less 1/2 C V^2 of the load
+  (the switching energy a power tool adds per transition, as the kit's tables do). A falling output
+  therefore shows about -1/2 C V^2 plus short-circuit energy: negative, as in the kit.
+- **Pin capacitance**: the charge the input source delivers over the rising (falling) edge's
+  window, divided by VDD, at grid point (slew 0.1225 ns, load 0.01 pF x drive): rise_capacitance,
+  fall_capacitance; capacitance is their mean. Because the window covers the whole edge, this is
+  the total charge of the input (Miller included), so rise and fall come out almost equal.
+- **Leakage** (nW): `op` with `gmin=1e-15 abstol=1e-16` (the defaults, 1e-12 S across every
+  junction and 1 pA, are as large as an off transistor's current: with them inv_1 at A=0 showed 29 times
+  its leakage). One `leakage_power` with `when` per input state; `cell_leakage_power` is their
+  mean. Currents below 1 fA (ten times abstol) are written as 0: the tie cells have no DC path and
+  land there. Magic's extraction has no nwell-substrate diode, so the well's junction leakage is
+  not in any cell's number.
+- **Tie cells**: `function "1"` / `"0"`, no timing; the op also checks the output level.
+- **Tap and fill**: physical-only cells **present** in the Liberty with area, `cell_leakage_power 0`
+  and their pg_pins, no signal pins. OpenSTA and OpenROAD read them without a message, and a
+  netlist that instantiates taps or fills (as OpenROAD's write_verilog does after tapcell) links;
+  tests/cases/sta/zv7t_chain.v instantiates all four to prove it.
+- **Limits**: one-output, unate cells only (multi-output or non-unate cells stop with an error that
+  says so); for a multi-input cell the first sensitizing state of the side inputs is used and the
+  arc has no `when`.
+
+## Checks (mk/char.mk; one line each, `PASS|FAIL <name> <check> <detail>`)
+- `lib_equal` (per corner): `lib/zv7t__<corner>.lib` must be **byte-equal** (`cmp`) to the one
+  regenerated in build/lib. Every number is printed by one routine (`char::num`) with 4 significant
+  digits, fixed point, no exponent; cells in the Makefile's order, attributes in a fixed order.
+  Two characterizations from scratch on this machine gave byte-identical files. `make update-lib`
+  copies the regenerated files into lib/.
+- `resim` (per corner, per cell with timing): the first arc simulated afresh at slew 0.186 ns
+  (between grid points 4 and 5) and the load between grid points 3 and 4 (geometric middles);
+  cell_rise, cell_fall, rise_transition and fall_transition must each lie within 10 % of the
+  committed Liberty's bilinear interpolation. The error left is NLDM's own interpolation error.
+- `sta`: OpenROAD with the PDK's `sky130_fd_sc_hd__nom.tlef` and `lef/zv7t.lef` reads each
+  committed Liberty, links the chain netlist and reports max/min paths; plain `sta` reads all three
+  Liberty files. Any "Warning" or "Error" in the output fails.
+- `make test` adds the planted fault `lib_halved_delay` (a copy of the tt Liberty in
+  build/faults with inv_1's cell_rise halved must FAIL resim naming cell_rise, inv_2 still PASS)
+  and `tests/char_errors.tcl` (unknown cell, unknown corner, missing or wrong rc netlist, missing
+  cell group: clear errors, nothing half-written).
+
+## Wall time of the whole characterization (30 cell/corner targets + 3 Liberty files)
+Measured with `rm -rf build/char build/lib; time make char` after the per-cell checks, on this
+shared 8-core machine (other jobs running, load 3-4):
+- `make -j8 char`: 32-37 s (critical path: ss inv_4, about 30 s in one ngspice process).
+- `taskset -c 0,1 make -j2 char`: 81-96 s.
+- Whole `make test` from `rm -rf build`: 43 s with `-j8`, 4 min 24 s with `taskset -c 0,1 make -j2`.
