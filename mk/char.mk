@@ -12,6 +12,8 @@ RESULTS += $(CHAR_RESULTS)
 TEST_RESULTS += $(B)/faults/lib_halved_delay.txt $(B)/tests_char.txt
 
 .PHONY: char update-lib compare-hd
+# this file is included before the Makefile's own rules: keep `make` meaning `make all`
+.DEFAULT_GOAL := all
 
 # one target per cell and corner: the cell's Liberty group
 define CHAR_CELL_RULE
