@@ -481,14 +481,14 @@ library ("zv7t__ff_n40C_1v95") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.002168;
+            capacitance : 0.002170;
             direction : "input";
-            fall_capacitance : 0.002168;
+            fall_capacitance : 0.002170;
             max_transition : 1.500;
             related_bias_pin : "VPB VNB";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.002168;
+            rise_capacitance : 0.002171;
         }
         pin ("X") {
             direction : "output";
@@ -497,25 +497,25 @@ library ("zv7t__ff_n40C_1v95") {
                 fall_power ("power_7x7") {
                     index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
                     index_2("0.0005000, 0.001523, 0.004642, 0.01414, 0.04309, 0.1313, 0.4000");
-                    values("0.01731, 0.01551, 0.009877, -0.007866, -0.06274, -0.2304, -0.7412", \
-                        "0.01713, 0.01532, 0.009687, -0.008047, -0.06292, -0.2306, -0.7414", \
-                        "0.01695, 0.01512, 0.009467, -0.008255, -0.06310, -0.2307, -0.7416", \
-                        "0.01684, 0.01498, 0.009275, -0.008428, -0.06320, -0.2308, -0.7416", \
-                        "0.01720, 0.01526, 0.009453, -0.008302, -0.06302, -0.2306, -0.7414", \
-                        "0.01863, 0.01656, 0.01057, -0.007334, -0.06208, -0.2296, -0.7404", \
-                        "0.02260, 0.02033, 0.01400, -0.004207, -0.05912, -0.2267, -0.7375");
+                    values("0.01732, 0.01551, 0.009886, -0.007856, -0.06273, -0.2304, -0.7412", \
+                        "0.01714, 0.01533, 0.009698, -0.008036, -0.06291, -0.2306, -0.7414", \
+                        "0.01696, 0.01513, 0.009477, -0.008245, -0.06309, -0.2307, -0.7416", \
+                        "0.01685, 0.01499, 0.009285, -0.008418, -0.06319, -0.2308, -0.7416", \
+                        "0.01721, 0.01527, 0.009463, -0.008292, -0.06301, -0.2305, -0.7413", \
+                        "0.01864, 0.01657, 0.01058, -0.007325, -0.06207, -0.2296, -0.7404", \
+                        "0.02261, 0.02034, 0.01401, -0.004197, -0.05911, -0.2267, -0.7374");
                 }
                 related_pin : "A";
                 rise_power ("power_7x7") {
                     index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
                     index_2("0.0005000, 0.001523, 0.004642, 0.01414, 0.04309, 0.1313, 0.4000");
-                    values("0.01064, 0.01272, 0.01892, 0.03720, 0.09229, 0.2600, 0.7709", \
+                    values("0.01063, 0.01272, 0.01891, 0.03720, 0.09229, 0.2600, 0.7709", \
                         "0.01051, 0.01259, 0.01876, 0.03706, 0.09218, 0.2599, 0.7708", \
                         "0.01028, 0.01233, 0.01847, 0.03680, 0.09200, 0.2597, 0.7706", \
-                        "0.01011, 0.01212, 0.01820, 0.03652, 0.09180, 0.2596, 0.7705", \
+                        "0.01011, 0.01211, 0.01820, 0.03652, 0.09180, 0.2596, 0.7705", \
                         "0.01029, 0.01225, 0.01826, 0.03652, 0.09182, 0.2597, 0.7706", \
                         "0.01142, 0.01333, 0.01923, 0.03736, 0.09259, 0.2605, 0.7714", \
-                        "0.01520, 0.01699, 0.02270, 0.04051, 0.09546, 0.2633, 0.7742");
+                        "0.01519, 0.01699, 0.02270, 0.04051, 0.09546, 0.2633, 0.7742");
                 }
             }
             max_capacitance : 0.4000;
@@ -527,35 +527,35 @@ library ("zv7t__ff_n40C_1v95") {
                 cell_fall ("delay_7x7") {
                     index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
                     index_2("0.0005000, 0.001523, 0.004642, 0.01414, 0.04309, 0.1313, 0.4000");
-                    values("0.06408, 0.06821, 0.07779, 0.09886, 0.1499, 0.2960, 0.7395", \
-                        "0.06882, 0.07294, 0.08251, 0.1036, 0.1547, 0.3007, 0.7442", \
-                        "0.08078, 0.08488, 0.09443, 0.1155, 0.1666, 0.3127, 0.7562", \
-                        "0.1092, 0.1134, 0.1230, 0.1441, 0.1954, 0.3414, 0.7849", \
+                    values("0.06410, 0.06823, 0.07782, 0.09888, 0.1500, 0.2960, 0.7395", \
+                        "0.06884, 0.07296, 0.08253, 0.1036, 0.1547, 0.3007, 0.7442", \
+                        "0.08080, 0.08490, 0.09445, 0.1155, 0.1667, 0.3127, 0.7562", \
+                        "0.1093, 0.1134, 0.1230, 0.1442, 0.1954, 0.3414, 0.7850", \
                         "0.1594, 0.1644, 0.1760, 0.1994, 0.2521, 0.3982, 0.8416", \
-                        "0.2394, 0.2456, 0.2601, 0.2888, 0.3455, 0.4928, 0.9361", \
-                        "0.3773, 0.3849, 0.4026, 0.4386, 0.5048, 0.6542, 1.098");
+                        "0.2394, 0.2456, 0.2602, 0.2889, 0.3456, 0.4928, 0.9362", \
+                        "0.3774, 0.3849, 0.4027, 0.4387, 0.5048, 0.6543, 1.098");
                 }
                 cell_rise ("delay_7x7") {
                     index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
                     index_2("0.0005000, 0.001523, 0.004642, 0.01414, 0.04309, 0.1313, 0.4000");
-                    values("0.04388, 0.04915, 0.06343, 0.1036, 0.2239, 0.5898, 1.704", \
-                        "0.04800, 0.05325, 0.06749, 0.1077, 0.2280, 0.5939, 1.708", \
-                        "0.05738, 0.06258, 0.07676, 0.1170, 0.2375, 0.6035, 1.718", \
-                        "0.07105, 0.07650, 0.09096, 0.1314, 0.2520, 0.6181, 1.733", \
-                        "0.08365, 0.08995, 0.1053, 0.1460, 0.2668, 0.6329, 1.748", \
-                        "0.08351, 0.09151, 0.1099, 0.1519, 0.2723, 0.6387, 1.753", \
-                        "0.04236, 0.05263, 0.07640, 0.1250, 0.2456, 0.6113, 1.726");
+                    values("0.04389, 0.04915, 0.06344, 0.1036, 0.2239, 0.5898, 1.704", \
+                        "0.04800, 0.05326, 0.06749, 0.1077, 0.2280, 0.5939, 1.708", \
+                        "0.05738, 0.06259, 0.07677, 0.1170, 0.2375, 0.6035, 1.718", \
+                        "0.07106, 0.07651, 0.09098, 0.1314, 0.2520, 0.6181, 1.733", \
+                        "0.08367, 0.08997, 0.1053, 0.1460, 0.2668, 0.6330, 1.748", \
+                        "0.08355, 0.09155, 0.1099, 0.1519, 0.2724, 0.6387, 1.753", \
+                        "0.04241, 0.05266, 0.07645, 0.1251, 0.2457, 0.6114, 1.726");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
                     index_2("0.0005000, 0.001523, 0.004642, 0.01414, 0.04309, 0.1313, 0.4000");
-                    values("0.01501, 0.01782, 0.02520, 0.04567, 0.1078, 0.3065, 0.9202", \
-                        "0.01503, 0.01783, 0.02520, 0.04566, 0.1078, 0.3065, 0.9202", \
-                        "0.01509, 0.01785, 0.02525, 0.04568, 0.1078, 0.3065, 0.9202", \
-                        "0.01582, 0.01850, 0.02570, 0.04590, 0.1079, 0.3065, 0.9202", \
-                        "0.02130, 0.02441, 0.03164, 0.05041, 0.1101, 0.3067, 0.9202", \
-                        "0.02969, 0.03348, 0.04236, 0.06125, 0.1165, 0.3090, 0.9204", \
-                        "0.04181, 0.04613, 0.05706, 0.07924, 0.1310, 0.3129, 0.9220");
+                    values("0.01502, 0.01784, 0.02521, 0.04568, 0.1078, 0.3065, 0.9202", \
+                        "0.01503, 0.01784, 0.02520, 0.04567, 0.1078, 0.3065, 0.9202", \
+                        "0.01507, 0.01786, 0.02525, 0.04570, 0.1078, 0.3065, 0.9202", \
+                        "0.01584, 0.01849, 0.02569, 0.04590, 0.1079, 0.3065, 0.9202", \
+                        "0.02130, 0.02436, 0.03167, 0.05042, 0.1101, 0.3067, 0.9201", \
+                        "0.02966, 0.03349, 0.04237, 0.06126, 0.1165, 0.3090, 0.9204", \
+                        "0.04181, 0.04613, 0.05707, 0.07926, 0.1311, 0.3129, 0.9221");
                 }
                 related_pin : "A";
                 rise_transition ("delay_7x7") {
@@ -564,10 +564,10 @@ library ("zv7t__ff_n40C_1v95") {
                     values("0.01650, 0.02239, 0.04049, 0.09745, 0.2733, 0.8096, 2.443", \
                         "0.01648, 0.02236, 0.04051, 0.09744, 0.2733, 0.8095, 2.443", \
                         "0.01668, 0.02258, 0.04057, 0.09745, 0.2733, 0.8095, 2.443", \
-                        "0.01873, 0.02427, 0.04177, 0.09782, 0.2733, 0.8096, 2.443", \
-                        "0.02349, 0.02848, 0.04450, 0.09883, 0.2737, 0.8095, 2.443", \
-                        "0.03125, 0.03686, 0.05186, 0.1017, 0.2742, 0.8100, 2.443", \
-                        "0.04319, 0.05049, 0.06757, 0.1125, 0.2761, 0.8105, 2.443");
+                        "0.01873, 0.02427, 0.04177, 0.09782, 0.2734, 0.8096, 2.443", \
+                        "0.02349, 0.02848, 0.04449, 0.09883, 0.2737, 0.8095, 2.443", \
+                        "0.03126, 0.03687, 0.05187, 0.1017, 0.2742, 0.8100, 2.443", \
+                        "0.04322, 0.05047, 0.06757, 0.1125, 0.2761, 0.8104, 2.443");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";

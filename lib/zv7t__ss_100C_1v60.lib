@@ -454,7 +454,7 @@ library ("zv7t__ss_100C_1v60") {
             when : "!A";
         }
         leakage_power () {
-            value : 0.007451;
+            value : 0.007452;
             when : "A";
         }
         area : 5.474;
@@ -481,14 +481,14 @@ library ("zv7t__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.002088;
+            capacitance : 0.002090;
             direction : "input";
-            fall_capacitance : 0.002088;
+            fall_capacitance : 0.002091;
             max_transition : 1.500;
             related_bias_pin : "VPB VNB";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.002088;
+            rise_capacitance : 0.002090;
         }
         pin ("X") {
             direction : "output";
@@ -497,25 +497,25 @@ library ("zv7t__ss_100C_1v60") {
                 fall_power ("power_7x7") {
                     index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
                     index_2("0.0005000, 0.001523, 0.004642, 0.01414, 0.04309, 0.1313, 0.4000");
-                    values("0.01178, 0.01060, 0.006857, -0.005050, -0.04198, -0.1548, -0.4988", \
-                        "0.01170, 0.01052, 0.006785, -0.005116, -0.04205, -0.1549, -0.4988", \
-                        "0.01159, 0.01041, 0.006666, -0.005228, -0.04215, -0.1550, -0.4989", \
-                        "0.01146, 0.01026, 0.006503, -0.005384, -0.04228, -0.1551, -0.4991", \
-                        "0.01130, 0.01008, 0.006287, -0.005584, -0.04241, -0.1552, -0.4991", \
-                        "0.01127, 0.01002, 0.006177, -0.005714, -0.04249, -0.1552, -0.4991", \
-                        "0.01155, 0.01026, 0.006354, -0.005602, -0.04237, -0.1551, -0.4989");
+                    values("0.01178, 0.01060, 0.006864, -0.005043, -0.04197, -0.1548, -0.4988", \
+                        "0.01171, 0.01053, 0.006792, -0.005109, -0.04204, -0.1549, -0.4988", \
+                        "0.01159, 0.01041, 0.006673, -0.005221, -0.04215, -0.1550, -0.4989", \
+                        "0.01147, 0.01027, 0.006510, -0.005377, -0.04227, -0.1551, -0.4990", \
+                        "0.01131, 0.01009, 0.006294, -0.005577, -0.04241, -0.1552, -0.4991", \
+                        "0.01128, 0.01003, 0.006185, -0.005707, -0.04248, -0.1552, -0.4991", \
+                        "0.01156, 0.01027, 0.006361, -0.005595, -0.04236, -0.1550, -0.4989");
                 }
                 related_pin : "A";
                 rise_power ("power_7x7") {
                     index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
                     index_2("0.0005000, 0.001523, 0.004642, 0.01414, 0.04309, 0.1313, 0.4000");
-                    values("0.007681, 0.009102, 0.01330, 0.02565, 0.06278, 0.1757, 0.5196", \
-                        "0.007625, 0.009045, 0.01325, 0.02560, 0.06274, 0.1757, 0.5196", \
-                        "0.007526, 0.008941, 0.01313, 0.02549, 0.06265, 0.1756, 0.5195", \
-                        "0.007337, 0.008733, 0.01289, 0.02527, 0.06248, 0.1754, 0.5194", \
-                        "0.007146, 0.008521, 0.01265, 0.02502, 0.06228, 0.1753, 0.5193", \
-                        "0.007094, 0.008448, 0.01254, 0.02488, 0.06217, 0.1752, 0.5192", \
-                        "0.007350, 0.008678, 0.01273, 0.02501, 0.06228, 0.1754, 0.5194");
+                    values("0.007679, 0.009100, 0.01330, 0.02565, 0.06278, 0.1757, 0.5196", \
+                        "0.007624, 0.009044, 0.01324, 0.02560, 0.06274, 0.1757, 0.5196", \
+                        "0.007525, 0.008939, 0.01313, 0.02549, 0.06265, 0.1756, 0.5195", \
+                        "0.007336, 0.008731, 0.01289, 0.02527, 0.06248, 0.1754, 0.5194", \
+                        "0.007144, 0.008520, 0.01265, 0.02502, 0.06228, 0.1753, 0.5193", \
+                        "0.007094, 0.008447, 0.01254, 0.02488, 0.06217, 0.1752, 0.5192", \
+                        "0.007349, 0.008677, 0.01273, 0.02501, 0.06228, 0.1754, 0.5194");
                 }
             }
             max_capacitance : 0.4000;
@@ -527,47 +527,47 @@ library ("zv7t__ss_100C_1v60") {
                 cell_fall ("delay_7x7") {
                     index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
                     index_2("0.0005000, 0.001523, 0.004642, 0.01414, 0.04309, 0.1313, 0.4000");
-                    values("0.1235, 0.1312, 0.1495, 0.1912, 0.2974, 0.6091, 1.557", \
-                        "0.1293, 0.1369, 0.1553, 0.1970, 0.3032, 0.6149, 1.563", \
-                        "0.1431, 0.1507, 0.1691, 0.2108, 0.3170, 0.6287, 1.577", \
-                        "0.1765, 0.1841, 0.2024, 0.2442, 0.3504, 0.6622, 1.610", \
-                        "0.2541, 0.2617, 0.2800, 0.3220, 0.4285, 0.7403, 1.688", \
-                        "0.3969, 0.4064, 0.4280, 0.4740, 0.5832, 0.8951, 1.843", \
-                        "0.6249, 0.6381, 0.6669, 0.7223, 0.8385, 1.153, 2.100");
+                    values("0.1236, 0.1312, 0.1496, 0.1913, 0.2975, 0.6092, 1.557", \
+                        "0.1293, 0.1370, 0.1553, 0.1971, 0.3033, 0.6149, 1.563", \
+                        "0.1431, 0.1508, 0.1691, 0.2109, 0.3171, 0.6288, 1.577", \
+                        "0.1765, 0.1842, 0.2024, 0.2442, 0.3505, 0.6622, 1.610", \
+                        "0.2541, 0.2617, 0.2801, 0.3220, 0.4286, 0.7404, 1.688", \
+                        "0.3970, 0.4065, 0.4281, 0.4740, 0.5833, 0.8952, 1.843", \
+                        "0.6250, 0.6382, 0.6670, 0.7224, 0.8386, 1.153, 2.101");
                 }
                 cell_rise ("delay_7x7") {
                     index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
                     index_2("0.0005000, 0.001523, 0.004642, 0.01414, 0.04309, 0.1313, 0.4000");
-                    values("0.09121, 0.1003, 0.1246, 0.1917, 0.3909, 0.9962, 2.839", \
-                        "0.09661, 0.1057, 0.1301, 0.1972, 0.3964, 1.002, 2.845", \
+                    values("0.09123, 0.1003, 0.1247, 0.1917, 0.3909, 0.9962, 2.839", \
+                        "0.09663, 0.1058, 0.1301, 0.1972, 0.3964, 1.002, 2.845", \
                         "0.1092, 0.1183, 0.1426, 0.2097, 0.4090, 1.014, 2.857", \
-                        "0.1384, 0.1475, 0.1716, 0.2388, 0.4384, 1.044, 2.887", \
-                        "0.1935, 0.2030, 0.2279, 0.2955, 0.4954, 1.101, 2.944", \
-                        "0.2749, 0.2859, 0.3129, 0.3818, 0.5824, 1.188, 3.032", \
-                        "0.3825, 0.3972, 0.4300, 0.5029, 0.7035, 1.310, 3.153");
+                        "0.1385, 0.1475, 0.1716, 0.2388, 0.4384, 1.044, 2.887", \
+                        "0.1935, 0.2031, 0.2280, 0.2956, 0.4954, 1.101, 2.944", \
+                        "0.2750, 0.2860, 0.3130, 0.3819, 0.5825, 1.188, 3.032", \
+                        "0.3826, 0.3973, 0.4301, 0.5030, 0.7036, 1.310, 3.153");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
                     index_2("0.0005000, 0.001523, 0.004642, 0.01414, 0.04309, 0.1313, 0.4000");
-                    values("0.02645, 0.03185, 0.04698, 0.08972, 0.2220, 0.6409, 1.925", \
-                        "0.02636, 0.03185, 0.04696, 0.08968, 0.2220, 0.6409, 1.925", \
-                        "0.02645, 0.03181, 0.04694, 0.08969, 0.2220, 0.6409, 1.925", \
-                        "0.02650, 0.03195, 0.04708, 0.08971, 0.2220, 0.6409, 1.925", \
-                        "0.02739, 0.03275, 0.04766, 0.09007, 0.2222, 0.6410, 1.925", \
-                        "0.03788, 0.04314, 0.05728, 0.09738, 0.2253, 0.6411, 1.925", \
-                        "0.05733, 0.06376, 0.07859, 0.1157, 0.2359, 0.6449, 1.926");
+                    values("0.02645, 0.03186, 0.04698, 0.08973, 0.2220, 0.6409, 1.925", \
+                        "0.02637, 0.03186, 0.04697, 0.08969, 0.2220, 0.6409, 1.925", \
+                        "0.02645, 0.03182, 0.04695, 0.08970, 0.2220, 0.6409, 1.925", \
+                        "0.02652, 0.03196, 0.04708, 0.08979, 0.2220, 0.6409, 1.925", \
+                        "0.02741, 0.03274, 0.04768, 0.09007, 0.2222, 0.6410, 1.925", \
+                        "0.03789, 0.04317, 0.05728, 0.09737, 0.2253, 0.6411, 1.925", \
+                        "0.05734, 0.06376, 0.07860, 0.1157, 0.2359, 0.6449, 1.926");
                 }
                 related_pin : "A";
                 rise_transition ("delay_7x7") {
                     index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
                     index_2("0.0005000, 0.001523, 0.004642, 0.01414, 0.04309, 0.1313, 0.4000");
-                    values("0.03018, 0.03970, 0.06860, 0.1595, 0.4418, 1.303, 3.925", \
-                        "0.03024, 0.03970, 0.06859, 0.1595, 0.4418, 1.303, 3.925", \
-                        "0.03037, 0.03966, 0.06857, 0.1596, 0.4417, 1.303, 3.925", \
+                    values("0.03019, 0.03970, 0.06860, 0.1595, 0.4417, 1.303, 3.925", \
+                        "0.03025, 0.03970, 0.06859, 0.1595, 0.4417, 1.303, 3.925", \
+                        "0.03038, 0.03969, 0.06857, 0.1596, 0.4418, 1.303, 3.925", \
                         "0.03045, 0.03990, 0.06888, 0.1595, 0.4417, 1.303, 3.925", \
-                        "0.03372, 0.04280, 0.07094, 0.1602, 0.4417, 1.303, 3.925", \
-                        "0.04201, 0.05031, 0.07651, 0.1630, 0.4428, 1.303, 3.925", \
-                        "0.05951, 0.06794, 0.09113, 0.1700, 0.4444, 1.304, 3.925");
+                        "0.03370, 0.04280, 0.07084, 0.1604, 0.4417, 1.303, 3.925", \
+                        "0.04190, 0.05022, 0.07638, 0.1632, 0.4428, 1.303, 3.925", \
+                        "0.05951, 0.06794, 0.09114, 0.1700, 0.4444, 1.304, 3.925");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";

@@ -481,14 +481,14 @@ library ("zv7t__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.002134;
+            capacitance : 0.002136;
             direction : "input";
-            fall_capacitance : 0.002134;
+            fall_capacitance : 0.002136;
             max_transition : 1.500;
             related_bias_pin : "VPB VNB";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.002134;
+            rise_capacitance : 0.002136;
         }
         pin ("X") {
             direction : "output";
@@ -497,25 +497,25 @@ library ("zv7t__tt_025C_1v80") {
                 fall_power ("power_7x7") {
                     index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
                     index_2("0.0005000, 0.001523, 0.004642, 0.01414, 0.04309, 0.1313, 0.4000");
-                    values("0.01483, 0.01333, 0.008572, -0.006516, -0.05327, -0.1961, -0.6314", \
-                        "0.01470, 0.01319, 0.008436, -0.006644, -0.05339, -0.1962, -0.6315", \
-                        "0.01454, 0.01302, 0.008251, -0.006820, -0.05355, -0.1964, -0.6317", \
-                        "0.01436, 0.01282, 0.008020, -0.007031, -0.05371, -0.1965, -0.6318", \
-                        "0.01432, 0.01273, 0.007872, -0.007183, -0.05378, -0.1965, -0.6318", \
-                        "0.01466, 0.01303, 0.008077, -0.007044, -0.05361, -0.1963, -0.6315", \
-                        "0.01592, 0.01420, 0.009127, -0.006127, -0.05274, -0.1954, -0.6306");
+                    values("0.01484, 0.01334, 0.008581, -0.006507, -0.05326, -0.1961, -0.6314", \
+                        "0.01471, 0.01320, 0.008445, -0.006635, -0.05338, -0.1962, -0.6315", \
+                        "0.01455, 0.01303, 0.008260, -0.006811, -0.05354, -0.1964, -0.6317", \
+                        "0.01437, 0.01283, 0.008029, -0.007022, -0.05370, -0.1965, -0.6318", \
+                        "0.01432, 0.01274, 0.007881, -0.007174, -0.05377, -0.1965, -0.6318", \
+                        "0.01467, 0.01303, 0.008086, -0.007035, -0.05360, -0.1963, -0.6315", \
+                        "0.01592, 0.01421, 0.009135, -0.006118, -0.05273, -0.1954, -0.6305");
                 }
                 related_pin : "A";
                 rise_power ("power_7x7") {
                     index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
                     index_2("0.0005000, 0.001523, 0.004642, 0.01414, 0.04309, 0.1313, 0.4000");
-                    values("0.009384, 0.01118, 0.01648, 0.03210, 0.07907, 0.2220, 0.6573", \
-                        "0.009290, 0.01108, 0.01638, 0.03201, 0.07900, 0.2219, 0.6572", \
-                        "0.009121, 0.01089, 0.01616, 0.03180, 0.07884, 0.2218, 0.6571", \
-                        "0.008879, 0.01062, 0.01586, 0.03151, 0.07863, 0.2216, 0.6569", \
-                        "0.008770, 0.01048, 0.01567, 0.03130, 0.07845, 0.2215, 0.6569", \
-                        "0.009036, 0.01071, 0.01584, 0.03140, 0.07855, 0.2217, 0.6571", \
-                        "0.01019, 0.01183, 0.01687, 0.03232, 0.07939, 0.2225, 0.6579");
+                    values("0.009382, 0.01117, 0.01648, 0.03209, 0.07907, 0.2220, 0.6573", \
+                        "0.009288, 0.01108, 0.01638, 0.03201, 0.07899, 0.2219, 0.6572", \
+                        "0.009120, 0.01089, 0.01616, 0.03180, 0.07884, 0.2218, 0.6571", \
+                        "0.008878, 0.01062, 0.01585, 0.03151, 0.07862, 0.2216, 0.6569", \
+                        "0.008769, 0.01048, 0.01567, 0.03129, 0.07845, 0.2215, 0.6569", \
+                        "0.009034, 0.01071, 0.01584, 0.03140, 0.07855, 0.2217, 0.6571", \
+                        "0.01019, 0.01182, 0.01687, 0.03232, 0.07939, 0.2225, 0.6579");
                 }
             }
             max_capacitance : 0.4000;
@@ -527,47 +527,47 @@ library ("zv7t__tt_025C_1v80") {
                 cell_fall ("delay_7x7") {
                     index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
                     index_2("0.0005000, 0.001523, 0.004642, 0.01414, 0.04309, 0.1313, 0.4000");
-                    values("0.08368, 0.08901, 0.1016, 0.1298, 0.1999, 0.4036, 1.023", \
-                        "0.08900, 0.09432, 0.1069, 0.1351, 0.2053, 0.4090, 1.028", \
-                        "0.1021, 0.1075, 0.1200, 0.1482, 0.2184, 0.4221, 1.041", \
-                        "0.1338, 0.1391, 0.1516, 0.1798, 0.2501, 0.4539, 1.073", \
-                        "0.1996, 0.2056, 0.2192, 0.2487, 0.3196, 0.5234, 1.143", \
-                        "0.3065, 0.3143, 0.3317, 0.3659, 0.4403, 0.6451, 1.264", \
-                        "0.4785, 0.4888, 0.5118, 0.5557, 0.6384, 0.8446, 1.464");
+                    values("0.08371, 0.08904, 0.1016, 0.1298, 0.2000, 0.4037, 1.023", \
+                        "0.08903, 0.09435, 0.1069, 0.1351, 0.2053, 0.4090, 1.028", \
+                        "0.1022, 0.1075, 0.1200, 0.1483, 0.2185, 0.4222, 1.041", \
+                        "0.1338, 0.1391, 0.1516, 0.1799, 0.2502, 0.4539, 1.073", \
+                        "0.1996, 0.2056, 0.2193, 0.2488, 0.3196, 0.5234, 1.143", \
+                        "0.3065, 0.3143, 0.3317, 0.3659, 0.4404, 0.6452, 1.264", \
+                        "0.4787, 0.4889, 0.5119, 0.5558, 0.6385, 0.8447, 1.464");
                 }
                 cell_rise ("delay_7x7") {
                     index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
                     index_2("0.0005000, 0.001523, 0.004642, 0.01414, 0.04309, 0.1313, 0.4000");
-                    values("0.06023, 0.06670, 0.08406, 0.1323, 0.2760, 0.7128, 2.043", \
-                        "0.06499, 0.07144, 0.08879, 0.1371, 0.2808, 0.7176, 2.048", \
-                        "0.07612, 0.08254, 0.09980, 0.1481, 0.2920, 0.7289, 2.059", \
-                        "0.09879, 0.1053, 0.1227, 0.1711, 0.3152, 0.7523, 2.083", \
-                        "0.1300, 0.1371, 0.1554, 0.2043, 0.3487, 0.7858, 2.116", \
-                        "0.1639, 0.1728, 0.1934, 0.2433, 0.3878, 0.8253, 2.156", \
-                        "0.1809, 0.1929, 0.2195, 0.2742, 0.4186, 0.8559, 2.187");
+                    values("0.06024, 0.06671, 0.08407, 0.1323, 0.2760, 0.7129, 2.043", \
+                        "0.06500, 0.07145, 0.08880, 0.1371, 0.2808, 0.7177, 2.048", \
+                        "0.07613, 0.08255, 0.09981, 0.1481, 0.2920, 0.7289, 2.059", \
+                        "0.09880, 0.1054, 0.1228, 0.1711, 0.3152, 0.7523, 2.083", \
+                        "0.1300, 0.1372, 0.1554, 0.2043, 0.3487, 0.7859, 2.116", \
+                        "0.1640, 0.1729, 0.1934, 0.2434, 0.3878, 0.8253, 2.156", \
+                        "0.1809, 0.1930, 0.2196, 0.2743, 0.4187, 0.8560, 2.187");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
                     index_2("0.0005000, 0.001523, 0.004642, 0.01414, 0.04309, 0.1313, 0.4000");
-                    values("0.01836, 0.02201, 0.03205, 0.06014, 0.1462, 0.4200, 1.262", \
-                        "0.01838, 0.02203, 0.03204, 0.06014, 0.1462, 0.4200, 1.262", \
-                        "0.01839, 0.02204, 0.03207, 0.06013, 0.1462, 0.4200, 1.262", \
-                        "0.01849, 0.02214, 0.03218, 0.06022, 0.1462, 0.4200, 1.262", \
-                        "0.02271, 0.02627, 0.03568, 0.06241, 0.1470, 0.4200, 1.262", \
-                        "0.03266, 0.03687, 0.04665, 0.07157, 0.1522, 0.4215, 1.262", \
-                        "0.04777, 0.05320, 0.06552, 0.09100, 0.1641, 0.4248, 1.263");
+                    values("0.01838, 0.02203, 0.03205, 0.06015, 0.1462, 0.4200, 1.262", \
+                        "0.01840, 0.02204, 0.03205, 0.06015, 0.1462, 0.4200, 1.262", \
+                        "0.01840, 0.02205, 0.03208, 0.06013, 0.1462, 0.4200, 1.262", \
+                        "0.01849, 0.02215, 0.03219, 0.06023, 0.1463, 0.4200, 1.262", \
+                        "0.02275, 0.02627, 0.03572, 0.06238, 0.1470, 0.4200, 1.262", \
+                        "0.03271, 0.03692, 0.04663, 0.07158, 0.1521, 0.4215, 1.262", \
+                        "0.04775, 0.05315, 0.06552, 0.09103, 0.1641, 0.4248, 1.263");
                 }
                 related_pin : "A";
                 rise_transition ("delay_7x7") {
                     index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
                     index_2("0.0005000, 0.001523, 0.004642, 0.01414, 0.04309, 0.1313, 0.4000");
-                    values("0.02095, 0.02782, 0.04919, 0.1162, 0.3238, 0.9568, 2.885", \
+                    values("0.02095, 0.02783, 0.04919, 0.1162, 0.3238, 0.9568, 2.885", \
                         "0.02091, 0.02785, 0.04920, 0.1162, 0.3238, 0.9569, 2.885", \
                         "0.02094, 0.02795, 0.04922, 0.1163, 0.3238, 0.9568, 2.885", \
-                        "0.02211, 0.02894, 0.04986, 0.1163, 0.3238, 0.9568, 2.885", \
-                        "0.02593, 0.03233, 0.05230, 0.1177, 0.3240, 0.9568, 2.885", \
-                        "0.03458, 0.04047, 0.05858, 0.1199, 0.3251, 0.9572, 2.885", \
-                        "0.04901, 0.05620, 0.07368, 0.1279, 0.3262, 0.9581, 2.885");
+                        "0.02210, 0.02894, 0.04986, 0.1163, 0.3238, 0.9568, 2.885", \
+                        "0.02594, 0.03233, 0.05230, 0.1177, 0.3240, 0.9568, 2.885", \
+                        "0.03458, 0.04048, 0.05857, 0.1199, 0.3250, 0.9572, 2.885", \
+                        "0.04901, 0.05620, 0.07372, 0.1279, 0.3262, 0.9581, 2.885");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";

@@ -5,47 +5,44 @@ library by tests/cases/block/gen_block.tcl, placed and routed by flow/block.tcl 
 merged with our .mag layouts and checked by flow/merge.tcl (Magic), the kit's KLayout deck, netgen
 and OpenSTA (flow/block_run.tcl). Picture: png/zv7t_block.png. Run times on 8 and 2 cores: block_time.md.
 
-**Liberty: PROVISIONAL.** lib/zv7t__tt_025C_1v80.lib does not exist yet on this branch, so the block was
-verified with build/block/zv7t__tt_provisional.lib (flow/lib_provisional.tcl: pins, functions and
-areas from the library, every delay a constant 50 ps). The timing below is a placeholder; DRC and LVS
-do not depend on it. The Makefile switches to lib/ as soon as the file exists (LIB_TT in mk/block.mk).
+Liberty: zv7t__tt_025C_1v80.lib.
 
 ## Checks (build/block/result.txt)
 
 | result | check | detail |
 |---|---|---|
-| PASS | route | detailed_route 0 violations; 306 cells + 66 taps + 402 fills in 22 rows, core 51.98 x 52.36 um, cells+taps 53.7% of the core |
+| PASS | route | detailed_route 0 violations; 306 cells + 63 taps + 377 fills in 21 rows, core 51.06 x 49.98 um, cells+taps 55.1% of the core |
 | PASS | cells_used | all 10 cells of lef/zv7t.lef are placed in the routed block |
 | PASS | drc_magic | drc(full) 0 errors on the merged block (latch-up LU.2/LU.3 included) |
 | PASS | drc_klayout | sky130A_mr.drc feol beol offgrid: 0 violations on the merged block |
 | PASS | lvs | netgen: Circuits match uniquely (Circuit 1 contains 306 devices, Circuit 2 contains 306 devices.) |
-| PASS | sta | OpenSTA, PROVISIONAL Liberty zv7t__tt_provisional.lib (constant delays), OpenRCX SPEF: longest path 0.501 ns in3 -> out12 |
+| PASS | sta | OpenSTA, Liberty zv7t__tt_025C_1v80.lib, OpenRCX SPEF: longest path 0.727 ns in0 -> out2 |
 
 ## The block
 
 | | |
 |---|---|
-| die | 62.255 x 62.255 um |
-| core | 51.98 x 52.36 um = 2721.67 um2, 22 rows |
-| logic cells | 306 ( zv7t__tiehi=1 zv7t__tielo=1 zv7t__buf_2=112 zv7t__inv_1=64 zv7t__inv_2=64 zv7t__inv_4=64), 1390.40 um2 |
-| taps | 66, 72.26 um2 |
-| fill cells | 402 (incl. one-site guards beside every tap), 1259.02 um2 |
-| utilisation | 53.7 % of the core in logic cells and taps; 100.0 % with fill |
+| die | 61.245 x 61.245 um |
+| core | 51.06 x 49.98 um = 2551.98 um2, 21 rows |
+| logic cells | 306 ( zv7t__tiehi=1 zv7t__tielo=1 zv7t__buf_2=76 zv7t__inv_1=76 zv7t__inv_2=76 zv7t__inv_4=76), 1337.85 um2 |
+| taps | 63, 68.97 um2 |
+| fill cells | 377, 1145.16 um2 |
+| utilisation | 55.1 % of the core in logic cells and taps; 100.0 % with fill |
 | nets | 314 |
 | router violations | 0 |
-| longest path (OpenSTA, OpenRCX SPEF) | 0.501 ns, in3 -> out12 (provisional Liberty) |
+| longest path (OpenSTA, OpenRCX SPEF) | 0.727 ns, in0 -> out2 |
 
 ## Run time of this run (s, wall)
 
 | stage | s |
 |---|---|
 | cores | 8 |
-| openroad | 12.4 |
-| magic | 2.9 |
+| openroad | 7.8 |
+| magic | 2.6 |
 | klayout | 3.2 |
-| netgen | 0.0 |
+| netgen | 0.1 |
 | sta | 0.0 |
-| total | 23.4 |
+| total | 17.2 |
 
 ## How the block is built
 - **Netlist**: gen_block.tcl reads lef/zv7t.lef (pins, directions) and the Liberty (functions). Tie cells are
