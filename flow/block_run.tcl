@@ -44,6 +44,10 @@ file delete -force [file join $outdir times.txt]
 set rdir [file join $outdir route]
 file mkdir $rdir
 set t [clock milliseconds]
+# cell layouts: cells/ of the repository, or ZV_CELLS (another library copy, e.g. a damaged one)
+if {![info exists env(ZV_CELLS)]} { set env(ZV_CELLS) [file join $root cells] }
+set cellsdir [file normalize $env(ZV_CELLS)]
+set env(ZV_CELLS) $cellsdir
 set env(ZV_ROOT) $root; set env(ZV_TECHLEF) $techlef; set env(ZV_LIB) $lib; set env(ZV_VERILOG) $verilog
 set env(ZV_OUT) $rdir; set env(ZV_MASTERS) $masters; set env(ZV_RCX) $rcx; set env(ZV_THREADS) [nproc]
 set rc [run $rdir $rdir/openroad.log openroad -no_init -no_splash -exit [file join $root flow block.tcl]]
@@ -88,12 +92,12 @@ if {[lsearch -glob $mres "done *"] < 0} {
     report FAIL lvs "no extraction"
     finish
 }
-# the cells must come from our layouts (cells/*/), never from an abstract
+# the cells must come from our layouts (ZV_CELLS/*/, cells/ by default), never from an abstract
 set notmag {}
 foreach l $mres {
     if {[lindex $l 0] ne "child"} continue
     set c [lindex $l 1]
-    if {[lindex $l 2] ne [file join $root cells [string range $c [string length zv7t__] end] $c]} { lappend notmag "$c ([lindex $l 2])" }
+    if {[lindex $l 2] ne [file join $cellsdir [string range $c [string length zv7t__] end] $c]} { lappend notmag "$c ([lindex $l 2])" }
 }
 set ndrc [lindex [lsearch -inline -glob $mres "drccount *"] 1]
 if {[llength $notmag]} {

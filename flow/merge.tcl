@@ -1,6 +1,6 @@
 # Magic sign-off of the routed block: tech LEF + routed DEF + our .mag cells -> one GDS, drc(full),
 # extraction for LVS. Run inside a scratch folder under build/ (the .ext files land there).
-# env: ZV_ROOT, ZV_TECHLEF, ZV_DEF, ZV_TOP. Writes magic.result: "key value..." lines.
+# env: ZV_ROOT, ZV_CELLS (folder of cell folders), ZV_TECHLEF, ZV_DEF, ZV_TOP. Writes magic.result: "key value..." lines.
 set out [open magic.result w]
 proc res {args} { puts $::out [join $args " "]; flush $::out }
 proc um {v} { format %.3f [expr {$v * 0.005}] }
@@ -9,7 +9,7 @@ set t0 [::tcl::clock::milliseconds]
 proc stamp {what} { res time $what [format %.1f [expr {([::tcl::clock::milliseconds] - $::t0) / 1000.0}]] }
 
 lef read $env(ZV_TECHLEF)
-foreach d [lsort [glob -type d [file join $env(ZV_ROOT) cells *]]] { addpath $d }
+foreach d [lsort [glob -type d [file join $env(ZV_CELLS) *]]] { addpath $d }
 def read $env(ZV_DEF)
 if {[cellname list exists $top] == 0} { res error "def read made no cell $top"; close $out; quit -noprompt }
 load $top

@@ -41,3 +41,10 @@ reports/png/zv7t_block.png: $(BLK)/result.txt kit/png.py
 
 block-time: $(BLK)/zv7t_block.v $(LIB_TT) $(CHECKS)
 	tclsh flow/block_time.tcl reports/block_time.md $(B)/block_time $(BLOCK_ARGS)
+
+# planted faults of the block sign-off (each a whole block run with one damaged input)
+BLOCK_FAULTS := block_cell_drc block_lvs_netlist
+TEST_RESULTS += $(BLOCK_FAULTS:%=$(B)/faults/%.txt)
+$(BLOCK_FAULTS:%=$(B)/faults/%.txt): $(B)/faults/%.txt: tests/block_fault.tcl tests/faults/faults.tcl $(BLK)/result.txt
+	@mkdir -p $(B)/faults
+	tclsh tests/block_fault.tcl $* $(B)/faults/$* $(BLOCK_ARGS) > $@.tmp 2>&1; mv $@.tmp $@; cat $@

@@ -37,12 +37,12 @@ Liberty: zv7t__tt_025C_1v80.lib.
 | stage | s |
 |---|---|
 | cores | 8 |
-| openroad | 7.8 |
-| magic | 2.6 |
-| klayout | 3.2 |
+| openroad | 10.6 |
+| magic | 3.1 |
+| klayout | 4.2 |
 | netgen | 0.1 |
-| sta | 0.0 |
-| total | 17.2 |
+| sta | 0.1 |
+| total | 21.9 |
 
 ## How the block is built
 - **Netlist**: gen_block.tcl reads lef/zv7t.lef (pins, directions) and the Liberty (functions). Tie cells are
