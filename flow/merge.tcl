@@ -1,6 +1,7 @@
 # Magic sign-off of the routed block: tech LEF + routed DEF + our .mag cells -> one GDS, drc(full),
 # extraction for LVS. Run inside a scratch folder under build/ (the .ext files land there).
 # env: ZV_ROOT, ZV_CELLS (folder of cell folders), ZV_TECHLEF, ZV_DEF, ZV_TOP. Writes magic.result: "key value..." lines.
+source [file join $env(ZV_ROOT) kit magic_drc.tcl]
 set out [open magic.result w]
 proc res {args} { puts $::out [join $args " "]; flush $::out }
 proc um {v} { format %.3f [expr {$v * 0.005}] }
@@ -23,21 +24,12 @@ res bbox {*}[lmap v [box values] {um $v}]
 gds write $top.gds
 stamp gds
 
-drc style drc(full)
-select top cell
-drc check
-drc catchup
-set n 0
-foreach {why boxes} [drc listall why] {
-    foreach b $boxes {
-        incr n
-        if {$n <= 50} {
-            lassign $b x1 y1 x2 y2
-            res drc "\"$why\"" [um $x1] [um $y1] [um $x2] [um $y2]
-        }
-    }
+set errs [zv_drc_full]
+foreach e [lrange $errs 0 49] {
+    lassign $e why x1 y1 x2 y2
+    res drc "\"$why\"" [um $x1] [um $y1] [um $x2] [um $y2]
 }
-res drccount $n
+res drccount [llength $errs]
 stamp drc
 
 extract path .

@@ -1,6 +1,7 @@
 # Magic part of the per-cell checks. Runs in the cell's build folder.
 # env: ZV_ROOT (repository), ZV_DIR (cell folder), ZV_CELL (cell name), ZV_TAPDIR (tap cell folder)
 # Writes magic.result: one line per fact, "key value...".
+source [file join $env(ZV_ROOT) kit magic_drc.tcl]
 set out [open magic.result w]
 proc res {args} { puts $::out [join $args " "]; flush $::out }
 proc um {v} { format %.3f [expr {$v * 0.005}] }
@@ -34,24 +35,17 @@ getcell $cell child 0 0 parent 92i 0i
 getcell $tap child 0 0 parent [expr {92 + $w}]i 0i
 save ${cell}__taps
 gds write ${cell}__taps.gds
-drc style drc(full)
-select top cell
-drc check
-drc catchup
-set n 0
-foreach {why boxes} [drc listall why] {
-    foreach b $boxes {
-        incr n
-        lassign $b x1 y1 x2 y2
-        res drc "\"$why\"" [um [expr {$x1-92}]] [um $y1] [um [expr {$x2-92}]] [um $y2]
-    }
+set errs [zv_drc_full]
+foreach e $errs {
+    lassign $e why x1 y1 x2 y2
+    res drc "\"$why\"" [um [expr {$x1-92}]] [um $y1] [um [expr {$x2-92}]] [um $y2]
 }
-res drccount $n
+res drccount [llength $errs]
 
 # pins: an mcon and a minimum met1 pad at every pin grid point of the cell, one at a time, in a
 # scratch cell holding tap | cell | tap; drc(full) errors beyond the arrangement's own
 source [file join $env(ZV_ROOT) kit row pinpads.tcl]
-pinpads $cell $w $n
+pinpads $cell $w [llength $errs]
 
 # extraction of the cell alone: LVS netlist and R+C netlist
 load $cell

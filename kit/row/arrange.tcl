@@ -8,6 +8,7 @@
 # A.drc ("drc x1 y1 x2 y2 why" in nm, then "count N"), A_flat.mag for arrays.
 # Coordinates in nm, placed on the 5 nm internal grid.
 source [file join $env(ZV_ROOT) template zv7t.tcl]
+source [file join $env(ZV_ROOT) kit magic_drc.tcl]
 set H $::zv7t::H
 set SW $::zv7t::SITE_W
 proc iu {nm} { return [expr {$nm / 5}]i }
@@ -179,20 +180,13 @@ proc zv_build {arr} {
     set out "# groups of $arr: name x1 y1 x2 y2 (nm)\n[join $::groups \n]\n"
     spit $arr.groups $out
     # drc(full) of the whole arrangement
-    drc style drc(full)
-    select top cell
-    drc check
-    drc catchup
     set lines {}
-    set n 0
-    foreach {why boxes} [drc listall why] {
-        foreach b $boxes {
-            incr n
-            lassign $b x1 y1 x2 y2
-            lappend lines "drc [expr {$x1*5}] [expr {$y1*5}] [expr {$x2*5}] [expr {$y2*5}] [list $why]"
-        }
+    set errs [zv_drc_full]
+    foreach e $errs {
+        lassign $e why x1 y1 x2 y2
+        lappend lines "drc [expr {$x1*5}] [expr {$y1*5}] [expr {$x2*5}] [expr {$y2*5}] [list $why]"
     }
-    lappend lines "count $n"
+    lappend lines "count [llength $errs]"
     spit $arr.drc "[join $lines \n]\n"
     if {[string match array* $arr]} {
         select top cell

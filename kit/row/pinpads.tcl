@@ -25,11 +25,9 @@ proc pinpads {cell w nbase} {
             paint viali
             box values [expr {($px-$pw/2)/5}]i [expr {($y-$ph/2)/5}]i [expr {($px+$pw/2)/5}]i [expr {($y+$ph/2)/5}]i
             paint metal1
-            select top cell
-            drc check
-            drc catchup
-            set ne 0; set whys {}
-            foreach {why boxes} [drc listall why] { incr ne [llength $boxes]; lappend whys $why }
+            set errs [zv_drc_full]
+            set ne [llength $errs]
+            set whys [lsort -unique [lmap e $errs {lindex $e 0}]]
             res pinpt $x $y [expr {$ne - $nbase}] [list $whys]
         }
     }
