@@ -5,6 +5,7 @@
 # usage: tclsh flow/block_run.tcl OUTDIR VERILOG LIBERTY TECHLEF RCX CELL_SPICE...
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root flow libread.tcl]
+source [file join $root kit klayout_drc.tcl]
 lassign $argv outdir verilog lib techlef rcx
 set masters [lmap f [lrange $argv 5 end] {file normalize $f}]
 set outdir [file normalize $outdir]
@@ -112,19 +113,12 @@ if {[llength $notmag]} {
 # --- 3. KLayout deck
 set t [clock milliseconds]
 set rdb [file join $mdir klayout.lyrdb]
-run $mdir $mdir/klayout.log klayout -b -r [file join $TECH klayout drc sky130A_mr.drc] -rd input=$gds \
-    -rd top_cell=$TOP -rd report=$rdb -rd feol=1 -rd beol=1 -rd offgrid=1
+run $mdir $mdir/klayout.log {*}[kdrc_command $TECH $gds $TOP $rdb]
 lap klayout $t
 if {![file exists $rdb]} {
     report FAIL drc_klayout "no report from the KLayout deck (see $mdir/klayout.log)"
 } else {
-    set items {}
-    foreach {all body} [regexp -all -inline {<item>(.*?)</item>} [slurp $rdb]] {
-        set cat ?; set where ""
-        regexp {<category>'?([^<']*)'?</category>} $body -> cat
-        if {[regexp {<value>[a-z-]*: *\(([-0-9.]+),([-0-9.]+)} $body -> x y]} { set where " at ($x,$y)" }
-        lappend items "$cat$where"
-    }
+    set items [kdrc_where $rdb]
     if {[llength $items] == 0} {
         report PASS drc_klayout "sky130A_mr.drc feol beol offgrid: 0 violations on the merged block"
     } else {

@@ -3,6 +3,7 @@
 set ::ZV_ROOT [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::ZV_ROOT template zv7t.tcl]
 source [file join $::ZV_ROOT kit mag.tcl]
+source [file join $::ZV_ROOT kit klayout_drc.tcl]
 source [file join $::ZV_ROOT kit row checks.tcl]
 source [file join $::ZV_ROOT kit row array.tcl]
 source [file join $::ZV_ROOT kit row xor.tcl]
@@ -135,35 +136,19 @@ proc check_drc_klayout {c bdir} {
     set gds [file join $bdir $top.gds]
     set rdb [file join $bdir klayout.lyrdb]
     file delete -force $rdb
-    lassign [run klayout -b -r [file join $::TECH klayout drc sky130A_mr.drc] -rd input=$gds \
-        -rd top_cell=$top -rd report=$rdb -rd feol=1 -rd beol=1 -rd offgrid=1] rc out
+    lassign [run {*}[kdrc_command $::TECH $gds $top $rdb]] rc out
     spit [file join $bdir klayout.log] $out
     if {![file exists $rdb]} {
         report FAIL $name drc_klayout "no report from the KLayout deck (see $bdir/klayout.log)"
         return
     }
-    lassign [lyrdb_items $rdb] n items
+    set items [kdrc_where $rdb]
+    set n [llength $items]
     if {$n == 0} {
         report PASS $name drc_klayout "sky130A_mr.drc feol beol offgrid: 0 violations, placed between two zv7t__tap"
     } else {
         report FAIL $name drc_klayout "sky130A_mr.drc: $n violations (um, origin at the left tap): [join [lrange $items 0 4] {; }]"
     }
-}
-
-# count items in a KLayout report database; return {count {"category at (x,y)" ...}}
-proc lyrdb_items {rdb} {
-    set s [slurp $rdb]
-    set items {}
-    set n 0
-    foreach {all body} [regexp -all -inline {<item>(.*?)</item>} $s] {
-        incr n
-        regexp {<category>'?([^<']*)'?</category>} $body -> cat
-        set where ""
-        regexp {<value>[a-z-]*: *\(([-0-9.]+),([-0-9.]+)} $body -> x y
-        if {[info exists x]} { set where " at ($x,$y)" }
-        lappend items "$cat$where"
-    }
-    return [list $n $items]
 }
 
 proc xschem_netlist {c bdir} {

@@ -76,15 +76,11 @@ proc row_where {gs viols} {
 }
 
 proc lyrdb_points {rdb} {
-    set s [slurp $rdb]
-    set out {}
-    foreach {all body} [regexp -all -inline {<item>(.*?)</item>} $s] {
-        set cat ?; set x 0; set y 0
-        regexp {<category>'?([^<']*)'?</category>} $body -> cat
-        regexp {<value>[a-z-]*: *\(([-0-9.]+),([-0-9.]+)} $body -> x y
-        lappend out [list $cat [expr {round($x*1000)}] [expr {round($y*1000)}]]
+    lmap it [kdrc_items $rdb] {
+        lassign $it cat x y
+        if {$x eq ""} { set x 0; set y 0 }
+        list $cat [expr {round($x*1000)}] [expr {round($y*1000)}]
     }
-    return $out
 }
 
 # latch-up: every n-diff (p-diff) of the flattened arrangement lies within LU_DIST of a p-tap
@@ -197,8 +193,7 @@ proc row_array {argv} {
             set rdb [file join $out $arr.lyrdb]
             file delete -force $rdb
             if {![file exists $gds]} { continue }
-            set cmd [list klayout -b -r [file join $::TECH klayout drc sky130A_mr.drc] -rd input=$gds \
-                -rd top_cell=$arr -rd report=$rdb -rd feol=1 -rd beol=1 -rd offgrid=1]
+            set cmd [kdrc_command $::TECH $gds $arr $rdb]
             set p [open "|$cmd 2>@1" r]
             lappend running [list $p $arr]
         }

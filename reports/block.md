@@ -37,12 +37,12 @@ Liberty: zv7t__tt_025C_1v80.lib.
 | stage | s |
 |---|---|
 | cores | 8 |
-| openroad | 11.4 |
-| magic | 3.0 |
-| klayout | 4.2 |
+| openroad | 8.8 |
+| magic | 2.6 |
+| klayout | 3.4 |
 | netgen | 0.1 |
-| sta | 0.1 |
-| total | 22.7 |
+| sta | 0.0 |
+| total | 18.6 |
 
 ## How the block is built
 - **Netlist**: gen_block.tcl reads lef/zv7t.lef (pins, directions) and the Liberty (functions). Tie cells are
