@@ -6,6 +6,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root flow libread.tcl]
 source [file join $root kit klayout_drc.tcl]
+source [file join $root kit netgen_lvs.tcl]
 lassign $argv outdir verilog lib techlef rcx
 set masters [lmap f [lrange $argv 5 end] {file normalize $f}]
 set outdir [file normalize $outdir]
@@ -134,18 +135,16 @@ set sch ""
 foreach f $masters { append sch [slurp $f] "\n" }
 append sch [slurp [file join $rdir $TOP.cdl]]
 spit [file join $ldir $TOP.sch.spice] $sch
-run $ldir $ldir/netgen.log netgen -batch lvs "[file join $mdir $TOP.spice] $TOP" "$TOP.sch.spice $TOP" \
-    [file join $TECH netgen sky130A_setup.tcl] $ldir/lvs.comp -json
+run $ldir $ldir/netgen.log {*}[lvs_command $TECH [file join $mdir $TOP.spice] $TOP $TOP.sch.spice $TOP $ldir/lvs.comp]
 lap netgen $t
+lassign [lvs_verdict $ldir/lvs.comp] ok fr bad
 set comp [expr {[file exists $ldir/lvs.comp] ? [slurp $ldir/lvs.comp] : ""}]
-# the last "Final result" is the top cell's
-set fr [lindex [regexp -all -inline {Final result:\s*([^\n]*)} $comp] end]
 set nlog [expr {[file exists $ldir/netgen.log] ? [slurp $ldir/netgen.log] : ""}]
 set counts [lindex [regexp -all -inline -line {^Circuit 1 contains \d+ devices, Circuit 2 contains \d+ devices\.} "$comp\n$nlog"] end]
-if {$fr eq "Circuits match uniquely."} {
+if {$ok} {
     report PASS lvs "netgen: Circuits match uniquely ($counts)"
 } else {
-    report FAIL lvs "netgen: [expr {$fr eq {} ? {no result} : $fr}] (see $ldir/lvs.comp)"
+    report FAIL lvs "netgen: $fr [join [lrange $bad 0 2] { | }] (see $ldir/lvs.comp)"
 }
 
 # --- 5. OpenSTA on the routed netlist with the Liberty and OpenRCX parasitics

@@ -4,6 +4,7 @@ set ::ZV_ROOT [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::ZV_ROOT template zv7t.tcl]
 source [file join $::ZV_ROOT kit mag.tcl]
 source [file join $::ZV_ROOT kit klayout_drc.tcl]
+source [file join $::ZV_ROOT kit netgen_lvs.tcl]
 source [file join $::ZV_ROOT kit row checks.tcl]
 source [file join $::ZV_ROOT kit row array.tcl]
 source [file join $::ZV_ROOT kit row xor.tcl]
@@ -186,19 +187,15 @@ proc check_lvs {c bdir schnet} {
         }
         return
     }
-    lassign [run sh -c "cd '$bdir' && netgen -batch lvs '$lay $name' '$schnet $name' '[file join $::TECH netgen sky130A_setup.tcl]' '$comp' -json"] rc out
+    set cmd [lvs_command $::TECH $lay $name $schnet $name $comp]
+    lassign [run sh -c "cd '$bdir' && [join [lmap a $cmd {format '%s' $a}] { }]"] rc out
     spit [file join $bdir netgen.log] $out
-    if {![file exists $comp]} { report FAIL $name lvs "netgen wrote no report (see $bdir/netgen.log)"; return }
-    set s [slurp $comp]
-    set ok [regexp {Final result: Circuits match uniquely\.} $s]
-    set bad [regexp -all -inline -line {^.*(?:do not match|Mismatch|mismatch|disconnected).*$} $s]
+    lassign [lvs_verdict $comp] ok final bad
     set dev [llength [regexp -all -inline -line {^X\S*} [slurp $lay]]]
-    if {$ok && [llength $bad] == 0} {
+    if {$ok} {
         report PASS $name lvs "Circuits match uniquely ($dev devices)"
     } else {
-        set fr "no 'Circuits match uniquely'"
-        regexp -line {Final result:.*$} $s fr
-        report FAIL $name lvs "$fr [join [lrange $bad 0 2] { | }] (see $comp)"
+        report FAIL $name lvs "Final result: $final [join [lrange $bad 0 2] { | }] (see $comp)"
     }
 }
 

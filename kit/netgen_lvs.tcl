@@ -1,0 +1,16 @@
+# netgen LVS with the kit's sky130A setup: one command line and one verdict for cells and blocks.
+# netgen exits 0 on a mismatch, so the verdict reads its report.
+proc lvs_command {tech lay laycell sch schcell comp} {
+    list netgen -batch lvs "$lay $laycell" "$sch $schcell" [file join $tech netgen sky130A_setup.tcl] $comp -json
+}
+# {ok final bad}: ok only when the last "Final result" (the top cell's) is "Circuits match
+# uniquely." and no line of the report speaks of a mismatch or a disconnected node
+proc lvs_verdict {comp} {
+    if {![file exists $comp]} { return [list 0 "netgen wrote no report" {}] }
+    set h [open $comp r]; set s [read $h]; close $h
+    set final [lindex [regexp -all -inline -line {Final result:\s*(.*)$} $s] end]
+    set bad [regexp -all -inline -line {^.*(?:do not match|Mismatch|mismatch|disconnected).*$} $s]
+    set ok [expr {$final eq "Circuits match uniquely." && [llength $bad] == 0}]
+    if {$final eq ""} { set final "no Final result" }
+    return [list $ok $final $bad]
+}

@@ -37,12 +37,12 @@ Liberty: zv7t__tt_025C_1v80.lib.
 | stage | s |
 |---|---|
 | cores | 8 |
-| openroad | 8.8 |
-| magic | 2.6 |
-| klayout | 3.4 |
+| openroad | 9.8 |
+| magic | 2.8 |
+| klayout | 3.3 |
 | netgen | 0.1 |
-| sta | 0.0 |
-| total | 18.6 |
+| sta | 0.1 |
+| total | 19.8 |
 
 ## How the block is built
 - **Netlist**: gen_block.tcl reads lef/zv7t.lef (pins, directions) and the Liberty (functions). Tie cells are

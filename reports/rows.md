@@ -55,6 +55,6 @@ build/row/xor.txt, build/check/*.txt; violations by group: build/row/<arrangemen
 
 ## Run time
 
-- row arrangements 7: Magic build + drc(full) 4.0 s, KLayout deck 8.6 s (8 jobs), judging 2.0 s, total 14.6 s
+- row arrangements 7: Magic build + drc(full) 4.0 s, KLayout deck 9.5 s (8 jobs), judging 2.0 s, total 15.6 s
 - xor_kit 10 cells against the kit in 2.6 s
-- per-cell row checks (pins, wells, lef_pins) summed over the cells: 16.2 s (run inside `zvqa check`)
+- per-cell row checks (pins, wells, lef_pins) summed over the cells: 16.4 s (run inside `zvqa check`)
