@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # Schematic entry helper: writes an xschem schematic (.sch) and box symbol (.sym) for a cell
 # from a device list, as a person would place devices and net labels in xschem.
-# usage: tclsh tools/mksch.tcl cells/<name>/sch.def   (writes zv7t__<name>.sch/.sym beside it)
-# sch.def holds:  cell NAME ; pins {A in Y out VPWR inout ...} ; dev NAME MODEL W L M D G S B
+# usage: tclsh tools/mksch.tcl cells/<name>/devices.tcl   (writes zv7t__<name>.sch/.sym beside it)
+# devices.tcl holds:  cell NAME ; pins {A in Y out VPWR inout ...} ; dev NAME MODEL W L M D G S B
 proc cell {n} { set ::cell $n }
 proc pins {l} { set ::pins $l }
 set ::devs {}

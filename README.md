@@ -21,7 +21,7 @@ Device models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`.
 - `template/zv7t.tcl`: every number of the template (../shared/TEMPLATE.md), read by everything else.
 - `cells/<name>/`: `zv7t__<name>.sch` + `.sym` (xschem, the source of the netlist), `layout.tcl` (our
   generator, Magic Tcl), `zv7t__<name>.mag` (its output, committed), `zv7t__<name>.v` (Verilog model),
-  `sch.def` (the device list the schematic was entered from with tools/mksch.tcl).
+  `devices.tcl` (the device list the schematic was entered from with tools/mksch.tcl).
 - `kit/`: the QA kit. `layout.tcl` painting procedures; `mag.tcl` .mag reader; `magic_cell.tcl` the
   Magic session (GDS, DRC, pin pads, extraction, LEF); `zvqa.tcl` the checks; one procedure each for
   Magic drc(full) (`magic_drc.tcl`), the KLayout deck (`klayout_drc.tcl`) and netgen LVS
