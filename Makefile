@@ -26,12 +26,12 @@ USER_CASES := magscale nopullup edgepin nouse outdir
 
 # Result files: every line PASS|FAIL|ERROR. RESULTS are what `make` checks; TEST_RESULTS are
 # the kit's own tests that `make test` adds. Other parts of the kit (mk/*.mk) append to both.
-RESULTS := $(CHECKS) $(B)/layouts.txt $(B)/lef.txt
-TEST_RESULTS := $(B)/tests.txt $(FAULTS:%=$(B)/faults/%.txt) $(USER_CASES:%=$(B)/usercases/%.txt)
+RESULTS := $(CHECKS) $(B)/layouts.txt $(B)/lef.txt $(B)/spec.txt
+TEST_RESULTS := $(B)/tests.txt $(B)/tests_unmet.txt $(FAULTS:%=$(B)/faults/%.txt) $(USER_CASES:%=$(B)/usercases/%.txt)
 .DEFAULT_GOAL := all
 -include $(wildcard mk/*.mk)
 
-.PHONY: all setup layouts check lef reports test update-layouts update-lef clean
+.PHONY: all setup layouts check lef reports test update-layouts update-lef clean spec unmet release
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -86,14 +86,40 @@ reports/png/zv7t__%.png: $(B)/check/zv7t__%.txt kit/png.py
 $(B)/tests.txt: tests/run.tcl $(CHECKS) $(wildcard tests/cases/*/*)
 	@mkdir -p $(B)
 	tclsh tests/run.tcl > $@.tmp 2>&1; mv $@.tmp $@; cat $@
+$(B)/tests_unmet.txt: tests/unmet_test.tcl kit/unmet.tcl kit/spec.tcl
+	@mkdir -p $(B)
+	tclsh tests/unmet_test.tcl > $@.tmp 2>&1; mv $@.tmp $@; cat $@
 $(B)/faults/%.txt: tests/fault.tcl tests/faults/faults.tcl tests/faults/damage.tcl $(CHECKS)
 	@mkdir -p $(B)/faults
 	tclsh tests/fault.tcl $* > $@.tmp 2>&1; mv $@.tmp $@; cat $@
 $(B)/usercases/%.txt: tests/user_case.tcl kit/*.tcl kit/row/*.tcl template/zv7t.tcl $(wildcard tests/cases/user_nand2_*/*) $(B)/setup.ok
 	@mkdir -p $(B)/usercases
 	tclsh tests/user_case.tcl $* > $@.tmp 2>&1; mv $@.tmp $@; cat $@
-test: $(RESULTS) $(TEST_RESULTS) reports
-	@tclsh kit/summary.tcl $(RESULTS) $(TEST_RESULTS)
+# 6. the specification (spec/zv7t.spec): SPEC.md is generated from it and must equal the committed
+# one; the unmet list compares every row with what this run measured (kit/unmet.tcl): it prints
+# every figure not met and everything specified but not built. A row it cannot evaluate fails.
+$(B)/spec.txt: spec/zv7t.spec spec/SPEC.md kit/spec.tcl template/zv7t.tcl
+	@mkdir -p $(B)
+	@mkdir -p $(B)/spec
+	@tclsh kit/spec.tcl check > $@.tmp; tclsh kit/spec.tcl md $(B)/spec/SPEC.md && \
+	 if cmp -s $(B)/spec/SPEC.md spec/SPEC.md; then echo "PASS spec spec_md spec/SPEC.md equals the one generated from spec/zv7t.spec" >> $@.tmp; \
+	 else echo "FAIL spec spec_md spec/SPEC.md differs from the one generated from spec/zv7t.spec (run make spec)" >> $@.tmp; fi; mv $@.tmp $@; cat $@
+spec: $(B)/SPEC.md
+$(B)/SPEC.md: spec/zv7t.spec kit/spec.tcl template/zv7t.tcl
+	@mkdir -p $(B)
+	tclsh kit/spec.tcl md $@
+	cp $@ spec/SPEC.md
+UNMET_IN := $(RESULTS) $(TEST_RESULTS)
+UNMET_ARGS = --cells "$(CELLS)" --corners "$(CHAR_CORNERS)" --list $(B)/unmet_list.txt
+$(B)/unmet.txt: $(UNMET_IN) $(B)/metrics/compare_hd.tsv $(B)/metrics/domino.tsv reports/ci_time.md kit/unmet.tcl kit/spec.tcl spec/zv7t.spec
+	@tclsh kit/unmet.tcl $(UNMET_ARGS) --verdict $@.tmp $(UNMET_IN) > /dev/null; mv $@.tmp $@
+	@cat $(B)/unmet_list.txt $@
+unmet: $(B)/unmet.txt
+release: $(UNMET_IN) $(B)/metrics/compare_hd.tsv $(B)/metrics/domino.tsv
+	@tclsh kit/unmet.tcl $(UNMET_ARGS) --verdict $(B)/release.txt --release $(UNMET_IN)
+
+test: $(RESULTS) $(TEST_RESULTS) $(B)/unmet.txt reports
+	@tclsh kit/summary.tcl $(RESULTS) $(TEST_RESULTS) $(B)/unmet.txt
 
 clean:
 	rm -rf $(B)

@@ -17,6 +17,7 @@
 # Without sw_* instances (tools/route_cell.tcl) the block has no band and no headers.
 set root $env(ZV_ROOT)
 source [file join $root template zv7t.tcl]
+source [file join $root kit spec.tcl]
 source [file join $root flow libread.tcl]
 set out $env(ZV_OUT)
 set TOP zv7t_block
@@ -50,7 +51,7 @@ set SW_PREFIX sw_                 ;# instances of the switched region (the gener
 # PLACE_MARGIN a pair.
 set C_SW 1.0                      ;# fF per um2 of switched cell area, every cycle
 set T_CLK 2.0                     ;# ns, the clock period of flow/sta.tcl
-set IR_BUDGET 0.05                ;# header drop budget, fraction of VDD (90 mV at 1.80 V)
+set IR_BUDGET [spec::num block.ir_drop] ;# header drop budget, fraction of VDD (the specification)
 set PLACE_MARGIN 1.5              ;# room reserved for headers: a pair's share of the area x this
 set RON_T 27                      ;# header on-resistance: reports/power_cells.md at this temperature
 

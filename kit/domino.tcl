@@ -19,9 +19,9 @@
 # extraction) is tied in turn to each rail and the worse case is the verdict, said in the line.
 
 set ::DOM [dict create temps {-40 27 125} vdd 1.80 corner tt \
-    nm_freq 1.0e9 nm_tol 0.005 nm_cycles 6 nm_floor 0.10 nm_tmax 0.025 \
-    hold_t 10000 hold_dyn 0.90 hold_out 0.10 hold_pre 2 \
-    leak_opts {{gmin=1e-18 abstol=1e-19} {gmin=1e-20 abstol=1e-21}} leak_rforce 1e9 leak_res 0.01 leak_floor 1e-17]
+    nm_freq 1.0e9 nm_tol 0.005 nm_cycles 6 nm_floor [spec::num noise_margin.floor] nm_tmax 0.025 \
+    hold_t [spec::num hold.time] hold_dyn [spec::num hold.node_min] hold_out [spec::num hold.out_max] hold_pre 2 \
+    leak_opts {{gmin=1e-18 abstol=1e-19} {gmin=1e-20 abstol=1e-21}} leak_rforce 1e9 leak_res [spec::num leakage.tie_share] leak_level [spec::num leakage.state_level] leak_floor 1e-17]
 
 # device lines of an extracted SPICE netlist: dict name -> {terms {d g s b} model}
 proc spice_devices {text} {
@@ -273,7 +273,7 @@ proc leak_measure {c bdir f {bench leakage} {opts {}}} {
             foreach o2 [dict get $f outs] bit [dict get $expect $tag] {
                 set v [dyn_val $out "v_${tt}_${tag}_${o2}_$nk"]
                 if {$v eq ""} { lappend errs "${t}C $tag: no operating point (see $bdir/$bench.log)"; continue }
-                if {$bit in {0 1} && abs($v - $bit*$vdd) > 0.1*$vdd} {
+                if {$bit in {0 1} && abs($v - $bit*$vdd) > $leak_level*$vdd} {
                     lappend errs [format "%sC %s: %s=%.3f V, the state needs %s" $t $what $o2 $v $bit]
                 }
             }

@@ -15,7 +15,8 @@
 # within the step; a floating one keeps the preset level. Levels are bounded on both sides.
 
 set ::EXTSIM [dict create step 2.0 slew 0.05 pre_on 0.5 pre_off 1.3 sample 1.95 rpre 50k cload 5f \
-    hi_min 0.9 hi_max 1.05 lo_min -0.05 lo_max 0.1 rload 100k]
+    hi_min [spec::num extsim.high_min] hi_max [spec::num extsim.high_max] \
+    lo_min [spec::num extsim.low_min] lo_max [spec::num extsim.low_max] rload 100k]
 # a power switch's output left undriven (z) decays through rload: steps of this length (ns)
 set ::EXTSIM_ZSTEP 20.0
 

@@ -15,7 +15,8 @@
 # Measured: the virtual rail's minimum in sleep, the state nodes' margins at the end of the sleep
 # (the gate nodes whose level differs between the two saved values: each must sit within
 # RET_MARGIN x VDD of a rail) and the current out of the cell's KAPWR during the last half of the sleep.
-set ::RET [dict create temps {-40 27 125} vdd 1.80 hold 10000 rdis 10k vlow 0.10 margin 0.10 \
+set ::RET [dict create temps {-40 27 125} vdd 1.80 hold [spec::num retention.sleep_time] rdis 10k vlow [spec::num retention.rail_max] \
+    margin [spec::num retention.node_margin] qlevel [spec::num retention.q_level] \
     header hdr_1 sleep_pin SLEEP]
 
 # {save restore} of a cell, "" if it is no retention cell
@@ -37,7 +38,7 @@ proc check_retention {c bdir schnet} {
     set name [dict get $c name]
     lassign [pininfo $schnet $name] ins outs ports
     set rp [retention_pins $c $ins $ports]
-    if {$rp eq ""} return
+    if {$rp eq ""} { report NA $name retention "not a retention cell (no $::zv7t::KAPWR port with save and restore inputs)"; return }
     lassign $rp save restore
     set clk [model_clock $c $ins]
     if {$clk eq "" || ![model_edge_triggered $c $bdir $ins $outs $clk]} {
@@ -127,7 +128,7 @@ proc check_retention {c bdir schnet} {
                 foreach k {1 2} b [list $b1 $b2] when {"after the restore, before a clock edge" "after the next clock edge"} {
                     set q [dyn_val $out "q${k}_${tt}_${v}_$p"]
                     if {$q eq ""} { lappend errs "${t}C: no value of $p (see $bdir/retention.log)"; continue }
-                    if {$b in {0 1} && abs($q - $b*$vdd) > 0.1*$vdd} {
+                    if {$b in {0 1} && abs($q - $b*$vdd) > $qlevel*$vdd} {
                         lappend errs [format "%sC saved %s: %s = %.3f V %s, the model says %s" $t $v $p $q $when $b]
                     }
                 }

@@ -16,7 +16,7 @@
 # Prints one line: PASS|FAIL <row> sleep_bias <worst forward bias per temperature, where>.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root kit zvqa.tcl]
-set FWD_MAX 0.10
+set FWD_MAX [spec::num sleep_bias.forward]
 set TEMPS {-40 27 125}
 set VDD 1.80
 

@@ -2,6 +2,7 @@
 # Every check prints one line: PASS|FAIL <cell> <check> <detail>.
 set ::ZV_ROOT [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::ZV_ROOT template zv7t.tcl]
+source [file join $::ZV_ROOT kit spec.tcl]
 source [file join $::ZV_ROOT kit mag.tcl]
 source [file join $::ZV_ROOT kit qadir.tcl]
 source [file join $::ZV_ROOT kit klayout_drc.tcl]
@@ -19,11 +20,16 @@ set ::TECH [file join $::PDK_ROOT $::PDK libs.tech]
 set ::MAGICRC [file join $::TECH magic sky130A.magicrc]
 set ::failures 0
 set ::passes 0
+# every per-cell check, in the order they run: each gives every cell one verdict line at least,
+# PASS, FAIL or NA (the check does not apply to the cell, and says why)
+set ::ZV_CHECKS {template drc_magic drc_klayout lvs lvs_gds supply_rails extsim retention leakage noise_margin hold lef pins wells lef_pins}
+set ::reported [dict create]
 
 proc report {status cell check detail} {
     puts "$status $cell $check $detail"
     flush stdout
-    if {$status eq "PASS"} { incr ::passes } else { incr ::failures }
+    dict set ::reported $cell $check 1
+    if {$status eq "PASS"} { incr ::passes } elseif {$status ne "NA"} { incr ::failures }
 }
 
 # --- inputs -------------------------------------------------------------------------------
@@ -471,6 +477,7 @@ proc check_cell {dir {only {}} {out ""}} {
         return
     }
     set want [lambda_want $only]
+    dict set ::reported $name {}
     if {[catch {
         set m [mag::read [dict get $c mag]]
         if {[check_template $c $m]} {
@@ -491,11 +498,10 @@ proc check_cell {dir {only {}} {out ""}} {
                 }
                 # dynamic cells (a clock-gated pfet precharging an internal node): their own checks
                 set f [dyn_facts $c $bdir $schnet]
-                if {$f ne ""} {
-                    foreach ck $dyn {
-                        if {![{*}$want $ck] || [info commands check_$ck] eq ""} continue
-                        if {[catch {check_$ck $c $bdir $f} e]} { report FAIL $name $ck "internal error: $e" }
-                    }
+                foreach ck $dyn {
+                    if {![{*}$want $ck]} continue
+                    if {$f eq ""} { report NA $name $ck "not a dynamic cell (no pfet gated by the clock precharges an internal node)"; continue }
+                    if {[catch {check_$ck $c $bdir $f} e]} { report FAIL $name $ck "internal error: $e" }
                 }
             } elseif {[{*}$want supply_rails]} { check_supply_rails $c $md }
             if {[{*}$want lef]} { check_lef $c $bdir $m }
@@ -504,6 +510,12 @@ proc check_cell {dir {only {}} {out ""}} {
     } e]} {
         puts "ERROR $e"
         incr ::failures
+    }
+    # a check that gave no line did not run: that is a failure, never a silent skip
+    foreach ck $::ZV_CHECKS {
+        if {![{*}$want $ck] || [dict exists $::reported $name $ck]} continue
+        set why [expr {[dict exists $::reported $name template] ? "stopped by an error or a failed template check above" : "stopped by an error above"}]
+        report FAIL $name $ck "no verdict: the check did not run ($why)"
     }
 }
 # a command prefix: is check K to run?
@@ -532,7 +544,7 @@ proc main {argv} {
             }
             if {![llength $args]} usage
             # template always runs (every other check reads what it accepted); naming it is allowed
-            set known {template drc_magic drc_klayout lvs lvs_gds supply_rails extsim retention leakage noise_margin hold lef pins wells lef_pins}
+            set known $::ZV_CHECKS
             foreach k $only { if {$k ni $known} { puts "ERROR --only: unknown check '$k' (known: $known)"; exit 2 } }
             foreach d $args { check_cell $d $only $out }
             puts "zvqa: $::passes passed, $::failures failed"

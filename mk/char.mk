@@ -6,6 +6,9 @@
 #   make update-lib copies the regenerated Liberty files into lib/.
 # the three process corners, and tt at the domino temperatures -40 and 125 C (Milestone 2b)
 CHAR_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 tt_n40C_1v80 tt_125C_1v80
+# the specification's grid tt/ss/ff x -40/25/125 C (spec/zv7t.spec, corners with grid 1): `make char-grid`
+CHAR_GRID := $(shell tclsh kit/spec.tcl names corner grid 1)
+CHAR_ALL := $(sort $(CHAR_CORNERS) $(CHAR_GRID))
 CHAR_SRC := kit/char/common.tcl kit/zvqa.tcl kit/mag.tcl kit/extsim.tcl kit/qadir.tcl kit/domino.tcl
 CHAR_LIBS := $(CHAR_CORNERS:%=$(B)/lib/zv7t__%.lib)
 CHAR_RESULTS := $(foreach k,$(CHAR_CORNERS),$(CHAR_CELLS:%=$(B)/char/$(k)/zv7t__%.txt)) \
@@ -13,7 +16,7 @@ CHAR_RESULTS := $(foreach k,$(CHAR_CORNERS),$(CHAR_CELLS:%=$(B)/char/$(k)/zv7t__
 RESULTS += $(CHAR_RESULTS)
 TEST_RESULTS += $(B)/faults/lib_halved_delay.txt $(B)/faults/lib_halved_delay_domino.txt $(B)/tests_char.txt
 
-.PHONY: char update-lib compare-hd
+.PHONY: char char-grid update-lib compare-hd
 # this file is included before the Makefile's own rules: keep `make` meaning `make all`
 .DEFAULT_GOAL := all
 
@@ -30,7 +33,7 @@ $(B)/char/$(1)/zv7t__$(2).txt: $(B)/check/zv7t__$(2).txt kit/char/char.tcl $(CHA
 	   echo "FAIL zv7t__$(2) char $(1) $$$$(tr '\n' ' ' < $$@.err | cut -c1-400)" > $$@; \
 	 fi; cat $$@
 endef
-$(foreach k,$(CHAR_CORNERS),$(foreach c,$(CHAR_CELLS),$(eval $(call CHAR_CELL_RULE,$(k),$(c)))))
+$(foreach k,$(CHAR_ALL),$(foreach c,$(CHAR_CELLS),$(eval $(call CHAR_CELL_RULE,$(k),$(c)))))
 
 # one Liberty per corner, cells in the order of CHAR_CELLS
 define CHAR_LIB_RULE
@@ -50,15 +53,17 @@ $(B)/char/libeq_$(1).txt: $(B)/lib/zv7t__$(1).lib lib/zv7t__$(1).lib
 	 fi; cat $$@
 $(B)/char/resim_$(1).txt: lib/zv7t__$(1).lib kit/char/resim.tcl kit/char/char.tcl $(CHAR_SRC) $(CHECKS)
 	@mkdir -p $$(@D)
-	-tclsh kit/char/resim.tcl $(1) lib/zv7t__$(1).lib $(CHAR_CELLS) > $$@.tmp 2>&1; mv $$@.tmp $$@; cat $$@
+	-tclsh kit/char/resim.tcl $(1) lib/zv7t__$(1).lib $(B)/char/resim/$(1) $(CHAR_CELLS) > $$@.tmp 2>&1; mv $$@.tmp $$@; cat $$@
 endef
-$(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_LIB_RULE,$(k))))
+$(foreach k,$(CHAR_ALL),$(eval $(call CHAR_LIB_RULE,$(k))))
 
 # lib/*.lib as a prerequisite: a missing committed file is reported by libeq, not by make
 lib/zv7t__%.lib:
 	@echo "note: lib/zv7t__$*.lib missing; run make update-lib"
 
 char: $(CHAR_LIBS)
+# Liberty at every corner of the specification's grid, into build/lib (not part of CI)
+char-grid: $(CHAR_GRID:%=$(B)/lib/zv7t__%.lib)
 update-lib: $(CHAR_LIBS)
 	@mkdir -p lib
 	for k in $(CHAR_CORNERS); do cp $(B)/lib/zv7t__$$k.lib lib/; done
@@ -84,10 +89,10 @@ $(B)/tests_char.txt: tests/char_errors.tcl kit/char/char.tcl kit/char/liberty.tc
 # comparison with sky130_fd_sc_hd (the kit's Liberty read at run time)
 reports: reports/compare_hd.md
 compare-hd: reports/compare_hd.md
-reports/compare_hd.md: lib/zv7t__tt_025C_1v80.lib kit/char/compare_hd.tcl kit/char/common.tcl $(B)/setup.ok
-	tclsh kit/char/compare_hd.tcl $@ reports/compare_hd_delay.png lib/zv7t__tt_025C_1v80.lib
+reports/compare_hd.md $(B)/metrics/compare_hd.tsv &: lib/zv7t__tt_025C_1v80.lib kit/char/compare_hd.tcl kit/char/common.tcl kit/spec.tcl spec/zv7t.spec $(B)/setup.ok
+	tclsh kit/char/compare_hd.tcl reports/compare_hd.md reports/compare_hd_delay.png $(B)/metrics/compare_hd.tsv lib/zv7t__tt_025C_1v80.lib
 
 # the domino cells against Milestone 2a's targets (widths, evaluate delay against the kit's static cells)
 reports: reports/domino.md
-reports/domino.md: lib/zv7t__tt_025C_1v80.lib lib/zv7t__ss_100C_1v60.lib lib/zv7t__ff_n40C_1v95.lib kit/char/domino_report.tcl kit/char/common.tcl $(B)/setup.ok
-	tclsh kit/char/domino_report.tcl $@ lib/zv7t__tt_025C_1v80.lib lib/zv7t__ss_100C_1v60.lib lib/zv7t__ff_n40C_1v95.lib
+reports/domino.md $(B)/metrics/domino.tsv &: lib/zv7t__tt_025C_1v80.lib lib/zv7t__ss_100C_1v60.lib lib/zv7t__ff_n40C_1v95.lib kit/char/domino_report.tcl kit/char/common.tcl kit/spec.tcl spec/zv7t.spec $(B)/setup.ok
+	tclsh kit/char/domino_report.tcl reports/domino.md $(B)/metrics/domino.tsv lib/zv7t__tt_025C_1v80.lib lib/zv7t__ss_100C_1v60.lib lib/zv7t__ff_n40C_1v95.lib

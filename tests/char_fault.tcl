@@ -38,7 +38,7 @@ if {[catch {
     set ct2 [string replace $ct {*}$vi $half]
     set a [string first $ct $s]
     spit $dst [string replace $s $a [expr {$a + [string length $ct] - 1}] $ct2]
-    set r [exec tclsh [file join $root kit char resim.tcl] $corner $dst $cell $other]
+    set r [exec tclsh [file join $root kit char resim.tcl] $corner $dst [file join $dir resim] $cell $other]
 } e]} {
     puts "FAIL fault $name $what: the test could not run: $e"
     exit 0

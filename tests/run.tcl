@@ -35,8 +35,9 @@ lassign [zv $zvqa] rc out
 expect usage $rc $out {{usage: zvqa check}}
 lassign [zv $zvqa check --only {lvs extsm} $cases/missing_model] rc out
 expect unknown_check $rc $out {{unknown check 'extsm'}}
-# --only runs the named checks and no other
-lassign [zv $zvqa check --only {wells} [file join $root cells inv_1]] rc out
+# --only runs the named checks and no other (in a results folder of its own: the library's
+# checks of inv_1 may run beside it)
+lassign [zv $zvqa check --out [file join $root build tests only_wells] --only {wells} [file join $root cells inv_1]] rc out
 set ran [lsort -unique [lmap l [regexp -all -inline -line {^(?:PASS|FAIL) \S+ \S+} $out] {lindex $l 2}]]
 if {$rc == 0 && $ran eq {template wells}} {
     puts "PASS test only_wells zvqa check --only wells ran template and wells: $ran"

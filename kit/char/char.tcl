@@ -364,7 +364,7 @@ proc char::characterize {cell corner out} {
                     set vend [need $vals v${e}_$id $deck]
                     set oe [expr {($e == 1) == ($sense eq "positive_unate") ? "rise" : "fall"}]
                     set want [expr {$oe eq "rise" ? $vdd : 0.0}]
-                    if {abs($vend - $want) > 0.01*$vdd} {
+                    if {abs($vend - $want) > $::char::SETTLE*$vdd} {
                         error "cell $cell arc $pin slew [lindex $slews $i] load $C: output not settled within the [set ::char::TWIN] ns window ([format %.3f $vend] V)"
                     }
                     set dl [expr {[need $vals dl${e}_$id $deck] * 1e9}]
@@ -472,7 +472,7 @@ proc char::characterize_clocked {ci cn out rdir s} {
                     set vend [need $vals v${e}_$id $deck]
                     set oe [expr {$e == 1 ? "rise" : "fall"}]
                     set want [expr {$oe eq "rise" ? $vdd : 0.0}]
-                    if {abs($vend - $want) > 0.01*$vdd} {
+                    if {abs($vend - $want) > $::char::SETTLE*$vdd} {
                         error "cell $cell $where: output not settled within the [set ::char::DYN_TWIN] ns window ([format %.3f $vend] V)"
                     }
                     set dl [expr {[need $vals dl${e}_$id $deck] * 1e9}]
@@ -490,7 +490,7 @@ proc char::characterize_clocked {ci cn out rdir s} {
                 if {!$isclk && $i == [lindex $CAP_POINT 0]} {
                     # the data input's fall leaves the output held high (measured at CAP_POINT's slew)
                     set vh [need $vals v2_$id $deck]
-                    if {abs($vh - $vdd) > 0.01*$vdd} { error "cell $cell $where: output not held after the data input falls ([format %.3f $vh] V)" }
+                    if {abs($vh - $vdd) > $::char::SETTLE*$vdd} { error "cell $cell $where: output not held after the data input falls ([format %.3f $vh] V)" }
                 }
             }
             foreach t {cr cf rt ft pr pf} { lappend $t [set row_$t] }
@@ -726,7 +726,7 @@ proc char::characterize_flop {ci cn out rdir s} {
                 set mid s${i}$e$j
                 set vend [need $vals v_$mid $deck]
                 set want [expr {$e eq "r" ? $vdd : 0.0}]
-                if {abs($vend - $want) > 0.01*$vdd} { error "cell $cell CLK->$oq slew [lindex $slews $i] load $load: output not settled within the $FF_TW ns window ([format %.3f $vend] V)" }
+                if {abs($vend - $want) > $::char::SETTLE*$vdd} { error "cell $cell CLK->$oq slew [lindex $slews $i] load $load: output not settled within the $FF_TW ns window ([format %.3f $vend] V)" }
                 set dl [expr {[need $vals dl_$mid $deck] * 1e9}]
                 set tr [expr {[need $vals tr_$mid $deck] * 1e9}]
                 set q [need $vals q_$mid $deck]

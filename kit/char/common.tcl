@@ -6,13 +6,14 @@
 source [file join [file dirname [file normalize [info script]]] .. zvqa.tcl]
 
 namespace eval char {
-    # Liberty corners (names as the kit's files): name process temperature(C) VDD
-    variable CORNERS {
-        tt_025C_1v80 {tt 25 1.80}
-        ss_100C_1v60 {ss 100 1.60}
-        ff_n40C_1v95 {ff -40 1.95}
-        tt_n40C_1v80 {tt -40 1.80}
-        tt_125C_1v80 {tt 125 1.80}
+    # Liberty corners: the specification's (names as the kit's files), read as
+    # name {process temperature(C) VDD}
+    variable CORNERS {}
+    foreach c [spec::names corner] {
+        if {![regexp {^(tt|ss|ff)_(n?)(\d+)C_(\d)v(\d\d)$} $c -> p neg t v1 v2]} {
+            error "spec: corner '$c' is not named process_TTTC_VvVV"
+        }
+        dict set CORNERS $c [list $p [expr {($neg eq "n" ? -1 : 1) * [scan $t %d]}] $v1.$v2]
     }
     # NLDM grid: input slews (20-80 %, ns) and loads (pF) are geometric series between
     # these ends; the top load scales with the drive strength (the _N suffix of the name).
@@ -46,6 +47,8 @@ namespace eval char {
     # supply currents below this (A, ten times that abstol) are below the solver's resolution
     # and are written as 0
     variable LEAK_FLOOR 1e-15
+    # every table point's output must end its window within this fraction of VDD of its rail
+    variable SETTLE [spec::num char.settle]
 }
 
 proc char::corner {name} {

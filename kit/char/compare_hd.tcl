@@ -2,18 +2,27 @@
 # reports/compare_hd.md: each zv7t cell against sky130_fd_sc_hd's same cell at tt_025C_1v80,
 # both interpolated (kit/char/common.tcl bilinear) at one input slew and load; the kit's
 # Liberty is read from PDK_ROOT at run time (never copied into the repository).
-# Also a PNG of delay against load for inv_1/2/4, ours and the kit's (gnuplot).
-#   usage: tclsh kit/char/compare_hd.tcl OUT.md OUT.png OUR.lib
+# Also a PNG of delay against load for inv_1/2/4, ours and the kit's (gnuplot), and each cell's
+# ratios to METRICS (cell, metric, value, detail; `make unmet` compares them with the targets).
+#   usage: tclsh kit/char/compare_hd.tcl OUT.md OUT.png METRICS.tsv OUR.lib
+# The pairs are the specification's cell rows (spec/zv7t.spec: a cell's hd field) that OUR.lib holds.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set SLEW 0.05
 set LOAD 0.005
-set PAIRS {inv_1 inv_1 inv_2 inv_2 inv_4 inv_4 buf_2 buf_2 tiehi conb_1 tielo conb_1}
 set PLOT {inv_1 inv_2 inv_4}
-# flip-flops: ours against the kit's plain positive-edge flop (CLK -> Q, D)
-set FLOPS {rdff_1 dfxtp_1}
 
-lassign $argv out png ourlib
+lassign $argv out png metrics ourlib
+# static cells, and flip-flops (against the kit's flop of the same function: CLK -> Q, D)
+set PAIRS {}; set FLOPS {}
+if {[catch {set ourtext [slurp $ourlib]} e]} { puts stderr "ERROR compare_hd: $e"; exit 1 }
+foreach r [spec::of cell] {
+    if {[dict get $r hd] eq "-" || ![regexp "cell \\(\"?zv7t__[dict get $r id]\"?\\)" $ourtext]} continue
+    switch -- [dict get $r group] {
+        static { lappend PAIRS [dict get $r id] [dict get $r hd] }
+        flop - retention { lappend FLOPS [dict get $r id] [dict get $r hd] }
+    }
+}
 set kitlib [file join $::PDK_ROOT $::PDK libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
 if {[catch {
     set ours [char::read_liberty $ourlib]
@@ -33,6 +42,18 @@ proc ratio {a b} {
     return [format %.2f [expr {$a/$b}]]
 }
 proc f {x fmt} { if {$x eq ""} { return "-" }; return [format $fmt $x] }
+# mean of cell_rise and cell_fall of arc {out in} at SLEW and load C (pF)
+proc dmean {cd arc C} {
+    lassign $arc op ip
+    expr {([char::bilinear [dict get $cd tables "$op $ip cell_rise"] $::SLEW $C] + \
+           [char::bilinear [dict get $cd tables "$op $ip cell_fall"] $::SLEW $C]) / 2}
+}
+# metrics for `make unmet`: one line per cell and figure; "na" where the figure does not exist
+set mt ""
+proc metric {cell m v detail} {
+    append ::mt "zv7t__$cell\t$m\t[expr {$v eq "" ? "na" : [format %.4f $v]}]\t$detail\n"
+}
+proc rat {a b} { expr {$a eq "" || $b eq "" || $b == 0 ? "" : $a / $b} }
 
 # output and input pin of a one-output cell from its tables
 proc arc_of {cd} {
@@ -51,15 +72,18 @@ append s "transition in fJ (both libraries count 1/2 C V^2 of the load as switch
 append s "output's internal energy is about -1/2 C V^2 + short-circuit energy and can be negative; the mean\n"
 append s "of rise and fall is what a power tool charges per transition); leakage = cell_leakage_power\n"
 append s "(mean over input states) in pW. Tie cells: hd has one conb_1 with both HI and LO; ours are two\n"
-append s "cells, so the last row compares tiehi + tielo with one conb_1.\n\n"
-append s "| cell | hd cell | area um2 | hd | ratio | rise ns | hd | ratio | fall ns | hd | ratio | E rise fJ | hd | E fall fJ | hd | E mean fJ | hd | ratio | leakage pW | hd | ratio | pin cap fF | hd |\n"
-append s "|[string repeat {---|} 23]\n"
+append s "cells, so the last row compares tiehi + tielo with one conb_1. FO4: mean delay at the same slew\n"
+append s "into 4 x the cell's own input capacitance (ours into 4 x ours, hd into 4 x hd's). Targets: the\n"
+append s "specification's (spec/zv7t.spec, hd.*); `make unmet` lists every one not met.\n\n"
+append s "| cell | hd cell | area um2 | hd | ratio | rise ns | hd | ratio | fall ns | hd | ratio | FO4 ns | hd | ratio | E rise fJ | hd | E fall fJ | hd | E mean fJ | hd | ratio | leakage pW | hd | ratio | pin cap fF | hd |\n"
+append s "|[string repeat {---|} 26]\n"
 set tie_area 0; set tie_leak 0
 foreach {c k} $PAIRS {
     set o [dict get $ours zv7t__$c]; set h [dict get $kit $k]
     set ao [dict get $o area]; set ah [dict get $h area]
     set lo [expr {[dict get $o cell_leakage_power]*1000}]; set lh [expr {[dict get $h cell_leakage_power]*1000}]
     set row [list $c $k [f $ao %.3f] [f $ah %.3f] [ratio $ao $ah]]
+    metric $c area_ratio [rat $ao $ah] "[f $ao %.3f] um2 / hd $k [f $ah %.3f] um2"
     set arc [arc_of $o]
     if {$arc ne ""} {
         lassign $arc op ip
@@ -68,16 +92,25 @@ foreach {c k} $PAIRS {
             set vo [at $o "$op $ip $t"]; set vh [at $h "$hk $t"]
             lappend row [f $vo %.4f] [f $vh %.4f] [ratio $vo $vh]
         }
+        set dm [dmean $o $arc $LOAD]; set dh [dmean $h $hk $LOAD]
+        metric $c delay_ratio [rat $dm $dh] "mean of rise and fall [f $dm %.4f] ns / hd [f $dh %.4f] ns ($ip->$op, $SLEW ns, [expr {$LOAD*1000}] fF)"
+        set fo [dmean $o $arc [expr {4 * [dict get $o pins $ip capacitance]}]]
+        set fh [dmean $h $hk [expr {4 * [dict get $h pins [lindex $hk 1] capacitance]}]]
+        lappend row [f $fo %.4f] [f $fh %.4f] [ratio $fo $fh]
+        metric $c fo4_ratio [rat $fo $fh] "FO4 [f $fo %.4f] ns / hd [f $fh %.4f] ns"
         set er [expr {[at $o "$op $ip rise_power"]*1000}]; set ef [expr {[at $o "$op $ip fall_power"]*1000}]
         set hr [expr {[at $h "$hk rise_power"]*1000}]; set hf [expr {[at $h "$hk fall_power"]*1000}]
         set em [expr {($er+$ef)/2}]; set hm [expr {($hr+$hf)/2}]
         lappend row [f $er %.3f] [f $hr %.3f] [f $ef %.3f] [f $hf %.3f] [f $em %.3f] [f $hm %.3f] [ratio $em $hm]
+        metric $c energy_ratio [rat $em $hm] "mean internal energy [f $em %.3f] fJ / hd [f $hm %.3f] fJ"
     } else {
-        lappend row - - - - - - - - - - - - -
+        lappend row - - - - - - - - - - - - - - - -
         set tie_area [expr {$tie_area + $ao}]; set tie_leak [expr {$tie_leak + $lo}]
         set tie_hd [list $ah $lh]
+        foreach m {delay_ratio fo4_ratio energy_ratio} { metric $c $m "" "a tie cell has no timing arc" }
     }
     lappend row [f $lo %.3f] [f $lh %.3f] [ratio $lo $lh]
+    metric $c leakage_ratio [rat $lo $lh] "[f $lo %.3f] pW / hd $k [f $lh %.3f] pW"
     set pin [lindex $arc 1]
     if {$pin ne ""} {
         set co [expr {[dict get $o pins $pin capacitance]*1000}]
@@ -87,7 +120,7 @@ foreach {c k} $PAIRS {
     append s "| [join $row { | }] |\n"
 }
 lassign $tie_hd ah lh
-append s "| tiehi + tielo | conb_1 | [f $tie_area %.3f] | [f $ah %.3f] | [ratio $tie_area $ah] |[string repeat { - |} 13] [f $tie_leak %.3f] | [f $lh %.3f] | [ratio $tie_leak $lh] | - | - |\n"
+append s "| tiehi + tielo | conb_1 | [f $tie_area %.3f] | [f $ah %.3f] | [ratio $tie_area $ah] |[string repeat { - |} 16] [f $tie_leak %.3f] | [f $lh %.3f] | [ratio $tie_leak $lh] | - | - |\n"
 append s "\nLeakage: the extracted netlists (Magic) hold no nwell-substrate diode, so our leakage is the
 transistors' only; our tie cells have no DC path and their leakage falls below the solver's
 resolution (written as 0). The hd cells' numbers come from the kit's own characterization.\n"
@@ -97,6 +130,7 @@ foreach {c k} $FLOPS {
     if {![dict exists $ours zv7t__$c]} continue
     set o [dict get $ours zv7t__$c]; set h [dict get $kit $k]
     set row [list $c $k [f [dict get $o area] %.3f] [f [dict get $h area] %.3f] [ratio [dict get $o area] [dict get $h area]]]
+    metric $c area_ratio [rat [dict get $o area] [dict get $h area]] "[f [dict get $o area] %.3f] um2 / hd $k [f [dict get $h area] %.3f] um2"
     foreach t {cell_rise cell_fall} {
         set vo [at $o "Q CLK $t"]; set vh [at $h "Q CLK $t"]
         lappend row [f $vo %.4f] [f $vh %.4f] [ratio $vo $vh]
@@ -161,4 +195,6 @@ spit [file join $::ZV_ROOT build char compare_hd.gp] $gp
 lassign [run gnuplot [file join $::ZV_ROOT build char compare_hd.gp]] rc gout
 if {$rc || ![file exists $png.tmp]} { puts stderr "ERROR compare_hd: gnuplot failed: $gout"; exit 1 }
 file rename -force $png.tmp $png
+file mkdir [file dirname $metrics]
+char::write_atomic $metrics $mt
 char::write_atomic $out $s

@@ -4,25 +4,25 @@
 # the extracted R+C netlist at an input slew and a load that lie between grid points, and the
 # measured cell_rise, cell_fall, rise_transition and fall_transition must each lie within
 # TOL of the Liberty's value there (bilinear interpolation, kit/char/common.tcl).
-#   usage: tclsh kit/char/resim.tcl CORNER LIB CELL...
-# Prints one line per cell: PASS|FAIL zv7t__<cell> resim <corner> <detail>.
+#   usage: tclsh kit/char/resim.tcl CORNER LIB RUNDIR CELL...
+# Prints one line per cell: PASS|FAIL zv7t__<cell> resim <corner> <detail>, or NA for a cell with
+# no timing arc (tie, switch, physical cell). RUNDIR: this run's own folder (decks, netlists).
 # One ngspice process per call (models loaded once), every cell an instance in one circuit.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 # the clocked bench (char::dyn_instance, char::dyn_pulse)
 source [file join [file dirname [file normalize [info script]]] char.tcl]
 
 namespace eval char {
-    variable RESIM_TOL 0.10
+    variable RESIM_TOL [spec::num resim.tolerance]
     # the point: geometric middle of slew cell (3,4) and of load cell (2,3) of the grid
     variable RESIM_CELL {3 2}
 }
 
-proc char::resim {corner libf cells} {
+proc char::resim {corner libf rdir cells} {
     variable RESIM_TOL; variable RESIM_CELL; variable TSTEP; variable T0; variable TWIN
     set cn [corner $corner]
     set vdd [dict get $cn vdd]
     set lib [read_liberty $libf]
-    set rdir [file join $::ZV_ROOT build char resim [file rootname [file tail $libf]]]
     file mkdir $rdir
     set d "* zv7t re-simulation check [dict get $cn name] against $libf (kit/char/resim.tcl)\n"
     # the model library line once every cell's netlist is known (kit/zvqa.tcl spice_models)
@@ -34,7 +34,10 @@ proc char::resim {corner libf cells} {
     foreach cell $cells {
         set ci [cellinfo $cell [file join $rdir $cell]]
         set kind [kind $ci]
-        if {$kind ni {comb clocked flop}} continue
+        if {$kind ni {comb clocked flop}} {
+            lappend todo [list $cell na [dict get {tie "a tie cell: a constant, no timing arc" switch "a power switch: no signal timing arc" physical "no signal output: no timing arc"} $kind]]
+            continue
+        }
         set name [dict get $ci name]
         if {![dict exists $lib $name]} { lappend todo [list $cell missing]; continue }
         lassign $RESIM_CELL si li
@@ -99,6 +102,7 @@ proc char::resim {corner libf cells} {
         lassign $t cell ci arc slew load
         set name zv7t__$cell
         if {$ci eq "missing"} { lappend out "FAIL $name resim $corner: no cell $name in $libf"; continue }
+        if {$ci eq "na"} { lappend out "NA $name resim $corner: $arc"; continue }
         lassign $arc pin sense how
         set outp [lindex [dict get $ci outs] 0]
         # a clocked cell's clock: the output rises on the clock's rise (1) and falls on its fall (2)
@@ -130,8 +134,8 @@ proc char::resim {corner libf cells} {
 }
 
 if {[info script] eq $argv0} {
-    if {[llength $argv] < 3} { puts stderr "usage: tclsh kit/char/resim.tcl CORNER LIB CELL..."; exit 2 }
-    if {[catch {char::resim [lindex $argv 0] [lindex $argv 1] [lrange $argv 2 end]} r]} {
+    if {[llength $argv] < 4} { puts stderr "usage: tclsh kit/char/resim.tcl CORNER LIB RUNDIR CELL..."; exit 2 }
+    if {[catch {char::resim [lindex $argv 0] [lindex $argv 1] [lindex $argv 2] [lrange $argv 3 end]} r]} {
         puts "ERROR resim [lindex $argv 0] [lindex $argv 1]: $r"
         exit 1
     }

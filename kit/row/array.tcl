@@ -16,7 +16,7 @@
 set ::ROW_ARRS {pairs_N_N pairs_N_FN pairs_FN_N stack_vpwr stack_vgnd array array_lu array_lu_alt array_switched}
 # the kit's latch-up distance: LU.2 / LU.3 of the Magic sky130A deck,
 # "N-diff distance to P-tap must be < 15.0um (LU.2)", "P-diff distance to N-tap must be < 15.0um (LU.3)"
-set ::LU_DIST 15000
+set ::LU_DIST [expr {round([spec::num latchup.distance] * 1000)}]
 
 proc row_describe {arr} {
     dict get {
