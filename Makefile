@@ -7,11 +7,11 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 LYP := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sky130A.lyp
 
 PLAIN_CELLS := tap inv_1 inv_2 inv_4 buf_2 tiehi tielo fill_1 fill_2 fill_4
-# dual-Vt domino cells (Milestone 2a)
+# dual-Vt domino cells
 DOMINO_CELLS := dand2_1 dand2lvk_1 dand4_1 dor2_1 dor4_1 dor4lvk_1 dor4slp_1 dor8_1 dmux4_1
-# power-management cells (Milestone 3a): headers, always-on buffer, switched-row tap
+# power-management cells: headers, always-on buffer, switched-row tap
 POWER_CELLS := hdr_1 hdr_4 aobuf_2 tapkapwr
-# sequential cells (Milestone 3b): retention flip-flop, its balloon latch on the true supply
+# sequential cells: retention flip-flop, its balloon latch on the true supply
 SEQ_CELLS := rdff_1
 CELLS := $(PLAIN_CELLS) $(DOMINO_CELLS) $(POWER_CELLS) $(SEQ_CELLS)
 # cells in the Liberty files (kit/char): every cell
@@ -69,7 +69,7 @@ $(B)/lef/zv7t.lef: $(CHECKS) kit/lef_lib.tcl
 	tclsh kit/lef_lib.tcl $@ $(foreach c,$(CELLS),$(B)/qa/repo/cells/$(c)/qa/zv7t__$(c).lef)
 $(B)/lef.txt: $(B)/lef/zv7t.lef
 	@if cmp -s $< lef/zv7t.lef; then echo "PASS library lef lef/zv7t.lef equals the LEF regenerated from the layouts" > $@; \
-	 else echo "FAIL library lef lef/zv7t.lef differs from $< (run make update-lef and review)" > $@; fi; cat $@
+	 else echo "FAIL library lef lef/zv7t.lef differs from $< (run make update-lef and check the difference)" > $@; fi; cat $@
 lef: $(B)/lef.txt
 update-lef: $(B)/lef/zv7t.lef
 	cp $< lef/zv7t.lef

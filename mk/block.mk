@@ -1,5 +1,5 @@
-# Milestone 1d: a routed block that uses every cell, signed off in DRC and LVS (flow/, tests/cases/block/).
-# Milestone 3c: with a switched domain (virtual rails fed by headers; flow/vrail_check.tcl).
+# A routed block that uses every cell, signed off in DRC and LVS (flow/, tests/cases/block/).
+# It has a switched domain (virtual rails fed by headers; flow/vrail_check.tcl).
 #   make block        the block run; result lines in build/block/result.txt, reports/block.md + PNG
 #   make block-time   the block run on all cores and on two (taskset -c 0,1): reports/block_time.md
 BLK := $(B)/block
@@ -10,7 +10,7 @@ BLOCK_RCX := $(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules
 # (constant delays, flow/lib_provisional.tcl) generated into build/. Another file: make LIB_TT=...
 LIB_TT_PROVISIONAL := $(BLK)/zv7t__tt_provisional.lib
 LIB_TT ?= $(if $(wildcard lib/zv7t__tt_025C_1v80.lib),lib/zv7t__tt_025C_1v80.lib,$(LIB_TT_PROVISIONAL))
-# the cells lib/ does not hold yet (the domino cells until Milestone 2b): PROVISIONAL constant-delay
+# the cells lib/ does not hold yet (not characterized yet): PROVISIONAL constant-delay
 # groups beside it, named in the block report
 LIB_MISSING := $(BLK)/zv7t__tt_provisional_missing.lib
 BLOCK_LIBS := $(LIB_TT),$(LIB_MISSING)
@@ -35,7 +35,7 @@ $(BLK)/zv7t_block.v: tests/cases/block/gen_block.tcl flow/libread.tcl lef/zv7t.l
 	@mkdir -p $(BLK)
 	tclsh tests/cases/block/gen_block.tcl $@ lef/zv7t.lef $(LIB_TT)
 
-# reports/power_cells.md: the headers' on-resistance (Milestone 3a) sizes the headers
+# reports/power_cells.md: the headers' on-resistance sizes the headers
 $(BLK)/result.txt: $(BLOCK_FLOW) $(BLK)/zv7t_block.v $(LIB_TT) $(LIB_MISSING) lef/zv7t.lef template/zv7t.tcl $(CHECKS) reports/power_cells.md \
 		$(foreach c,$(CELLS),cells/$(c)/zv7t__$(c).mag)
 	tclsh flow/block_run.tcl $(BLK) $(BLOCK_ARGS) > $@.tmp 2>&1 || \

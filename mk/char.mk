@@ -1,10 +1,10 @@
-# Milestone 1c: characterization (kit/char), Liberty at three corners, checks on them.
+# Characterization (kit/char), Liberty at three corners, checks on them.
 #   one ngspice process per cell and corner (run with make -j), then one Liberty per corner.
 #   lib equality:  the committed lib/zv7t__<corner>.lib must be byte-equal to the regenerated one
 #   resim:         a fresh simulation off the grid agrees with the committed Liberty within 10 %
 #   sta:           OpenSTA / OpenROAD read every Liberty with the LEF, no warnings, one path report
 #   make update-lib copies the regenerated Liberty files into lib/.
-# the three process corners, and tt at the domino temperatures -40 and 125 C (Milestone 2b)
+# the three process corners, and tt at the domino temperatures -40 and 125 C
 CHAR_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 tt_n40C_1v80 tt_125C_1v80
 CHAR_SRC := kit/char/common.tcl kit/zvqa.tcl kit/mag.tcl kit/extsim.tcl kit/qadir.tcl kit/domino.tcl
 CHAR_LIBS := $(CHAR_CORNERS:%=$(B)/lib/zv7t__%.lib)
@@ -42,11 +42,11 @@ $(B)/char/libeq_$(1).txt: $(B)/lib/zv7t__$(1).lib lib/zv7t__$(1).lib
 	@if [ ! -f $(B)/lib/zv7t__$(1).lib ]; then \
 	   echo "FAIL zv7t__$(1) lib_equal no Liberty regenerated (a cell's characterization failed: $(B)/char/$(1)/*.txt)" > $$@; \
 	 elif [ ! -f lib/zv7t__$(1).lib ]; then \
-	   echo "FAIL zv7t__$(1) lib_equal lib/zv7t__$(1).lib missing (run make update-lib and review)" > $$@; \
+	   echo "FAIL zv7t__$(1) lib_equal lib/zv7t__$(1).lib missing (run make update-lib and check the difference)" > $$@; \
 	 elif cmp -s $$< lib/zv7t__$(1).lib; then \
 	   echo "PASS zv7t__$(1) lib_equal lib/zv7t__$(1).lib is byte-equal to the regenerated $$< (numbers with 4 significant digits)" > $$@; \
 	 else \
-	   echo "FAIL zv7t__$(1) lib_equal lib/zv7t__$(1).lib differs from the regenerated $$<: $$$$(cmp $$< lib/zv7t__$(1).lib | head -1) (run make update-lib and review)" > $$@; \
+	   echo "FAIL zv7t__$(1) lib_equal lib/zv7t__$(1).lib differs from the regenerated $$<: $$$$(cmp $$< lib/zv7t__$(1).lib | head -1) (run make update-lib and check the difference)" > $$@; \
 	 fi; cat $$@
 $(B)/char/resim_$(1).txt: lib/zv7t__$(1).lib kit/char/resim.tcl kit/char/char.tcl $(CHAR_SRC) $(CHECKS)
 	@mkdir -p $$(@D)
@@ -87,7 +87,7 @@ compare-hd: reports/compare_hd.md
 reports/compare_hd.md: lib/zv7t__tt_025C_1v80.lib kit/char/compare_hd.tcl kit/char/common.tcl $(B)/setup.ok
 	tclsh kit/char/compare_hd.tcl $@ reports/compare_hd_delay.png lib/zv7t__tt_025C_1v80.lib
 
-# the domino cells against Milestone 2a's targets (widths, evaluate delay against the kit's static cells)
+# the domino cells against the specification's targets (widths, evaluate delay against the kit's static cells)
 reports: reports/domino.md
 reports/domino.md: lib/zv7t__tt_025C_1v80.lib lib/zv7t__ss_100C_1v60.lib lib/zv7t__ff_n40C_1v95.lib kit/char/domino_report.tcl kit/char/common.tcl $(B)/setup.ok
 	tclsh kit/char/domino_report.tcl $@ lib/zv7t__tt_025C_1v80.lib lib/zv7t__ss_100C_1v60.lib lib/zv7t__ff_n40C_1v95.lib

@@ -1,4 +1,4 @@
-# Milestone 2b reports: leakage by node state and noise margin of the domino cells (from their
+# Domino reports: leakage by node state and noise margin of the domino cells (from their
 # `zvqa check` results), the all-low-Vt bench beside them, and two plots.
 .DEFAULT_GOAL := all
 DOMINO_BENCH := $(DOMINO_CELLS:%=$(B)/bench/lvt_%.txt)

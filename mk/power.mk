@@ -1,4 +1,4 @@
-# Issue 10, deliverable 4: bench of the power cells (headers, always-on buffer) on their R+C-extracted
+# Bench of the power cells (headers, always-on buffer) on their R+C-extracted
 # netlists (written by their `zvqa check`), report reports/power_cells.md.
 .DEFAULT_GOAL := all
 reports: reports/power_cells.md

@@ -1,4 +1,4 @@
-# Row checks of the QA kit (issue 3): arrangements of the library's cells (every pair side by side
+# Row checks of the QA kit: arrangements of the library's cells (every pair side by side
 # and stacked, arrays, latch-up), XOR against sky130_fd_sc_hd, planted faults; reports/rows.md.
 # The per-cell row checks (pins, wells, lef_pins) run inside `zvqa check` ($(CHECKS)).
 .DEFAULT_GOAL := all

@@ -13,7 +13,7 @@ under the git-ignored `build/`.
 ## Tools used
 magic 8.3.629 (sky130A tech), netgen 1.5.321, ngspice-45, xschem 3.4.7, KLayout 0.30.8 (the kit's
 sky130A_mr.drc deck), Icarus Verilog 13.0 (runs the Verilog models), OpenROAD 26Q2 / OpenSTA.
-All are the ones named in the project brief; iverilog is the simulator used to run the Verilog models.
+All are the ones the library's specification names; iverilog is the simulator used to run the Verilog models.
 gnuplot (Debian gnuplot-nox, installed by `make setup`) draws the delay plot.
 Device models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`.
 
@@ -80,7 +80,7 @@ Device models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`.
 - **Latch-up**: LU.2 / LU.3 of the Magic sky130A deck: every n-diff (p-diff) must be less than 15.0 um
   from a p-tap (n-tap). Taps every 28.52 um (62 sites) at most.
 
-## Domino cells (Milestone 2)
+## Domino cells
 Footed domino: a clocked precharge pfet, an nfet evaluation network over a clocked nfet foot, a
 static output inverter and a keeper fed back from the output; CLK high = evaluate. Device map
 (template): evaluation and foot nfets nfet_01v8_lvt, precharge and keeper pfet_01v8_hvt (the lvk
@@ -116,14 +116,15 @@ clock precharging a node that is no supply), on the Magic R+C-extracted netlist,
   1 % of the state's leakage in them fails the check. The Liberty's leakage of a clocked cell comes
   from the same bench (with the precharge state added, at the characterizer's gmin 1e-15).
 - `noise_margin`: the DC input level that gives the same output level with the clock running at
-  **1 GHz, 50 %** (as seed paper 000), by bisection to 5 mV, for each input alone and all together;
+  **1 GHz, 50 %** (as in Subthreshold Leakage Current Characteristics of Domino Logic Circuits,
+  section 3, Noise immunity), by bisection to 5 mV, for each input alone and all together;
   at least 0.10 VDD.
 - `hold`: 125 C (and -40, 27 C), CLK high for 10 us after a precharge, inputs low: node >= 0.90 VDD,
   X <= 0.10 VDD; the same bench without the keeper must lose the node within that time (it is
   measured and printed), so the check can fail. A net with no DC path after extraction (a cut
   keeper gate) is tied to each rail in turn and the worse decides.
 
-## Power-management cells (Milestone 3a)
+## Power-management cells
 The true supply is the port **KAPWR** (the name the kit's lpflow cells give their always-on
 supply), on a met2 strip over the full cell width (template KAPWR_M2, y 1.81..2.31: 0.07 under the
 top edge, so that mirrored rows keep met2 spacing); no cell ties it to a met1 rail. In a switched
@@ -153,9 +154,9 @@ from its Verilog model), SLEEP a `switch_pin`; leakage per SLEEP state (off: VPW
 The always-on buffer carries `always_on : "true"`, KAPWR as a backup_power pg_pin and its pins'
 related_power_pin. Row checks add `array_lu_alt` (latch-up with tapkapwr columns) and
 `array_switched` (two ordinary rows and two switched rows meeting across VGND). The generated
-block places them in its switched domain (Milestone 3c, below).
+block places them in its switched domain (below).
 
-## Retention flip-flop (Milestone 3b)
+## Retention flip-flop
 zv7t__rdff_1: positive-edge D flip-flop (clocked-inverter master and slave on VPWR, the virtual
 rail) with a balloon latch on KAPWR. Pins D, CLK, Q and two retention controls:
 - **SAVE** (high: the balloon copies the slave; its own feedback is off meanwhile). Its first stage
@@ -267,7 +268,7 @@ timestamp) and `library lef` (lef/zv7t.lef equals the regenerated one, byte for 
   and must lie within 10 % of the table; a copy with a delay table halved must fail that check.
 - Block: every cell, taps in aligned columns at most TAP_PITCH_MAX apart, fill in every gap;
   router, Magic drc(full), KLayout deck and netgen LVS must all be clean; OpenSTA times it on
-  clk. Milestone 3c: the block has an always-on region (the clock tree and the sleep/save/restore
+  clk. Power domains: the block has an always-on region (the clock tree and the sleep/save/restore
   buffers, ordinary taps) and a switched region (everything else: domino cells, retention flops,
   always-on buffers carrying the flops' Q out). tests/cases/block/gen_block.tcl classifies cells
   from the LEF and Liberty alone (switch cells by `switch_cell_type`, always-on by `always_on`,
