@@ -12,7 +12,7 @@ Footed domino AND2, CLK high = evaluate. 7 sites (3.22 um; target was 6, see "Wi
 | MNO output nfet | nfet_01v8 | 0.42/0.15 | X dyn VGND | X falls in precharge (not critical); least load on dyn |
 | MPO output pfet | pfet_01v8_hvt | 0.64/0.15 | X dyn VPWR | see "Output pfet" |
 
-Stack order: dyn - A - B - foot - VGND. The foot sits at the bottom (brief). The input next to dyn
+Stack order: dyn - A - B - foot - VGND. The foot sits at the bottom (specification). The input next to dyn
 is the fast one for a late arrival (the nodes under it were already discharged by the inputs that
 came earlier): extracted tt A->X 0.277 ns, B->X 0.282 ns, CLK->X 0.289 ns. So A is the late,
 critical input; the zvqa noise check finds B (next to the foot) the weaker input for noise.
@@ -59,7 +59,7 @@ lvtn.9 allows at its place (0.64: its hvtp 0.38 from the foot's lvtn corner). Co
 schematic delay, gain 6x less leakage with dyn high (zvqa leakage tt 27 C: node high 1.56 pA,
 node low 4.09 pA for the cell).
 
-## Why the layout is the way it is (rules the brief did not list, all sky130A)
+## Why the layout is the way it is (rules the specification did not list, all sky130A)
 - lvt window: lvtn = lvt gate + 0.18 (Magic cifoutput), >= 0.19 from every edge, ndiff 0.34 from
   nwell: the lvt diffusion must lie in [0.37, Y_NW - 0.34]. With Y_NW 1.10 that was 0.39 < 0.42;
   with the template's Y_NW 1.13 it is exactly [0.37, 0.79], so every lvt nfet is exactly 0.42 wide
@@ -88,5 +88,5 @@ the plain cells' stops 0.025 under it), or two gates sharing a column.
 A psdm hint starting 0.11 over the pads inside the cell was tried: it leaves a 0.34 neck against
 the tap's nsdm island (psdm.2), so the cell keeps the template band.
 
-Not yet met: the brief's delay target (AND2 <= 0.75 of the static AND2); with 0.42 lvt devices
+Not yet met: the specification's delay target (AND2 <= 0.75 of the static AND2); with 0.42 lvt devices
 and the wiring above, extracted CLK->X is 0.29 ns at tt.

@@ -110,4 +110,4 @@ the longer X band cost about 4 %.)
 The extracted cell is ~55 % slower than the schematic (144 ps): parasitic C on dyn (li1 bus
 and met1 across the cell) and X (li1 band to the keeper) and the wiring R. On my own
 schematic-level run of sky130_fd_sc_hd__or2_1 (5 fF, 50 ps) the worst arc is 216 ps, so this
-cell is at about 1.03x of it against the 0.45 target; the lead's bench decides.
+cell is at about 1.03x of it against the specification's 0.45 target; the specification's own bench decides.

@@ -44,8 +44,8 @@ hold: the unkept node is lost after 2842 ns at 125 C (3050 ns before), kept: dyn
 
 Evaluates to the rail and precharges to 0 at all three corners (9-site layout: 234 / 220 / 242 ps
 at tt; the li1 dyn wire replaced the met1 riser). Schematic CLK->X at tt is 154 ps. On my own
-schematic-level run of sky130_fd_sc_hd__or4_1 (5 fF, 50 ps) the worst arc is 485 ps; the lead's
-bench decides.
+schematic-level run of sky130_fd_sc_hd__or4_1 (5 fF, 50 ps) the worst arc is 485 ps; the
+specification's own bench decides.
 `zvqa check` leakage (extracted, tt 1.80 V, CLK high): 125 C node high 463 pA, node low 43 pA.
 
 ## Width and threshold rules

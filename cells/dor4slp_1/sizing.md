@@ -1,9 +1,9 @@
 # zv7t__dor4slp_1 sizing
 
 zv7t__dor4_1 plus a sleep switch MNS (nfet_01v8, dyn to VGND, gate SLEEP; input pin SLEEP).
-Standby as in the seed paper 001 (sleep-switch dual-Vt domino): CLK held high (precharge pfet
-off), SLEEP high: dyn discharges through MNS, X goes high, the keeper (gate X) and the output
-nfet (gate dyn) turn off; every hvt device (precharge, keeper) and the output nfet are cut off
+Standby as in Comparative Performance of Domino Logic Techniques, section F, Sleep Switch Dual
+Threshold Voltage Domino Logic: CLK held high (precharge pfet off), SLEEP high: dyn discharges
+through MNS, X goes high, the keeper (gate X) and the output nfet (gate dyn) turn off; every hvt device (precharge, keeper) and the output nfet are cut off
 with Vgs = 0. 11 sites (5.06 um; dor4_1 is 10), laid out for the block router as dor4_1 (no
 met1 in the cell but the rails and the low foot bus, pin landing points 0.68 apart):
 `tclsh tools/route_cell.tcl cells/dor4slp_1 40 10`: 183 233 319 39 0 violations (the 10-site
@@ -13,7 +13,7 @@ Benches: `sh cells/dor2_1/bench_extracted.sh dor4slp_1` (evaluate/precharge/hold
 
 | device | model | W / L (um) | why |
 |---|---|---|---|
-| MNS sleep switch | nfet_01v8 | 0.42 / 0.15 | brief's device; the n row's 0.42 like its neighbours; std-Vt and as wide as an evaluation nfet, it beats the keeper with the same margin |
+| MNS sleep switch | nfet_01v8 | 0.42 / 0.15 | the specification's device; the n row's 0.42 like its neighbours; std-Vt and as wide as an evaluation nfet, it beats the keeper with the same margin |
 | others | as dor4_1 | | MPRE 0.50, MPK hvt 0.42/0.35, MNA..MND and MNF lvt 0.42, MNO 0.42, MPO hvt 0.72 |
 
 ## Entering sleep (extracted, CLK high, A..D low, SLEEP rises; 5 fF, 50 ps)

@@ -9,7 +9,7 @@ results.md) goes to OUTDIR. The tables below are its results.md of the committed
   (`ext2spice hierarchy off, cthresh 0`), so the shared nwell, the rails and the KAPWR met2 strip
   are connected by the layout, not by hand; the bench adds only labelled pieces of the same layer
   to name nets. Devices in the extracted netlists: row_h1 10, row_h1_x16 40, row_h4_x64 136 junctions checked.
-  - row_h1 = tapkapwr | hdr_1 | aobuf_2 | inv_1 (the row the issue asks for), row_h4 the same with hdr_4;
+  - row_h1 = tapkapwr | hdr_1 | aobuf_2 | inv_1 (the row the specification names), row_h4 the same with hdr_4;
   - row_h1_x16 = tapkapwr | hdr_1 | aobuf_2 | 16 x inv_1; row_h4_x64 = tapkapwr | hdr_4 | aobuf_2 |
     4 x (16 x inv_1 | tapkapwr): a header with a logic load (one inv_1 leaks less than the header);
   - row_h1_x16_tap = row_h1_x16 with the ordinary zv7t__tap instead of zv7t__tapkapwr (nwell on
@@ -114,7 +114,7 @@ results.md) goes to OUTDIR. The tables below are its results.md of the committed
   header; at 125 C it dominates and the header saves about 4 %. That is a property of the well
   plan (nwell on the true supply), not of the header size. The alternative that lets the header cut
   it (the logic's nwell on the virtual rail, only the KAPWR-sourced pfets in a separate nwell on
-  KAPWR) needs well separation inside the row; the lead should weigh it.
+  KAPWR) needs well separation inside the row; that trade-off is still open.
 - **Header on-resistance** at 27 C: hdr_1 2.87 kOhm (C-only) / 3.44 kOhm (R+C extracted), hdr_4
   718 Ohm / 892 Ohm (ratio 3.86 with wiring); almost flat over temperature (-40 C: 3.49 k / 905,
   125 C: 3.39 k / 880 Ohm R+C): within 3 % from -40 to 125 C at Vgs = -1.8 V in these models.
