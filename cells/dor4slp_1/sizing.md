@@ -3,9 +3,10 @@
 zv7t__dor4_1 plus a sleep switch MNS (nfet_01v8, dyn to VGND, gate SLEEP; input pin SLEEP).
 Standby as in Comparative Performance of Domino Logic Techniques, section F, Sleep Switch Dual
 Threshold Voltage Domino Logic: CLK held high (precharge pfet off), SLEEP high: dyn discharges
-through MNS, X goes high, the keeper (gate X) and the output nfet (gate dyn) turn off; every hvt device (precharge, keeper) and the output nfet are cut off
-with Vgs = 0. 11 sites (5.06 um; dor4_1 is 10), laid out for the block router as dor4_1 (no
-met1 in the cell but the rails and the low foot bus, pin landing points 0.68 apart):
+through MNS, X goes high, the keeper (gate X) and the output nfet (gate dyn) turn off; every hvt
+device (precharge, keeper) and the output nfet are cut off with Vgs = 0. 11 sites (5.06 um; dor4_1
+is 10), laid out for the block router as dor4_1 (no met1 in the cell but the rails and the low foot
+bus, pin landing points 0.68 apart):
 `tclsh tools/route_cell.tcl cells/dor4slp_1 40 10`: 183 233 319 39 0 violations (the 10-site
 layout with its met1 dyn riser kept 28 even with the met1 OBS removed).
 Benches: `sh cells/dor2_1/bench_extracted.sh dor4slp_1` (evaluate/precharge/hold, SLEEP low),
