@@ -334,7 +334,9 @@ proc check_leakage {c bdir f} {
 
 # bench (not a check): the same leakage bench on the cell with every device low-Vt
 # (nfet_01v8_lvt; pfet_01v8_lvt, whose minimum L is 0.35: shorter pfets get L 0.35), for the
-# seed paper's low-Vt against dual-Vt comparison. Rows to BDIR/leakage_lvt.txt.
+# low-Vt against dual-Vt comparison of Subthreshold Leakage Current Characteristics of Domino
+# Logic Circuits (section 2, State dependent subthreshold leakage current characteristics).
+# Rows to BDIR/leakage_lvt.txt.
 proc bench_all_lvt {c bdir f} {
     set name [dict get $c name]
     set lines {}

@@ -3,8 +3,9 @@
 # wrote for each domino cell: leakage by node state (qa/leakage.txt, qa/leakage_lvt.txt) and
 # the noise_margin line of the cell's check result (build/check/<cell>.txt).
 #   usage: tclsh kit/domino_leakage_report.tcl OUT.md LEAK.png NOISE.png CELLDIR...
-# The seed paper's ratios (references/000_95f6a506b8e9924f.txt, Fig. 4 and 6) come from a
-# 0.18 um node: they stand beside ours, they are no pass mark.
+# The ratios of Subthreshold Leakage Current Characteristics of Domino Logic Circuits (section 2,
+# Fig. 4; section 3, Noise immunity, Fig. 6) come from a 0.18 um node: they stand beside ours,
+# they are no pass mark.
 source [file join [file dirname [file normalize [info script]]] zvqa.tcl]
 
 lassign $argv out leakpng noisepng
@@ -80,10 +81,11 @@ foreach cl $cells {
     }
     append dat "\n\n"
 }
-append s "\nThe seed paper (references/000_95f6a506b8e9924f.txt, Fig. 4 and 6, a 0.18 um process) finds the\n"
-append s "low node state of a dual-Vt domino gate leaking 89 to 3079 times less than a low-Vt gate with\n"
-append s "its node high. The last column is our counterpart: the all-low-Vt bench with its node high over\n"
-append s "the dual-Vt cell in its preferred state.\n\n"
+append s "\nSubthreshold Leakage Current Characteristics of Domino Logic Circuits (section 2, Fig. 4, and\n"
+append s "section 3, Noise immunity, Fig. 6; a 0.18 um process) finds the low node state of a dual-Vt\n"
+append s "domino gate leaking 89 to 3079 times less than a low-Vt gate with its node high. The last column\n"
+append s "is our counterpart: the all-low-Vt bench with its node high over the dual-Vt cell in its\n"
+append s "preferred state.\n\n"
 set byt [dict create]
 foreach {t p} $prefs { dict lappend byt $t $p }
 set parts {}
@@ -111,9 +113,9 @@ foreach cl $cells {
     }
     incr i
 }
-append s "\nThe seed paper (000, section 3) finds the low-Vt keeper buying noise margin over the high-Vt\n"
-append s "one at equal size; ours: compare the LVK rows with their HVK cells (dand2lvk_1 / dand2_1,\n"
-append s "dor4lvk_1 / dor4_1).\n\n"
+append s "\nSubthreshold Leakage Current Characteristics of Domino Logic Circuits (section 3, Noise immunity)\n"
+append s "finds the low-Vt keeper buying noise margin over the high-Vt one at equal size; ours: compare\n"
+append s "the LVK rows with their HVK cells (dand2lvk_1 / dand2_1, dor4lvk_1 / dor4_1).\n\n"
 append s "!\[noise margin per cell\]([file tail $noisepng])\n\n"
 append s "## Run time of the domino checks\n\n"
 append s "Each check is one ngspice process per cell (models loaded once) covering -40, 27 and 125 C;\n"

@@ -42,10 +42,11 @@ stays under 1 % of the state's leakage, else the check fails.
 | zv7t__dmux4_1 | 27 | 1.97 | 3.19 | - | H | 1.6x | 3024.06 | 6375.77 | 1537x |
 | zv7t__dmux4_1 | 125 | 149.10 | 54.71 | - | L | 2.7x | 189049.61 | 299381.28 | 3456x |
 
-The seed paper (references/000_95f6a506b8e9924f.txt, Fig. 4 and 6, a 0.18 um process) finds the
-low node state of a dual-Vt domino gate leaking 89 to 3079 times less than a low-Vt gate with
-its node high. The last column is our counterpart: the all-low-Vt bench with its node high over
-the dual-Vt cell in its preferred state.
+Subthreshold Leakage Current Characteristics of Domino Logic Circuits (section 2, Fig. 4, and
+section 3, Noise immunity, Fig. 6; a 0.18 um process) finds the low node state of a dual-Vt
+domino gate leaking 89 to 3079 times less than a low-Vt gate with its node high. The last column
+is our counterpart: the all-low-Vt bench with its node high over the dual-Vt cell in its
+preferred state.
 
 Preferred state by temperature: -40 C: L in 0, H in 9, S in 0 of 9 cells; 27 C: L in 4, H in 5, S in 0 of 9 cells; 125 C: L in 8, H in 1, S in 0 of 9 cells.
 
@@ -87,9 +88,9 @@ inputs together. HVK (hvt keeper) and LVK (std-Vt keeper, same W/L) side by side
 | zv7t__dmux4_1 | HVK | 27 | A0 | 1.163 | 1.024 |
 | zv7t__dmux4_1 | HVK | 125 | A0 | 1.198 | 1.036 |
 
-The seed paper (000, section 3) finds the low-Vt keeper buying noise margin over the high-Vt
-one at equal size; ours: compare the LVK rows with their HVK cells (dand2lvk_1 / dand2_1,
-dor4lvk_1 / dor4_1).
+Subthreshold Leakage Current Characteristics of Domino Logic Circuits (section 3, Noise immunity)
+finds the low-Vt keeper buying noise margin over the high-Vt one at equal size; ours: compare
+the LVK rows with their HVK cells (dand2lvk_1 / dand2_1, dor4lvk_1 / dor4_1).
 
 ![noise margin per cell](domino_noise.png)
 
