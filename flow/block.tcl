@@ -84,7 +84,7 @@ if {$SWITCHED} {
     set ctlnet [$block findNet $ctlname]
     if {$ctlnet eq "NULL" || $ctlnet eq ""} { error "switch control net $ctlname not in the netlist" }
     if {![dict size $switches]} { error "switched instances but no switch cell (switch_cell_type) in $env(ZV_LIB)" }
-    # header on-resistance (reports/power_cells.md, Milestone 3a) at RON_T
+    # header on-resistance (reports/power_cells.md) at RON_T
     set ron [dict create]
     set pc [libread::slurp [file join $root reports power_cells.md]]
     dict for {c -} $switches {

@@ -62,7 +62,7 @@ if {[info exists rows_sw] && $rows_sw} {
     append s "the control inputs (sleep, save, restore): what must run while the switched region sleeps.\n\n"
     dict with ir_model {}
     append s "## Headers and IR drop of the switched region\n\n"
-    append s "Header on-resistance: reports/power_cells.md (Milestone 3a) at $RON_T C: [join [lmap {c r} $r_on {format "%s %s ohm" $c $r}] {, }].\n"
+    append s "Header on-resistance: reports/power_cells.md at $RON_T C: [join [lmap {c r} $r_on {format "%s %s ohm" $c $r}] {, }].\n"
     append s "Current estimate: every switched cell on the virtual rail (the always-on cells draw from KAPWR and are left\n"
     append s "out) charges $C_SW fF per um2 of its area once per clock period T = $T_CLK ns at $VDD V (a buf_2, 5.47 um2, stands\n"
     append s "for 5.5 fF; a domino cell precharges and evaluates every cycle, activity 1): I = $C_SW fF/um2 x area x $VDD V / $T_CLK ns.\n"

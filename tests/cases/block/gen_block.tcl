@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Generator of the zv7t test block: structural Verilog that uses every cell of the library, with an
-# always-on region and a switched region (Milestone 3c).
+# always-on region and a switched region.
 # usage: tclsh gen_block.tcl OUT.v LEF [LIBERTY]
 # Reads the library at build time, so a new cell joins the block by being in the library. Every
 # rule below reads the LEF (pins, directions, USE) or the Liberty; no cell is named here.
@@ -316,7 +316,7 @@ if {[llength $retention]} { append s "// retention cells (switched region, $N_RE
 append s "// regions: [join [lmap {k v} $region {format "%s %d" $k $v}] {, }] instances (switched: sw_*)\n"
 if {[llength $untimed]} {
     append s "// NO LIBERTY TIMING YET for [join $untimed {, }]: placed and routed from the LEF; STA waits\n"
-    append s "//   for their Liberty (Milestone 2b) and reports them as unconstrained\n"
+    append s "//   for their Liberty and reports them as unconstrained\n"
 }
 append s "// instances:"
 dict for {c k} $use { append s " $c=$k" }

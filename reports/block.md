@@ -52,7 +52,7 @@ the control inputs (sleep, save, restore): what must run while the switched regi
 
 ## Headers and IR drop of the switched region
 
-Header on-resistance: reports/power_cells.md (Milestone 3a) at 27 C: zv7t__hdr_1 3440 ohm, zv7t__hdr_4 892 ohm.
+Header on-resistance: reports/power_cells.md at 27 C: zv7t__hdr_1 3440 ohm, zv7t__hdr_4 892 ohm.
 Current estimate: every switched cell on the virtual rail (the always-on cells draw from KAPWR and are left
 out) charges 1.0 fF per um2 of its area once per clock period T = 2.0 ns at 1.80 V (a buf_2, 5.47 um2, stands
 for 5.5 fF; a domino cell precharges and evaluates every cycle, activity 1): I = 1.0 fF/um2 x area x 1.80 V / 2.0 ns.

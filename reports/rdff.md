@@ -1,4 +1,4 @@
-# zv7t__rdff_1: retention flip-flop (Milestone 3b)
+# zv7t__rdff_1: retention flip-flop
 
 Positive-edge D flip-flop, master and slave on VPWR (the virtual rail of a switched row), balloon
 latch on KAPWR (met2 strip); pins D, CLK, Q, SAVE, RESTORE (protocol: README, Verilog model).
@@ -41,4 +41,5 @@ single transient of 38 instances took 67 s a round, 13+ minutes a corner under l
 ## Routability (tools/route_cell.tcl, 20 flops chained)
 Every pin has an access point. The router ends with about 150 violations, almost all met2 shorts
 against the KAPWR met2 strip: the strip spans the whole cell, so vertical met2 cannot cross a row
-of flops (a block must interleave them with other cells, or carry KAPWR otherwise; Milestone 3c).
+of flops (a block must interleave them with other cells, or carry KAPWR otherwise: the block's
+switched region, README).
