@@ -4,16 +4,16 @@
 the 2-core runs under `taskset -c 0,1`, where nproc = 2). It rebuilds every layout, runs every
 per-cell check (domino leakage, noise margin, hold included), the row checks, the
 characterization at five corners, the block (place, route, merge, DRC, LVS, STA), the kit's tests
-and every planted fault. Limit: 60 minutes on 2 cores; our bar 45. Each CI run writes its own time
+and every planted fault. The specification's limit: 60 minutes on 2 cores; our bar 45. Each CI run writes its own time
 to build/ci_time.txt.
 
 | date | commit | cells | cores | wall | result |
 |---|---|---|---|---|---|
-| 2026-12-16 | Milestone 1 | 10 | 8 | 79 s | 185 passed, 0 failed |
-| 2026-12-16 | Milestone 1 | 10 | 2 | 392 s | 185 passed, 0 failed |
-| 2026-12-16 | Milestone 1 + block faults | 10 | 8 | 100 s | 187 passed, 0 failed |
-| 2026-12-16 | Milestone 1 + block faults | 10 | 2 | 502 s | 187 passed, 0 failed |
-| 2026-12-16 | domino cells, 333-instance block (as submitted, stop 14) | 19 | 6 | 3182 s | 501 passed, 12 failed (CI timed out) |
+| 2026-12-16 | first 10 cells | 10 | 8 | 79 s | 185 passed, 0 failed |
+| 2026-12-16 | first 10 cells | 10 | 2 | 392 s | 185 passed, 0 failed |
+| 2026-12-16 | first 10 cells + block faults | 10 | 8 | 100 s | 187 passed, 0 failed |
+| 2026-12-16 | first 10 cells + block faults | 10 | 2 | 502 s | 187 passed, 0 failed |
+| 2026-12-16 | domino cells, 333-instance block | 19 | 6 | 3182 s | 501 passed, 12 failed (CI timed out) |
 | 2026-12-16 | 6fbe73d (block 121 instances, leakage bench, canonical netlists) | 19 | 2 | 2486 s | 526 passed, 0 failed |
 | 2026-12-16 | e0b3ebd (power cells; 1.8 V fet model library) | 23 | 2 | 1028 s | 614 passed, 0 failed |
 | 2026-12-16 | e0b3ebd + refactors | 23 | 8 | 285 s | 614 passed, 0 failed |
@@ -21,7 +21,7 @@ to build/ci_time.txt.
 | 2026-12-17 | 449ec75 (retention flop) | 24 | 2 | 2043 s | 641 passed, 0 failed |
 | 2026-12-17 | a7748dd (switched block, 144 cells) | 24 | 2 | 2297 s | 645 passed, 0 failed |
 | 2026-12-17 | b124ad7 (libread refactor, reports) | 24 | 8 | 716 s | 645 passed, 0 failed |
-| 2026-12-17 | a21700e (review tidy-up) | 24 | 8 | 808 s | 645 passed, 0 failed |
+| 2026-12-17 | a21700e (tidy-up) | 24 | 8 | 808 s | 645 passed, 0 failed |
 
 Where the time went, and what changed it:
 - The 333-instance block: the detailed router needed about 40 minutes on six threads (the domino
@@ -31,12 +31,12 @@ Where the time went, and what changed it:
   now reads a copy with only the 1.8 V fets (build/models, kit/zvqa.tcl `spice_models`) in 0.1 s,
   with the same numbers (the Liberty files are byte-equal). 2486 s -> about 900 s; the four power
   cells then added about 2 minutes.
-- The retention flop (issue 11): its characterization first took 13+ minutes a corner (a
+- The retention flop: its characterization first took 13+ minutes a corner (a
   38-instance transient per bisection round: every instance's edges set the time step of all);
   one instance and one transient per search, waves altered in between, made it 1.5 minutes a
   corner, same constraints. With the flop, CI took 1650 s and 2043 s on 2 cores, both while
   other jobs (OpenROAD trials) ran on the other six cores; the 2043 s run is the green one.
-- The switched block (issue 12): 144 cells, 11 virtual rails, signals on met1..met4; OpenROAD
+- The switched block: 144 cells, 11 virtual rails, signals on met1..met4; OpenROAD
   about 80 s on 2 cores. It runs last (it needs every cell's check and the Liberty), so it adds
   its whole time to the wall: 2297 s on 2 cores, 6.7 minutes under our 45-minute bar. The next
   large addition to CI needs time found elsewhere first (the per-cell checks and the five
