@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Sleep bench of a switched row on Magic-extracted netlists (issue 10).
+# Sleep bench of a switched row on Magic-extracted netlists.
 #   tclsh cells/hdr_1/bench_sleep.tcl [OUTDIR]     (default build/sleep_bench; needs magic, ngspice)
 # Rows (N, abutting, extracted flat with C so the shared nwell, rails and KAPWR strip are real):
 #   row_h1     = zv7t__tapkapwr | zv7t__hdr_1 | zv7t__aobuf_2 | zv7t__inv_1
