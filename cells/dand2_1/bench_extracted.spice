@@ -1,6 +1,6 @@
 * zv7t__dand2_1 / dand2lvk_1 on the R+C-extracted netlist (zvqa check writes it under build/).
-* Run cells/dand2_1/bench_sizing.sh; it fills @NET@ @CELL@ @CORNER@ @TEMP@ @VDD@.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice @CORNER@
+* Run cells/dand2_1/bench_sizing.sh; it fills @PDK_ROOT@ @NET@ @CELL@ @CORNER@ @TEMP@ @VDD@.
+.lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice @CORNER@
 .include @NET@
 .temp @TEMP@
 .param vdd=@VDD@

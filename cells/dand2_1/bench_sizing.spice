@@ -1,6 +1,6 @@
 * zv7t__dand2_1 sizing bench, schematic level (no layout parasitics).
-* Run cells/dand2_1/bench_sizing.sh: it fills @CORNER@ @TEMP@ @VDD@ and runs each corner.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice @CORNER@
+* Run cells/dand2_1/bench_sizing.sh: it fills @PDK_ROOT@ @CORNER@ @TEMP@ @VDD@ and runs each corner.
+.lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice @CORNER@
 .temp @TEMP@
 .param vdd=@VDD@
 .option noinit

@@ -1,6 +1,6 @@
 * zv7t__dand4_1 on the R+C-extracted netlist (zvqa check writes it under build/).
-* Run cells/dand4_1/bench_sizing.sh; it fills @NET@ @CORNER@ @TEMP@ @VDD@.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice @CORNER@
+* Run cells/dand4_1/bench_sizing.sh; it fills @PDK_ROOT@ @NET@ @CORNER@ @TEMP@ @VDD@.
+.lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice @CORNER@
 .include @NET@
 .temp @TEMP@
 .param vdd=@VDD@

@@ -9,9 +9,11 @@ set -e
 rc=${1:-build/qa/repo/cells/dmux4_1/qa/zv7t__dmux4_1.rc.spice}
 out=${2:-build/bench_dmux4}
 mkdir -p "$out"
-cp /opt/pdk/sky130A/libs.tech/ngspice/spinit "$out/.spiceinit"
+: "${PDK_ROOT:?PDK_ROOT is not set (the sky130A kit lies under it)}"
+# .spiceinit: the PDK's spinit and one ngspice thread (benches may run side by side)
+{ cat "$PDK_ROOT/sky130A/libs.tech/ngspice/spinit" && printf '\nset num_threads=1\n'; } > "$out/.spiceinit"
 rc=$(readlink -f "$rc")
-LIB=/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice
+LIB=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 pins=$(awk 'tolower($1)==".subckt" {for (i=3;i<=NF;i++) printf "%s ", $i; exit}' "$rc")
 inst="Xd"
 for p in $pins; do

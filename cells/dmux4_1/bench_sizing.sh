@@ -9,8 +9,10 @@
 set -e
 out=${1:-build/bench_dmux4}
 mkdir -p "$out"
-cp /opt/pdk/sky130A/libs.tech/ngspice/spinit "$out/.spiceinit"
-LIB=/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice
+: "${PDK_ROOT:?PDK_ROOT is not set (the sky130A kit lies under it)}"
+# .spiceinit: the PDK's spinit and one ngspice thread (benches may run side by side)
+{ cat "$PDK_ROOT/sky130A/libs.tech/ngspice/spinit" && printf '\nset num_threads=1\n'; } > "$out/.spiceinit"
+LIB=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 N="sky130_fd_pr__nfet_01v8_lvt"
 
 # cell: $1 order (SA: dyn-S-n-A-foot, AS: dyn-A-n-S-foot), $2 foot fingers, $3 output pfet
@@ -154,8 +156,8 @@ done
 
 # 4. reference: the kit's mux4_1 (binary selects), every input edge, 50 ps slews, 5 fF;
 # the kit netlist has no diffusion areas: each device gets W x 0.28 (as the cells above)
-HD=/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-awk '/^.subckt sky130_fd_sc_hd__mux4_1 /,/^.ends/' $HD | awk '
+HD=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+awk '/^.subckt sky130_fd_sc_hd__mux4_1 /,/^.ends/' "$HD" | awk '
   /^X/ { w=0; line=""
          for (i=1;i<=NF;i++) {
              f=$i

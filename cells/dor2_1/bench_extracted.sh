@@ -13,8 +13,10 @@ name=zv7t__$c
 rc=$(readlink -f build/qa/repo/cells/$c/qa/$name.rc.spice)
 [ -f "$rc" ] || { echo "no $rc: run ./zvqa check cells/$c first"; exit 1; }
 mkdir -p "$out"
-cp /opt/pdk/sky130A/libs.tech/ngspice/spinit "$out/.spiceinit"
-LIB=/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice
+: "${PDK_ROOT:?PDK_ROOT is not set (the sky130A kit lies under it)}"
+# .spiceinit: the PDK's spinit and one ngspice thread (benches may run side by side)
+{ cat "$PDK_ROOT/sky130A/libs.tech/ngspice/spinit" && printf '\nset num_threads=1\n'; } > "$out/.spiceinit"
+LIB=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 # instance line in the subckt's own pin order
 pins=$(awk 'tolower($1)==".subckt" {for (i=3;i<=NF;i++) printf "%s ", $i; exit}' "$rc")
 inst="Xd"

@@ -16,8 +16,10 @@ set -e
 N=${1:-2}
 out=${2:-build/bench_dor$N}
 mkdir -p "$out"
-cp /opt/pdk/sky130A/libs.tech/ngspice/spinit "$out/.spiceinit"
-LIB=/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice
+: "${PDK_ROOT:?PDK_ROOT is not set (the sky130A kit lies under it)}"
+# .spiceinit: the PDK's spinit and one ngspice thread (benches may run side by side)
+{ cat "$PDK_ROOT/sky130A/libs.tech/ngspice/spinit" && printf '\nset num_threads=1\n'; } > "$out/.spiceinit"
+LIB=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 
 # dev NAME MODEL D G S B W L [M]
 dev() {

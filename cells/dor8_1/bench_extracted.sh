@@ -9,9 +9,11 @@ set -e
 rc=${1:-build/qa/repo/cells/dor8_1/qa/zv7t__dor8_1.rc.spice}
 out=${2:-build/bench_dor8}
 mkdir -p "$out"
-cp /opt/pdk/sky130A/libs.tech/ngspice/spinit "$out/.spiceinit"
+: "${PDK_ROOT:?PDK_ROOT is not set (the sky130A kit lies under it)}"
+# .spiceinit: the PDK's spinit and one ngspice thread (benches may run side by side)
+{ cat "$PDK_ROOT/sky130A/libs.tech/ngspice/spinit" && printf '\nset num_threads=1\n'; } > "$out/.spiceinit"
 rc=$(readlink -f "$rc")
-LIB=/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice
+LIB=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 # instance line in the subckt's own pin order
 pins=$(awk 'tolower($1)==".subckt" {for (i=3;i<=NF;i++) printf "%s ", $i; exit}' "$rc")
 inst="Xd"

@@ -10,8 +10,10 @@
 set -e
 out=${1:-build/bench_dor8}
 mkdir -p "$out"
-cp /opt/pdk/sky130A/libs.tech/ngspice/spinit "$out/.spiceinit"
-LIB=/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice
+: "${PDK_ROOT:?PDK_ROOT is not set (the sky130A kit lies under it)}"
+# .spiceinit: the PDK's spinit and one ngspice thread (benches may run side by side)
+{ cat "$PDK_ROOT/sky130A/libs.tech/ngspice/spinit" && printf '\nset num_threads=1\n'; } > "$out/.spiceinit"
+LIB=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 
 # cell: $1 keeper W, $2 keeper L, $3 output pfet model, $4 its W, $5 fingers, $6 precharge W, $7 foot fingers
 cell() {

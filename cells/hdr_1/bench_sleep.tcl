@@ -29,7 +29,8 @@
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set out [file normalize [expr {[llength $argv] ? [lindex $argv 0] : [file join $root build sleep_bench]}]]
 file mkdir $out
-set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} { puts stderr "PDK_ROOT is not set (the sky130A kit lies under it)"; exit 1 }
+set pdk $env(PDK_ROOT)
 set tech [file join $pdk sky130A libs.tech]
 set TSTOP [expr {[info exists env(TSTOP)] ? $env(TSTOP) : "1e5"}]
 set TSLP 50n
@@ -41,6 +42,8 @@ set ROWS [expr {[info exists env(ROWS)] ? $env(ROWS) : {row_h1 row_h4 row_h1_x16
 
 proc spit {p s} { set f [open $p w]; puts -nonewline $f $s; close $f }
 proc slurp {p} { set f [open $p]; set s [read $f]; close $f; return $s }
+# .spiceinit in DIR: the PDK's spinit and one ngspice thread (benches may run side by side)
+proc spiceinit {dir} { spit [file join $dir .spiceinit] "[slurp [file join $::tech ngspice spinit]]\nset num_threads=1\n" }
 
 # ---- 1. Magic: rows, labels for the bench's nets (a piece of the same layer over the cell's
 #         shape, labelled in the row cell), flat extraction with C
@@ -109,7 +112,7 @@ quit -noprompt
 }
 spit [file join $out ext.tcl] $m
 exec sh -c "cd '$out' && magic -dnull -noconsole -rcfile '$tech/magic/sky130A.magicrc' ext.tcl > ext.log 2>&1"
-file copy -force [file join $tech ngspice spinit] [file join $out .spiceinit]
+spiceinit $out
 
 # ---- 2. netlists: devices and nets
 proc devices {net} {
@@ -320,7 +323,7 @@ quit -noprompt
 file mkdir [file join $out rc]
 spit [file join $out rc ext_rc.tcl] $m
 exec sh -c "cd '$out/rc' && magic -dnull -noconsole -rcfile '$tech/magic/sky130A.magicrc' ext_rc.tcl > ext_rc.log 2>&1"
-file copy -force [file join $tech ngspice spinit] [file join $out rc .spiceinit]
+spiceinit [file join $out rc]
 set ronrc {}
 foreach {c il} {hdr_1 50u hdr_4 200u} {
     foreach temp $TEMPS {
