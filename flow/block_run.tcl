@@ -16,7 +16,8 @@ set verilog [file normalize $verilog]
 set libs [lmap l [split $lib ,] {file normalize $l}]
 set lib [join $libs { }]
 set TOP zv7t_block
-set PDK_ROOT [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} { puts stderr "PDK_ROOT is not set (the sky130A kit lies under it)"; exit 1 }
+set PDK_ROOT $env(PDK_ROOT)
 set TECH [file join $PDK_ROOT sky130A libs.tech]
 
 proc slurp {f} { set h [open $f r]; set s [read $h]; close $h; return $s }

@@ -20,7 +20,8 @@ set t_start [::tcl::clock::milliseconds]
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root kit mag.tcl]
 set report [file normalize [expr {[llength $argv] ? [lindex $argv 0] : [file join $root reports power_cells.md]}]]
-set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} { puts stderr "PDK_ROOT is not set (the sky130A kit lies under it)"; exit 1 }
+set pdk $env(PDK_ROOT)
 set tech [file join $pdk sky130A libs.tech]
 set LIB [file join $pdk sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
 set run [file join $root build power bench]

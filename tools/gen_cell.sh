@@ -3,7 +3,7 @@
 # (what `make update-layouts` does for every cell). usage: tools/gen_cell.sh NAME...
 set -eu
 root=$(cd "$(dirname "$0")/.." && pwd)
-PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+: "${PDK_ROOT:?PDK_ROOT is not set (the sky130A kit lies under it)}"
 for c in "$@"; do
     d="$root/build/gen_one/$c"
     rm -rf "$d"; mkdir -p "$d"

@@ -12,6 +12,7 @@ lassign $argv celldir N ITERS
 if {$celldir eq ""} { puts stderr "usage: tclsh tools/route_cell.tcl CELLDIR \[N\] \[ITERS\]"; exit 2 }
 if {$N eq ""} { set N 40 }
 if {$ITERS eq ""} { set ITERS 10 }
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} { puts stderr "PDK_ROOT is not set (the sky130A kit lies under it)"; exit 2 }
 set celldir [file normalize $celldir]
 set mags [glob -nocomplain -directory $celldir *.mag]
 if {[llength $mags] != 1} { puts stderr "$celldir: expected one .mag"; exit 2 }
@@ -51,7 +52,7 @@ libread::spit [file join $out zv7t_block.v] $v
 # Liberty: constant-delay groups for every cell of the LEF (flow/lib_provisional.tcl)
 exec tclsh [file join $root flow lib_provisional.tcl] [file join $out prov.lib] [file join $out lib.lef] [file join $root cells]
 set env(ZV_ROOT) $root
-set env(ZV_TECHLEF) [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] sky130A libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]
+set env(ZV_TECHLEF) [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]
 set env(ZV_LEF) [file join $out lib.lef]
 set env(ZV_LIB) [file join $out prov.lib]
 set env(ZV_VERILOG) [file join $out zv7t_block.v]
