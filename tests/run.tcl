@@ -23,6 +23,14 @@ lassign [zv $zvqa check $cases/missing_sch] rc out
 expect missing_sch $rc $out {{ERROR .*missing_sch/zv7t__user_inv.sch: schematic missing}}
 lassign [zv $zvqa check $cases/corrupt_mag] rc out
 expect corrupt_mag $rc $out {{ERROR .*corrupt_mag/zv7t__inv_1.mag:\d+: malformed rect line}}
+# a check that could not run is a FAIL line of its own, never silently absent
+set nv [regexp -all -line {^FAIL zv7t__inv_1 \S+ no verdict: the check did not run} $out]
+set nck [llength [lindex [regexp -inline -line {^set ::ZV_CHECKS \{(.*)\}$} [exec cat [file join $root kit zvqa.tcl]]] 1]]
+if {$nv > 0 && $nv == $nck} {
+    puts "PASS test no_verdict_fails the corrupt .mag: each of the $nck checks that could not run is a FAIL line"
+} else {
+    puts "FAIL test no_verdict_fails $nv 'no verdict' lines for $nck checks: [string range $out 0 300]"
+}
 lassign [zv $zvqa check $cases/truncated_mag] rc out
 expect truncated_mag $rc $out {{ERROR .*truncated_mag/zv7t__inv_1.mag: truncated}}
 lassign [zv $zvqa check $cases/two_mags] rc out
