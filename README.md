@@ -19,6 +19,8 @@ Device models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`.
 
 ## Layout of the repository
 - `template/zv7t.tcl`: every number of the template (../shared/TEMPLATE.md), read by everything else.
+- `spec/zv7t.spec`: the specification, every promised figure, cell, corner, view and fault (one row
+  each; `spec/SPEC.md` is generated from it); `kit/spec.tcl` reads it, `kit/unmet.tcl` compares it with a run.
 - `cells/<name>/`: `zv7t__<name>.sch` + `.sym` (xschem, the source of the netlist), `layout.tcl` (our
   generator, Magic Tcl), `zv7t__<name>.mag` (its output, committed), `zv7t__<name>.v` (Verilog model),
   `devices.tcl` (the device list the schematic was entered from with tools/mksch.tcl).
@@ -78,7 +80,7 @@ Device models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`.
 - **pfets**: pfet_01v8_hvt in the plain cells (standby leakage is what our user measures); nfets
   nfet_01v8. All devices 0.51 (n) or 0.80 (p) wide, L 0.15: none below 0.42.
 - **Latch-up**: LU.2 / LU.3 of the Magic sky130A deck: every n-diff (p-diff) must be less than 15.0 um
-  from a p-tap (n-tap). Taps every 28.52 um (62 sites) at most.
+  from a p-tap (n-tap) (spec `latchup.distance`). Taps every 28.52 um (62 sites) at most (`latchup.tap_pitch`).
 
 ## Domino cells
 Footed domino: a clocked precharge pfet, an nfet evaluation network over a clocked nfet foot, a
@@ -108,7 +110,7 @@ Domino checks of `zvqa check` (kit/domino.tcl; any cell whose layout shows a pfe
 clock precharging a node that is no supply), on the Magic R+C-extracted netlist, tt models,
 1.80 V, at -40, 27 and 125 C, one ngspice process per check:
 - `leakage`: |I(VPWR)| + |I(VPB)| with CLK high, node high (inputs low) and low (inputs high; a
-  SLEEP cell also SLEEP high); each state's total must move under 1 % with gmin/abstol 100 times
+  SLEEP cell also SLEEP high); each state's total must move under 1 % (spec `leakage.tie_share`) with gmin/abstol 100 times
   tighter, else the check fails (no value below the resolution is printed as a number). The keeper
   loop has several DC solutions (node kept, node lost, the unstable one between) and ngspice's op
   starts afresh each time, so the bench ties the dynamic node and the output to the state's levels
@@ -118,9 +120,9 @@ clock precharging a node that is no supply), on the Magic R+C-extracted netlist,
 - `noise_margin`: the DC input level that gives the same output level with the clock running at
   **1 GHz, 50 %** (as in Subthreshold Leakage Current Characteristics of Domino Logic Circuits,
   section 3, Noise immunity), by bisection to 5 mV, for each input alone and all together;
-  at least 0.10 VDD.
+  at least 0.10 VDD (spec `noise_margin.floor`).
 - `hold`: 125 C (and -40, 27 C), CLK high for 10 us after a precharge, inputs low: node >= 0.90 VDD,
-  X <= 0.10 VDD; the same bench without the keeper must lose the node within that time (it is
+  X <= 0.10 VDD (spec `hold.time`, `hold.node_min`, `hold.out_max`); the same bench without the keeper must lose the node within that time (it is
   measured and printed), so the check can fail. A net with no DC path after extraction (a cut
   keeper gate) is tied to each rail in turn and the worse decides.
 
@@ -142,7 +144,7 @@ source, the always-on buffer's pfets) in an nwell on VPWR would then be forward-
 `sleep_bias` (kit/sleep_bias.tcl, in `make`) builds the row tapkapwr | hdr_1 | hdr_4 | aobuf_2 |
 inv_1 | buf_2, extracts it flat, checks that plan from the extracted connectivity (every p+ on
 KAPWR in an nwell on KAPWR) and runs the DC operating point in sleep at -40, 27 and 125 C: no
-junction may be forward-biased by more than 0.1 V. The planted fault `sleep_bias_tap` (the same
+junction may be forward-biased by more than 0.1 V (spec `sleep_bias.forward`). The planted fault `sleep_bias_tap` (the same
 row with zv7t__tap) must fail it. cells/hdr_1/bench_sleep.tcl is the transient bench (15 min,
 not in CI) whose numbers are in cells/hdr_1/sleep.md, the fault's forward bias (0.41 V at -40 C)
 among them. reports/power_cells.md: header on-resistance, off leakage, wake-up, inrush, the
@@ -177,12 +179,35 @@ the R+C-extracted cell behind the kit's R+C-extracted zv7t__hdr_1, nwell on KAPW
 125 C: 0 and 1 clocked in, the data inverted, SAVE, SLEEP with a stated 10 kOhm discharge of VPWR
 to below 0.1 V, 10 us asleep, wake, RESTORE with the data still inverted: Q must show the saved
 value before the first clock edge and after it; the gate nodes that hold the value must sit within
-0.1 VDD of a rail at the end of the sleep; the current out of KAPWR in sleep is printed. The
+0.1 VDD of a rail at the end of the sleep (spec `retention.*`); the current out of KAPWR in sleep is printed. The
 characterizer writes an `ff` group (next_state from the model), CLK->Q `rising_edge` NLDM tables,
 `setup_rising`/`hold_rising` 3 x 3 tables (clock slew x data slew) and `min_pulse_width_high/low`
 by bisection on the extracted netlist (pass: the value clocked in within 10 % of VDD and CLK->Q
 at most 1.1 x its value with a generous setup/hold), leakage per (D, Q) with the clock low,
 `retention_cell`, `retention_pin` on SAVE ("save") and RESTORE ("restore"), KAPWR as backup power.
+
+## The specification and the unmet list
+`spec/zv7t.spec` is the one place where every figure the library promises stands: each check's
+limit, the targets against sky130_fd_sc_hd, every cell (built or of the next release), every
+corner with its interconnect corner, every view and every planted fault, each with its value,
+unit, side, where it is measured and its source. `spec/SPEC.md` is generated from it (`make spec`;
+`make` fails while the committed one differs). The checks read their limits from it
+(kit/spec.tcl: `spec::num extsim.high_min`); template numbers stay in template/zv7t.tcl and the
+table names them (`template:TAP_PITCH_MAX`).
+- `make unmet` (also the last step of `make test`, printed by CI before its closing line) compares
+  every row with what the run measured: check verdict lines, the per-cell metrics that
+  reports/compare_hd.md and reports/domino.md write to build/metrics/, the CI times in
+  reports/ci_time.md. It prints ONE list: every figure not met (value and limit) and every cell,
+  corner, view or fault specified but not built. An unmet figure does not fail the run; a row that
+  cannot be evaluated (its measurement missing), a built cell, corner or fault that the table does
+  not name, or a fault whose verdict does not name its check, does. tests/unmet_test.tcl proves it
+  on a made-up table (a met figure off the list, one just past its limit on it).
+- `make release` fails while the list holds a row.
+- A check that does not apply to a cell says so in an `NA` line (retention on a cell without
+  retention controls, the domino checks on a static cell, resim on tie, switch and physical
+  cells); a check that gave no line at all is a FAIL ("no verdict").
+- `make char-grid`: Liberty at every corner of the grid tt/ss/ff x -40/25/125 C (the table's
+  corners with `grid 1`) into build/lib; the corners CI characterizes are mk/char.mk's CHAR_CORNERS.
 
 ## A cell folder for `zvqa check` (yours or ours)
     ./zvqa check [--out DIR] [--only 'CHECK...'] CELLDIR...
@@ -218,7 +243,7 @@ read-only checkout). The path is kept as folders, so two cell folders never shar
   silicon, which the .mag extraction cannot see).
 - `extsim` (kit/extsim.tcl): ngspice on the Magic R+C-extracted netlist and the Verilog model in
   iverilog run the same sequence of 2 ns input steps (50 ps edges, 5 fF load); each output is
-  sampled at the end of every step and must lie in [0.90, 1.05] VDD for 1 and [-0.05, 0.10] VDD
+  sampled at the end of every step and must lie in [0.90, 1.05] VDD for 1 and [-0.05, 0.10] VDD (spec `extsim.*`)
   for 0, at tt 27 C 1.80 V and ss 100 C 1.60 V. Before each sample every output is pulled towards
   the opposite of the model's value through 50 kOhm for 0.8 ns and released, so an output that
   nothing drives keeps the wrong level and fails (a driven one moves by < 0.1 V). Combinational
@@ -265,7 +290,7 @@ timestamp) and `library lef` (lef/zv7t.lef equals the regenerated one, byte for 
   `when` as a condition on pin states and uses the mean (cell_leakage_power) unless given
   state probabilities; tie cells carry their constant function; tap and fill are in the
   Liberty with area and supply pins only (physical cells). One arc a cell is re-simulated off-grid
-  and must lie within 10 % of the table; a copy with a delay table halved must fail that check.
+  and must lie within 10 % of the table (spec `resim.tolerance`); a copy with a delay table halved must fail that check.
 - Block: every cell, taps in aligned columns at most TAP_PITCH_MAX apart, fill in every gap;
   router, Magic drc(full), KLayout deck and netgen LVS must all be clean; OpenSTA times it on
   clk. Power domains: the block has an always-on region (the clock tree and the sleep/save/restore
@@ -274,7 +299,7 @@ timestamp) and `library lef` (lef/zv7t.lef equals the regenerated one, byte for 
   from the LEF and Liberty alone (switch cells by `switch_cell_type`, always-on by `always_on`,
   retention by `retention_cell`). flow/block.tcl: one virtual net per pair of switched rows
   (VVPWR_k, never joined; pdngen lays their met1 rails as domains of their own), tapkapwr taps,
-  headers (hdr_1/hdr_4 mix of least area keeping I x R_on <= 5 % VDD per rail, R_on from
+  headers (hdr_1/hdr_4 mix of least area keeping I x R_on <= 5 % VDD per rail (spec `block.ir_drop`), R_on from
   reports/power_cells.md, current from a stated fF/um2 of switched cells per 2 ns cycle) right of
   the tap columns, every KAPWR met2 strip tied to a VPWR met4 strap by via2/via3 or a met3 jog;
   KAPWR and every nwell are the true supply VPWR. Signals route on met1..met4 (a retention flop's
