@@ -320,7 +320,7 @@ proc char::characterize {cell corner out} {
         foreach p [dict get $ci outs] bit [lindex [dict get $ci truth] 0] {
             set v [need $vals vo_[string tolower $p] $deck]
             set want [expr {$bit ? $vdd : 0.0}]
-            if {abs($v - $want) > 0.1*$vdd} {
+            if {abs($v - $want) > [spec::num char.tie_level]*$vdd} {
                 error "cell $cell: output $p at [format %.3f $v] V, model says $bit (see [file rootname $deck].log)"
             }
             append s "        pin (\"$p\") \{\n            direction : \"output\";\n"
@@ -530,14 +530,15 @@ namespace eval char {
     variable FF_TD 14.0       ;# the data move to the measured vector, 1 ns before FF_T0
     variable FF_TW 20.0       ;# window after the measured edge: settling, charge
     # constraints: the slew points (indices into the NLDM slews) of the 3 x 3 tables, the range
-    # searched (lo fails, hi passes), bisection steps, pass = output at its value within 10 % of
-    # VDD and CLK->Q at most FF_PUSH times the delay with a generous setup/hold
+    # searched (lo fails, hi passes), bisection steps, pass = output at its value within FF_LEVEL
+    # of VDD and CLK->Q at most FF_PUSH times the delay with a generous setup/hold (the specification's)
     variable FF_CPTS {0 3 6}
     variable FF_SETUP {-0.5 1.5}
     variable FF_HOLD {-1.0 1.0}
     variable FF_MPW {0.02 2.0}
     variable FF_STEPS 9
-    variable FF_PUSH 1.10
+    variable FF_PUSH [spec::num char.constraint_push]
+    variable FF_LEVEL [spec::num char.constraint_level]
     variable FF_LEAK_T 400.0  ;# leakage: mean supply current over the last quarter of this transient
 }
 
@@ -833,7 +834,7 @@ proc char::ff_leakage {ci cn rdir} {
 # minimum clock pulse widths, by bisection: each round one ngspice run holding every search as an
 # instance. Returns dict {setup {rise rows fall rows} hold {...} mpwh W mpwl W}
 proc char::ff_constraints {ci cn rdir v0 v1} {
-    variable FF_CPTS; variable FF_SETUP; variable FF_HOLD; variable FF_MPW; variable FF_STEPS; variable FF_PUSH
+    variable FF_CPTS; variable FF_SETUP; variable FF_HOLD; variable FF_MPW; variable FF_STEPS; variable FF_PUSH; variable FF_LEVEL
     variable SLEW_LO; variable SLEW_HI; variable DELAY_TH; variable CAP_POINT; variable SPICE_OPTIONS
     set vdd [dict get $cn vdd]; set clk [dict get $ci clock]; set ins [dict get $ci ins]
     set slews [slews]; set load [lindex [loads [dict get $ci cell]] [lindex $CAP_POINT 1]]
@@ -909,7 +910,7 @@ proc char::ff_constraints {ci cn rdir v0 v1} {
             set qv [expr {$e eq "rise" ? 1 : 0}]
             set v [need $vals v_$id $deck]
             set dl [expr {[dict exists $vals dl_$id] ? [dict get $vals dl_$id] : 1e9}]
-            set ok [expr {abs($v - $qv*$vdd) < 0.1*$vdd}]
+            set ok [expr {abs($v - $qv*$vdd) < $FF_LEVEL*$vdd}]
             if {$round == 0} {
                 if {!$ok} { error "cell [dict get $ci cell]: $kind search $id fails even at [dict get $hi $id] ns (see [file rootname $deck].log)" }
                 dict set ref $id $dl

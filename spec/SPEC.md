@@ -43,6 +43,9 @@ marked template:NAME is template/zv7t.tcl's (nm). VDD: a fraction of the corner'
 | sleep_bias.forward | <= 0.10 V | check:sleep_bias | kit/sleep_bias.tcl: switched row asleep, DC at -40/27/125 C | our decision: far below the 0.5 V at which a p+/nwell junction conducts |
 | layouts.source | = equal text | check:layout_source | make: every committed .mag equals what its layout.tcl writes | our decision: layouts are generated, never edited |
 | char.settle | <= 0.01 VDD | check:char | kit/char: every table point's output within this of its rail at the window's end | our decision: a delay measured on a settled edge |
+| char.tie_level | <= 0.10 VDD | check:char | kit/char: a tie cell's output from its rail into the characterizer's load | our decision: as extsim.low_max |
+| char.constraint_level | <= 0.10 VDD | check:char | kit/char: setup, hold, pulse width pass when the value clocked in is within this of its rail | our decision: as extsim.low_max |
+| char.constraint_push | <= 1.10 x CLK->Q | check:char | kit/char: setup and hold pass while CLK->Q stays within this of its value with a generous setup/hold | the usual 10 % push-out definition of a constraint |
 | lib.equal | = equal bytes | check:lib_equal | make: every committed Liberty equals the regenerated one | our decision: Liberty numbers with 4 significant digits, reproducible |
 | resim.tolerance | <= 0.10 of the table value | check:resim | kit/char/resim.tcl: one arc per cell off the grid, every corner | our decision: bilinear interpolation error and the characterizer's together |
 | sta.read | <= 0 warnings | check:sta | kit/char/sta.tcl: OpenSTA and OpenROAD read every Liberty with the LEF | our decision |
