@@ -815,7 +815,7 @@ proc char::ff_leakage {ci cn rdir} {
     foreach st $states {
         lassign $st i qv
         set q [need $vals lq_${i}q$qv $deck]
-        if {abs($q - $qv*$vdd) > 0.1*$vdd} { error "cell [dict get $ci cell] leakage state $i/$qv: $oq at [format %.3f $q] V" }
+        if {abs($q - $qv*$vdd) > [spec::num leakage.state_level]*$vdd} { error "cell [dict get $ci cell] leakage state $i/$qv: $oq at [format %.3f $q] V" }
         set I [expr {-[need $vals lk_${i}q$qv $deck]}]
         if {abs($I) < $::char::LEAK_FLOOR} { set I 0.0 }
         set when [list "!$clk"]
