@@ -1,8 +1,10 @@
 # zv7t standard-cell library and its QA kit.
 #   make          build every cell from source and run every check (reports in reports/)
 #   make test     the same, plus the kit's own tests; closes with "N passed, N failed"
-export PDK_ROOT ?= /opt/pdk
-export PDK ?= sky130A
+# The environment names the process kit: PDK_ROOT (the folder that holds it; no default) and PDK
+# (its name: sky130A, the only kit this library is built for, when unset); FLOW_HOME names
+# OpenROAD-flow-scripts' flow folder (mk/block.mk). `make setup` (kit/env.tcl) checks them.
+export PDK := $(or $(PDK),sky130A)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 LYP := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sky130A.lyp
 
@@ -31,18 +33,22 @@ TEST_RESULTS := $(B)/tests.txt $(FAULTS:%=$(B)/faults/%.txt) $(USER_CASES:%=$(B)
 .DEFAULT_GOAL := all
 -include $(wildcard mk/*.mk)
 
-.PHONY: all setup layouts check lef reports test update-layouts update-lef clean
+.PHONY: all setup FORCE layouts check lef reports test update-layouts update-lef clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
 all: $(RESULTS) reports
 	@tclsh kit/summary.tcl $(RESULTS)
 
+# tools/setup.sh runs on every make: the environment (PDK_ROOT, PDK, HOME, FLOW_HOME) is no file make
+# could watch. setup.ok changes (and everything is rebuilt) only when the versions or the set-up do.
 setup: $(B)/setup.ok
-$(B)/setup.ok: tools/setup.sh
+$(B)/setup.ok: tools/setup.sh kit/env.tcl FORCE
 	@mkdir -p $(B)
-	bash tools/setup.sh > $(B)/versions.txt
-	@touch $@
+	@bash tools/setup.sh > $(B)/versions.txt.tmp || { rm -f $(B)/versions.txt.tmp; exit 1; }
+	@if [ -e $@ ] && [ -z "$(filter-out FORCE,$?)" ] && cmp -s $(B)/versions.txt.tmp $(B)/versions.txt; then \
+	   rm $(B)/versions.txt.tmp; else mv $(B)/versions.txt.tmp $(B)/versions.txt; touch $@; fi
+FORCE:
 
 # 1. layouts regenerated from cells/*/layout.tcl; the committed .mag must equal them
 $(B)/gen/stamp: $(B)/setup.ok Makefile kit/layout.tcl kit/gen_layouts.tcl template/zv7t.tcl $(CELLS:%=cells/%/layout.tcl)

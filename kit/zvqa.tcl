@@ -13,8 +13,9 @@ source [file join $::ZV_ROOT kit row checks.tcl]
 source [file join $::ZV_ROOT kit row array.tcl]
 source [file join $::ZV_ROOT kit row xor.tcl]
 
-set ::PDK_ROOT [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-set ::PDK [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
+# the process kit (PDK_ROOT and PDK from the environment; sky130A only) and a home folder for the
+# tools: kit/env.tcl sets ::PDK_ROOT and ::PDK, or stops at once with one ERROR line
+source [file join $::ZV_ROOT kit env.tcl]
 set ::TECH [file join $::PDK_ROOT $::PDK libs.tech]
 set ::MAGICRC [file join $::TECH magic sky130A.magicrc]
 set ::failures 0

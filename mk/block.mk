@@ -4,7 +4,7 @@
 #   make block-time   the block run on all cores and on two (taskset -c 0,1): reports/block_time.md
 BLK := $(B)/block
 BLOCK_TECHLEF := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
-FLOW_HOME ?= /opt/orfs/flow
+# FLOW_HOME (OpenROAD-flow-scripts' flow folder) comes from the environment; tools/setup.sh checks it
 BLOCK_RCX := $(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules
 # Liberty of the block: lib/zv7t__tt_025C_1v80.lib as soon as it exists; until then a PROVISIONAL one
 # (constant delays, flow/lib_provisional.tcl) generated into build/. Another file: make LIB_TT=...

@@ -53,3 +53,36 @@ if {$rc != 0 && ![file exists $tmp/partial.lef] && [regexp {zv7t__nothere.lef: m
 } else {
     puts "FAIL test lef_not_half_written rc=$rc exists=[file exists $tmp/partial.lef] out=$out"
 }
+# A wrong process kit stops zvqa and the set-up at once: one line naming the kit and the folder it
+# was looked for in, a non-zero exit, no check run. `nokit` is a made-up kit name.
+proc expect_one_line {name pattern args} {
+    set t0 [clock milliseconds]
+    set rc [catch {exec {*}$args 2>@1} out opts]
+    set ms [expr {[clock milliseconds] - $t0}]
+    set status [expr {$rc ? [lindex [dict get $opts -errorcode] 2] : 0}]
+    regsub {\n?child process exited abnormally$} $out {} out
+    set lines [lsearch -all -inline -not -exact [split $out \n] {}]
+    set miss {}
+    if {$status eq "0"} { lappend miss "exit status 0" }
+    if {[llength $lines] != 1} { lappend miss "[llength $lines] lines, not one" }
+    if {![regexp -- $pattern [lindex $lines 0]]} { lappend miss "no '$pattern'" }
+    if {[regexp -line {^(PASS|FAIL) } $out]} { lappend miss "checks ran" }
+    if {$ms > 5000} { lappend miss "took $ms ms" }
+    if {[llength $miss]} {
+        puts "FAIL test $name [join $miss {; }]; output: [string range $out 0 300]"
+    } else {
+        puts "PASS test $name exit $status after $ms ms, one line: [lindex $lines 0]"
+    }
+}
+set pdkroot [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : ""}]
+set inv [file join $root cells inv_1]
+set setup [file join $root tools setup.sh]
+proc re {s} { regsub -all {[][{}()*+?.\\^$|]} $s {\\&} }
+set nokit "^ERROR PDK nokit: no process kit at [re [file join $pdkroot nokit]] \\(PDK_ROOT=[re $pdkroot], PDK=nokit\\); this library is built for sky130A$"
+expect_one_line kit_nokit_zvqa $nokit env PDK=nokit $zvqa check $inv
+expect_one_line kit_nokit_setup $nokit env PDK=nokit bash $setup
+expect_one_line kit_no_pdk_root {^ERROR PDK_ROOT is not set} env -u PDK_ROOT $zvqa check $inv
+expect_one_line kit_pdk_root_missing "^ERROR PDK_ROOT [re $tmp/no_pdk_root]: no such folder" env PDK_ROOT=$tmp/no_pdk_root $zvqa check $inv
+# a kit folder that exists under another name is refused by its name: sky130A only
+file mkdir $tmp/pdk_root/nokit
+expect_one_line kit_not_sky130A "^ERROR PDK nokit: the kit at [re $tmp/pdk_root/nokit] is not sky130A" env PDK_ROOT=$tmp/pdk_root PDK=nokit $zvqa check $inv

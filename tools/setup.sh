@@ -1,8 +1,11 @@
 #!/bin/bash
-# Set-up for a fresh machine: check (and where possible install) what the kit uses; print versions.
-# The EDA tools come with the machine image (chip kind); Debian packages fill gaps.
+# Set-up for a fresh machine: check (and where possible install) what the kit uses; print versions
+# (stdout; make writes them to build/versions.txt). Problems go to stderr.
+# The EDA tools come with the machine image; Debian packages fill gaps.
+# The environment names the process kit (PDK_ROOT, PDK; checked by kit/env.tcl, sky130A only) and
+# OpenROAD-flow-scripts' flow folder (FLOW_HOME: the block's extraction rules). No defaults.
 set -u
-PDK_ROOT=${PDK_ROOT:-/opt/pdk}; PDK=${PDK:-sky130A}
+root=$(cd "$(dirname "$0")/.." && pwd)
 missing=0
 need() { # command debian-package
     if ! command -v "$1" >/dev/null 2>&1; then
@@ -13,7 +16,19 @@ need() { # command debian-package
     fi
     if ! command -v "$1" >/dev/null 2>&1; then echo "setup: $1 not found on PATH" >&2; missing=1; fi
 }
+# the kit is Tcl: tclsh first, then the process kit and HOME (one ERROR line and stop when wrong)
 need tclsh tcl
+[ $missing = 0 ] || exit 1
+tclsh "$root/kit/env.tcl" >&2 || exit 2
+PDK=${PDK:-sky130A}
+if [ -z "${FLOW_HOME:-}" ]; then
+    echo "ERROR FLOW_HOME is not set: it must name OpenROAD-flow-scripts' flow folder (the block reads its platforms/sky130hd/rcx_patterns.rules)" >&2
+    exit 2
+fi
+if [ ! -e "$FLOW_HOME/platforms/sky130hd/rcx_patterns.rules" ]; then
+    echo "ERROR FLOW_HOME $FLOW_HOME: no $FLOW_HOME/platforms/sky130hd/rcx_patterns.rules (the block's extraction rules); FLOW_HOME must name OpenROAD-flow-scripts' flow folder" >&2
+    exit 2
+fi
 need magic magic
 need netgen netgen-lvs
 need ngspice ngspice
@@ -24,14 +39,8 @@ need vvp iverilog
 need openroad ""
 need sta ""
 need gnuplot gnuplot-nox
-for f in "$PDK_ROOT/$PDK/libs.tech/magic/sky130A.magicrc" \
-         "$PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice" \
-         "$PDK_ROOT/$PDK/libs.tech/netgen/sky130A_setup.tcl" \
-         "$PDK_ROOT/$PDK/libs.tech/klayout/drc/sky130A_mr.drc" \
-         "$PDK_ROOT/$PDK/libs.tech/xschem/xschemrc"; do
-    [ -e "$f" ] || { echo "setup: $f missing (PDK_ROOT=$PDK_ROOT PDK=$PDK)" >&2; missing=1; }
-done
 [ $missing = 0 ] || exit 1
+
 echo "magic $(magic -dnull -noconsole --version 2>/dev/null | head -1)"
 echo "netgen $(echo quit | netgen -batch 2>/dev/null | grep -m1 -o 'Netgen [0-9.]*')"
 echo "ngspice $(ngspice -v 2>/dev/null | grep -m1 -o 'ngspice-[0-9]*')"
@@ -41,3 +50,4 @@ echo "iverilog $(iverilog -V 2>/dev/null | head -1)"
 echo "openroad $(openroad -version 2>/dev/null | head -1)"
 echo "gnuplot $(gnuplot --version 2>/dev/null)"
 echo "pdk $PDK_ROOT/$PDK"
+echo "flow $FLOW_HOME"
