@@ -41,13 +41,47 @@ need sta ""
 need gnuplot gnuplot-nox
 [ $missing = 0 ] || exit 1
 
-echo "magic $(magic -dnull -noconsole --version 2>/dev/null | head -1)"
-echo "netgen $(echo quit | netgen -batch 2>/dev/null | grep -m1 -o 'Netgen [0-9.]*')"
-echo "ngspice $(ngspice -v 2>/dev/null | grep -m1 -o 'ngspice-[0-9]*')"
-echo "xschem $(xschem -v 2>/dev/null | grep -m1 -o 'XSCHEM V[0-9.]*')"
-echo "klayout $(klayout -b -v 2>/dev/null)"
-echo "iverilog $(iverilog -V 2>/dev/null | head -1)"
-echo "openroad $(openroad -version 2>/dev/null | head -1)"
-echo "gnuplot $(gnuplot --version 2>/dev/null)"
+# Versions. The ones the project names are written once, in README.md's "Tools used" text, and read
+# from there: README_WORDS is what stands before the number there (none: README names no version).
+# A tool whose version differs from the README's gets one line on stderr saying which one is used.
+readme=$(awk '/^## Tools used/ { f = 1; next } /^## / { f = 0 } f' "$root/README.md" | tr '\n' ' ')
+version_line() { # tool: the line its version is read from (kept in build/versions.txt)
+    case $1 in
+        magic)    magic -dnull -noconsole --version 2>/dev/null | head -1 ;;
+        netgen)   echo quit | netgen -batch 2>/dev/null | grep -m1 -o 'Netgen [0-9.]*' ;;
+        ngspice)  ngspice -v 2>/dev/null | grep -m1 -o 'ngspice-[0-9]*' ;;
+        xschem)   xschem -v 2>/dev/null | grep -m1 -o 'XSCHEM V[0-9.]*' ;;
+        klayout)  klayout -b -v 2>/dev/null | head -1 ;;
+        iverilog) iverilog -V 2>/dev/null | head -1 ;;
+        openroad) openroad -version 2>/dev/null | head -1 ;;
+        sta)      sta -version 2>/dev/null | head -1 ;;
+        gnuplot)  gnuplot --version 2>/dev/null | head -1 ;;
+    esac
+}
+#        tool      README_WORDS
+tools=( "magic    magic "
+        "netgen   netgen "
+        "ngspice  ngspice-"
+        "xschem   xschem "
+        "klayout  KLayout "
+        "iverilog Icarus Verilog "
+        "openroad OpenROAD "
+        "sta      "
+        "gnuplot  " )
+num='[0-9]([0-9A-Za-z.]*[0-9A-Za-z])?'   # a version: 8.3.629, 45, 0.30.8, 26Q2 (not a full stop after it)
+for row in "${tools[@]}"; do
+    tool=${row%% *}; words=${row#"$tool"}; words=${words#"${words%%[! ]*}"}
+    line=$(version_line "$tool")
+    echo "$tool $line"
+    [ -n "$words" ] || continue
+    named=""; found=""
+    [[ $readme =~ $words($num) ]] && named=${BASH_REMATCH[1]}
+    [[ $line =~ ($num) ]] && found=${BASH_REMATCH[1]}
+    if [ -z "$named" ]; then
+        echo "setup: README.md names no version of $tool (looked for '$words<version>' under Tools used)" >&2
+    elif [ "$found" != "$named" ]; then
+        echo "setup: README names $words$named; using ${found:-an unknown version} at $(command -v "$tool")" >&2
+    fi
+done
 echo "pdk $PDK_ROOT/$PDK"
 echo "flow $FLOW_HOME"

@@ -1,14 +1,19 @@
 # zv7t: a dense 7-track SKY130 standard-cell library and its layout QA kit
 
-Two commands on a fresh machine (tools and PDK as in `../shared/TOOLNOTES.md`, PDK_ROOT=/opt/pdk):
+Two commands on a fresh machine (tools and PDK as in `../shared/TOOLNOTES.md`; the environment sets
+PDK_ROOT, the folder that holds the kit sky130A, and FLOW_HOME, OpenROAD-flow-scripts' flow folder;
+PDK is sky130A when unset, and the library is built for sky130A only):
 
     make          # build every cell from source and run every check; reports in reports/
     make test     # the same, plus the kit's own tests and planted faults; ends "N passed, N failed"
 
 Both run in parallel with `make -j$(nproc)`. `make setup` (called by both, and by `.ci/run`) checks the
-tools and the PDK, installs a missing tool from Debian's packages where one exists, and writes the
-versions to build/versions.txt. Everything built (GDS, extraction, simulation decks, logs) goes
-under the git-ignored `build/`.
+tools and the environment, installs a missing tool from Debian's packages where one exists, and writes
+the versions to build/versions.txt. A wrong kit (PDK_ROOT unset or no folder, no kit PDK under it,
+a kit other than sky130A), HOME unset or no folder, or FLOW_HOME unset stops it, and `zvqa`, at once
+with one `ERROR` line (kit/env.tcl). A tool whose version differs from the one named under Tools used
+(tools/setup.sh reads the numbers from this README) gets one line `setup: README names ...; using ...`.
+Everything built (GDS, extraction, simulation decks, logs) goes under the git-ignored `build/`.
 
 ## Tools used
 magic 8.3.629 (sky130A tech), netgen 1.5.321, ngspice-45, xschem 3.4.7, KLayout 0.30.8 (the kit's
@@ -284,5 +289,7 @@ timestamp) and `library lef` (lef/zv7t.lef equals the regenerated one, byte for 
   strap) and `block_header_missing` (one rail's headers removed from the DEF) must fail it.
   The domino cells' input pins sit 0.34 apart in one row and their met1 landings conflict: with
   333 instances the router took about 40 minutes, so the block stays small (reports/block.md).
-- `.ci/run` runs `make setup` and `make -j$(nproc) test`, writes build/ci_time.txt and closes with
-  the "N passed, N failed" line. Measured wall times are in reports/ci_time.md.
+- `.ci/run` installs the Debian packages the project uses (apt-get; the list and why each is in the
+  script), sets HOME to a fresh empty folder, runs `make setup` and `make -j$(nproc) test`, writes
+  build/ci_time.txt and closes with the "N passed, N failed" line. Measured wall times are in
+  reports/ci_time.md.
