@@ -33,7 +33,7 @@ TEST_RESULTS := $(B)/tests.txt $(FAULTS:%=$(B)/faults/%.txt) $(USER_CASES:%=$(B)
 .DEFAULT_GOAL := all
 -include $(wildcard mk/*.mk)
 
-.PHONY: all setup FORCE layouts check lef reports test update-layouts update-lef clean
+.PHONY: all setup layouts check lef reports test update-layouts update-lef clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -48,6 +48,7 @@ $(B)/setup.ok: tools/setup.sh kit/env.tcl FORCE
 	@bash tools/setup.sh > $(B)/versions.txt.tmp || { rm -f $(B)/versions.txt.tmp; exit 1; }
 	@if [ -e $@ ] && [ -z "$(filter-out FORCE,$?)" ] && cmp -s $(B)/versions.txt.tmp $(B)/versions.txt; then \
 	   rm $(B)/versions.txt.tmp; else mv $(B)/versions.txt.tmp $(B)/versions.txt; touch $@; fi
+.PHONY: FORCE
 FORCE:
 
 # 1. layouts regenerated from cells/*/layout.tcl; the committed .mag must equal them
