@@ -297,8 +297,12 @@ proc check_drc_klayout {c bdir} {
 proc xschem_netlist {c bdir} {
     set out [file join $bdir [dict get $c name].sch.spice]
     file delete -force $out
+    # a temporary folder of its own: xschem's default names in /tmp are the same in every process,
+    # and parallel runs crash at exit (leaving /tmp/xschem_emergencysave_* behind)
+    set xt [file join $bdir xschem_tmp]
+    file mkdir $xt
     lassign [run xschem -n -s -q -x --rcfile [file join $::TECH xschem xschemrc] \
-        --tcl {set top_subckt 1; set lvs_netlist 1} -o $bdir -N [file tail $out] [dict get $c sch]] rc log
+        --tcl "set top_subckt 1; set lvs_netlist 1; set XSCHEM_TMP_DIR [list $xt]" -o $bdir -N [file tail $out] [dict get $c sch]] rc log
     if {![file exists $out] || [file size $out] == 0} {
         error "[dict get $c sch]: xschem could not netlist the schematic: [string range $log 0 300]"
     }
