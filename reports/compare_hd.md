@@ -8,17 +8,19 @@ transition in fJ (both libraries count 1/2 C V^2 of the load as switching energy
 output's internal energy is about -1/2 C V^2 + short-circuit energy and can be negative; the mean
 of rise and fall is what a power tool charges per transition); leakage = cell_leakage_power
 (mean over input states) in pW. Tie cells: hd has one conb_1 with both HI and LO; ours are two
-cells, so the last row compares tiehi + tielo with one conb_1.
+cells, so the last row compares tiehi + tielo with one conb_1. FO4: mean delay at the same slew
+into 4 x the cell's own input capacitance (ours into 4 x ours, hd into 4 x hd's). Targets: the
+specification's (spec/zv7t.spec, hd.*); `make unmet` lists every one not met.
 
-| cell | hd cell | area um2 | hd | ratio | rise ns | hd | ratio | fall ns | hd | ratio | E rise fJ | hd | E fall fJ | hd | E mean fJ | hd | ratio | leakage pW | hd | ratio | pin cap fF | hd |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1 | inv_1 | 3.284 | 3.754 | 0.87 | 0.0931 | 0.0634 | 1.47 | 0.0528 | 0.0448 | 1.18 | 14.245 | 14.915 | -8.672 | -9.355 | 2.787 | 2.780 | 1.00 | 1.377 | 5.327 | 0.26 | 2.167 | 2.302 |
-| inv_2 | inv_2 | 3.284 | 3.754 | 0.87 | 0.0643 | 0.0499 | 1.29 | 0.0392 | 0.0327 | 1.20 | 18.484 | 20.173 | -10.477 | -12.324 | 4.003 | 3.925 | 1.02 | 2.753 | 4.248 | 0.65 | 4.100 | 4.459 |
-| inv_4 | inv_4 | 5.474 | 6.256 | 0.88 | 0.0530 | 0.0457 | 1.16 | 0.0330 | 0.0273 | 1.21 | 28.477 | 32.555 | -13.191 | -16.581 | 7.643 | 7.987 | 0.96 | 5.506 | 4.463 | 1.23 | 8.031 | 9.004 |
-| buf_2 | buf_2 | 5.474 | 5.005 | 1.09 | 0.1005 | 0.1013 | 0.99 | 0.1198 | 0.1230 | 0.97 | 16.821 | 19.065 | 7.700 | 7.400 | 12.261 | 13.233 | 0.93 | 4.131 | 3.934 | 1.05 | 2.132 | 1.727 |
-| tiehi | conb_1 | 3.284 | 3.754 | 0.87 | - | - | - | - | - | - | - | - | - | - | - | - | - | 0.000 | 3.240 | 0.00 | - | - |
-| tielo | conb_1 | 3.284 | 3.754 | 0.87 | - | - | - | - | - | - | - | - | - | - | - | - | - | 0.000 | 3.240 | 0.00 | - | - |
-| tiehi + tielo | conb_1 | 6.568 | 3.754 | 1.75 | - | - | - | - | - | - | - | - | - | - | - | - | - | 0.000 | 3.240 | 0.00 | - | - |
+| cell | hd cell | area um2 | hd | ratio | rise ns | hd | ratio | fall ns | hd | ratio | FO4 ns | hd | ratio | E rise fJ | hd | E fall fJ | hd | E mean fJ | hd | ratio | leakage pW | hd | ratio | pin cap fF | hd |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | inv_1 | 3.284 | 3.754 | 0.87 | 0.0931 | 0.0634 | 1.47 | 0.0528 | 0.0448 | 1.18 | 0.0999 | 0.0733 | 1.36 | 14.245 | 14.915 | -8.672 | -9.355 | 2.787 | 2.780 | 1.00 | 1.377 | 5.327 | 0.26 | 2.167 | 2.302 |
+| inv_2 | inv_2 | 3.284 | 3.754 | 0.87 | 0.0643 | 0.0499 | 1.29 | 0.0392 | 0.0327 | 1.20 | 0.0943 | 0.0729 | 1.29 | 18.484 | 20.173 | -10.477 | -12.324 | 4.003 | 3.925 | 1.02 | 2.753 | 4.248 | 0.65 | 4.100 | 4.459 |
+| inv_4 | inv_4 | 5.474 | 6.256 | 0.88 | 0.0530 | 0.0457 | 1.16 | 0.0330 | 0.0273 | 1.21 | 0.0959 | 0.0805 | 1.19 | 28.477 | 32.555 | -13.191 | -16.581 | 7.643 | 7.987 | 0.96 | 5.506 | 4.463 | 1.23 | 8.031 | 9.004 |
+| buf_2 | buf_2 | 5.474 | 5.005 | 1.09 | 0.1005 | 0.1013 | 0.99 | 0.1198 | 0.1230 | 0.97 | 0.1244 | 0.1180 | 1.05 | 16.821 | 19.065 | 7.700 | 7.400 | 12.261 | 13.233 | 0.93 | 4.131 | 3.934 | 1.05 | 2.132 | 1.727 |
+| tiehi | conb_1 | 3.284 | 3.754 | 0.87 | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | 0.000 | 3.240 | 0.00 | - | - |
+| tielo | conb_1 | 3.284 | 3.754 | 0.87 | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | 0.000 | 3.240 | 0.00 | - | - |
+| tiehi + tielo | conb_1 | 6.568 | 3.754 | 1.75 | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | 0.000 | 3.240 | 0.00 | - | - |
 
 Leakage: the extracted netlists (Magic) hold no nwell-substrate diode, so our leakage is the
 transistors' only; our tie cells have no DC path and their leakage falls below the solver's
