@@ -193,6 +193,19 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 set n [dict create]
                 foreach r $::spec::rows { dict incr n [dict get $r kind] }
                 puts "PASS spec table $::spec::file: [join [lmap {k v} $n {string cat "$v $k"}] {, }] rows"
+                # each corner's interconnect corner is one of the PDK's openrcx rule sets
+                set pdk [expr {[info exists env(PDK)] && $env(PDK) ne "" ? $env(PDK) : "sky130A"}]
+                set dir [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : ""}] $pdk libs.tech openlane]
+                set miss {}; set pairs {}
+                foreach r [spec::of corner] {
+                    set f [file join $dir rules.openrcx.$pdk.[dict get $r rc].calibre]
+                    if {![file exists $f]} { lappend miss "[dict get $r id] -> $f" } else { lappend pairs "[dict get $r id]:[dict get $r rc]" }
+                }
+                if {[llength $miss]} {
+                    puts "FAIL spec corner_rc no openrcx rules for: [join $miss {; }]"
+                } else {
+                    puts "PASS spec corner_rc every corner's interconnect corner has its rules in $dir (rules.openrcx.$pdk.<rc>.calibre): [join $pairs {, }]"
+                }
             }
             default { puts stderr "usage: tclsh kit/spec.tcl get ID | names KIND \[FIELD VALUE\] | md OUT | check"; exit 2 }
         }

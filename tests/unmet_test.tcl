@@ -83,5 +83,11 @@ set r [catch {
     lassign [unmet unnamed [concat $pl $dir/unnamed/build/faults/otherfault.txt]] rc l v
     set ok [regexp {FAIL spec unmet fault otherfault runs but the specification has no row for it} $v]
     result $ok unnamed_fault_fails [string trim $v]
+    # 6. a malformed row is named with its file and line
+    spit $dir/bad.spec "# made-up\nlimit made.level value 0.10 unit VDD side most measure check:madecheck where {x} source {y}\n"
+    set rc [catch {exec tclsh [file join $root kit unmet.tcl] --spec $dir/bad.spec --build $dir/met/build --metrics $dir/met/metrics \
+        --ci-report $dir/ci.md --list $dir/bad_list.txt --verdict $dir/bad_verdict.txt 2>@1} out]
+    set v [slurp $dir/bad_verdict.txt]
+    result [regexp {^FAIL spec unmet spec: \S*bad.spec:2: limit made.level: side 'most'} $v] malformed_row_named [string trim $v]
 } e]
 if {$r} { puts "FAIL test unmet the test could not run: $e" }
