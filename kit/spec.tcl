@@ -17,7 +17,7 @@ namespace eval spec {
         cell   {group function hd swing source}
         corner {rc grid source}
         view   {measure where source}
-        fault  {check}
+        fault  {check where}
     }
     variable SIDES {max min eq}
 }
@@ -158,7 +158,7 @@ proc spec::md {} {
         cell   "Cells (zv7t__<name>)" {id group function hd swing source}
         corner "Corners (lib/zv7t__<name>.lib) and their interconnect corner (libs.tech/openlane rules.openrcx.sky130A.<rc>.*)" {id rc grid source}
         view   "Views" {id measure where source}
-        fault  "Planted faults (each must be caught by its check)" {id check}
+        fault  "Planted faults (each must be caught by its check)" {id check where}
     } {
         append s "\n## $title\n\n"
         set hdr [lmap c $cols {expr {$c eq "bound" ? "limit" : $c}}]

@@ -18,7 +18,7 @@ cell madecell group made function inv hd - swing {0 .. VDD} source {test}
 cell notyet group made function inv hd - swing {0 .. VDD} source {test}
 corner tt_025C_1v80 rc nom grid 1 source {test}
 view madeview measure result:@REL@/view.txt where {made-up} source {test}
-fault madefault check madecheck
+fault madefault check madecheck where {made-up}
 }]
 spit $dir/ci.md "| date | commit | cells | cores | wall | result |\n|---|---|---|---|---|---|\n| d | c | 1 | 2 | 100 s | ok |\n"
 # one state of the run: the check's verdict, the metric's value, which result files exist

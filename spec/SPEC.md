@@ -192,33 +192,33 @@ marked template:NAME is template/zv7t.tcl's (nm). VDD: a fraction of the corner'
 
 ## Planted faults (each must be caught by its check)
 
-| id | check |
-|---|---|
-| template_height | template |
-| li_spacing | drc_magic |
-| contact_removed | lvs |
-| inner_net_cut | lvs |
-| model_wrong | extsim |
-| lef_pin_moved | lef |
-| std_pfet_under_hvtp | lvs_gds |
-| keeper_gate_cut | hold |
-| dmux4_a0_a1_swapped | lvs |
-| kapwr_via_to_rail | supply_rails |
-| rdff_d_save_swapped | retention |
-| nwell_short | wells |
-| tap_island_corner | wells |
-| pin_off_track | pins |
-| pin_under_obs_met1 | pins |
-| pin_no_via_up | pins |
-| lef_obs_missing | lef_pins |
-| obs_track_gap | lef_pins |
-| poly_at_edge | drc_magic |
-| tap_column_removed | latchup |
-| kit_cell_xor | xor_kit |
-| block_cell_drc | drc_magic |
-| block_lvs_netlist | lvs |
-| block_vrail_short | virtual_rails |
-| block_header_missing | virtual_rails |
-| lib_halved_delay | resim |
-| lib_halved_delay_domino | resim |
-| sleep_bias_tap | sleep_bias |
+| id | check | where |
+|---|---|---|
+| template_height | template | tests/faults/faults.tcl |
+| li_spacing | drc_magic | tests/faults/faults.tcl |
+| contact_removed | lvs | tests/faults/faults.tcl |
+| inner_net_cut | lvs | tests/faults/faults.tcl |
+| model_wrong | extsim | tests/faults/faults.tcl |
+| lef_pin_moved | lef | tests/faults/faults.tcl |
+| std_pfet_under_hvtp | lvs_gds | tests/faults/faults.tcl |
+| keeper_gate_cut | hold | tests/faults/faults.tcl |
+| dmux4_a0_a1_swapped | lvs | tests/faults/faults.tcl |
+| kapwr_via_to_rail | supply_rails | tests/faults/faults.tcl |
+| rdff_d_save_swapped | retention | tests/faults/faults.tcl |
+| nwell_short | wells | tests/faults/faults.tcl |
+| tap_island_corner | wells | tests/faults/faults.tcl |
+| pin_off_track | pins | tests/faults/faults.tcl |
+| pin_under_obs_met1 | pins | tests/faults/faults.tcl |
+| pin_no_via_up | pins | tests/faults/faults.tcl |
+| lef_obs_missing | lef_pins | tests/faults/faults.tcl |
+| obs_track_gap | lef_pins | tests/faults/faults.tcl |
+| poly_at_edge | drc_magic | tests/faults/faults.tcl |
+| tap_column_removed | latchup | tests/faults/faults.tcl |
+| kit_cell_xor | xor_kit | tests/faults/faults.tcl |
+| block_cell_drc | drc_magic | tests/block_fault.tcl |
+| block_lvs_netlist | lvs | tests/block_fault.tcl |
+| block_vrail_short | virtual_rails | tests/faults/faults.tcl, run by tests/block_fault.tcl |
+| block_header_missing | virtual_rails | tests/faults/faults.tcl, run by tests/block_fault.tcl |
+| lib_halved_delay | resim | tests/char_fault.tcl |
+| lib_halved_delay_domino | resim | tests/char_fault.tcl |
+| sleep_bias_tap | sleep_bias | mk/power.mk |
