@@ -58,14 +58,16 @@ foreach f $results {
 proc in_run {f} { dict exists $::inrun [file normalize [file join $::root $f]] }
 # a result file under --build
 proc bfile {f} { file join [dict get $::opt build] $f }
-# {pass fail na first-failure} of the lines of CHECK (SUBJECT/CHECK: that subject's only)
-proc tally {spec} {
+# {pass fail na first-failure} of the lines of CHECK (SUBJECT/CHECK: that subject's only; *: any
+# check), of every result file or of FILE alone
+proc tally {spec {file ""}} {
     set sub ""; set ck $spec
     regexp {^([^/]+)/(.+)$} $spec -> sub ck
+    if {$file ne ""} { set file [file normalize $file] }
     set p 0; set fl 0; set na 0; set first ""
     foreach l $::lines {
         lassign $l st s c det f
-        if {$c ne $ck || ($sub ne "" && $s ne $sub)} continue
+        if {($ck ne "*" && $c ne $ck) || ($sub ne "" && $s ne $sub) || ($file ne "" && [file normalize $f] ne $file)} continue
         switch -- $st {
             PASS { incr p }
             NA { incr na }
@@ -109,14 +111,7 @@ foreach r $::spec::rows {
             set m [dict get $r measure]
             if {[regexp {^result:(.+)$} $m -> rf]} {
                 if {![in_run $rf]} { lappend unmet [list "$kind $id" "not built ([dict get $r where])"]; continue }
-                set m "result"
-                lassign [list 0 0 0 ""] p fl na first
-                set rp [file join $root $rf]
-                if {[file exists $rp]} {
-                    foreach l $lines { if {[file normalize [lindex $l 4]] eq [file normalize $rp]} {
-                        switch -- [lindex $l 0] { PASS { incr p } NA { incr na } default { incr fl; if {$first eq ""} { set first [lindex $l 3] } } }
-                    } }
-                }
+                lassign [tally * [file join $root $rf]] p fl na first
             } elseif {[regexp {^check:(.+)$} $m -> ck]} {
                 lassign [tally $ck] p fl na first
             } else { lappend bad "$kind $id: measure '$m' is not check:NAME or result:FILE"; continue }

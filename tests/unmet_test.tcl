@@ -83,7 +83,24 @@ set r [catch {
     lassign [unmet unnamed [concat $pl $dir/unnamed/build/faults/otherfault.txt]] rc l v
     set ok [regexp {FAIL spec unmet fault otherfault runs but the specification has no row for it} $v]
     result $ok unnamed_fault_fails [string trim $v]
-    # 6. a malformed row is named with its file and line
+    # 6. a view is built once its result file is among the run's, and met when that passes
+    set f [state view PASS 0.9]
+    spit $dir/view.txt "PASS made view written and compared\n"
+    lassign [unmet view [concat [place view] $dir/view.txt]] rc l v
+    set ok [expr {![regexp {view madeview} $l] && [regexp {^PASS spec unmet} $v]}]
+    spit $dir/view.txt "FAIL made view differs\n"
+    lassign [unmet view [concat [place view] $dir/view.txt]] rc l2 v
+    set ok [expr {$ok && [regexp {view madeview +1 of 1 lines of result:\S+ fail} $l2]}]
+    result $ok view_built "passing: off the list; failing: [lindex [regexp -inline -line {view madeview.*} $l2] 0]"
+    # 7. the CI time: 2700 s on 2 cores meets the made-up 2700 s bar, 2701 s enters the list
+    foreach {w in} {2700 0 2701 1} {
+        spit $dir/ci_$w.md "| date | commit | cells | cores | wall | result |\n|---|---|---|---|---|---|\n| d | c | 1 | 8 | 10 s | ok |\n| d | c | 1 | 2 | $w s | ok |\n"
+        set f [state ci$w PASS 0.9]
+        lassign [unmet ci$w [place ci$w] --ci-report $dir/ci_$w.md] rc l v
+        dict set got $w [regexp "ci made.time +$w s on 2 cores" $l]
+    }
+    result [expr {![dict get $got 2700] && [dict get $got 2701]}] ci_time "2700 s listed: [dict get $got 2700], 2701 s listed: [dict get $got 2701] (limit <= 2700 s)"
+    # 8. a malformed row is named with its file and line
     spit $dir/bad.spec "# made-up\nlimit made.level value 0.10 unit VDD side most measure check:madecheck where {x} source {y}\n"
     set rc [catch {exec tclsh [file join $root kit unmet.tcl] --spec $dir/bad.spec --build $dir/met/build --metrics $dir/met/metrics \
         --ci-report $dir/ci.md --list $dir/bad_list.txt --verdict $dir/bad_verdict.txt 2>@1} out]
