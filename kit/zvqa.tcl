@@ -1,5 +1,5 @@
 # zvqa: the zv7t QA kit. Per-cell checks on a cell folder holding NAME.sch and NAME.mag.
-# Every check prints one line: PASS|FAIL <cell> <check> <detail>.
+# Every check prints one line: PASS|FAIL|NA <cell> <check> <detail> (NA: it does not apply, and why).
 set ::ZV_ROOT [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::ZV_ROOT template zv7t.tcl]
 source [file join $::ZV_ROOT kit spec.tcl]

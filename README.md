@@ -234,7 +234,7 @@ Results go to `build/qa/repo/<path>/qa` for a folder inside this repository and
 `build/qa/abs/<absolute path>/qa` for any other; `--out DIR` puts them under DIR instead (a
 read-only checkout). The path is kept as folders, so two cell folders never share results.
 
-## Checks of `zvqa check` (one line each: PASS|FAIL cell check detail)
+## Checks of `zvqa check` (one line each: PASS|FAIL|NA cell check detail)
 - `template`: height 2.38, width a multiple of 0.46, origin (0,0), met1 covering both rails,
   areaid.standardc over the boundary (read from the .mag text; a malformed .mag is named with its line).
 - `drc_magic`: Magic drc(full), zero errors, cell placed between two zv7t__tap.
