@@ -22,6 +22,8 @@ to build/ci_time.txt.
 | 2026-12-17 | a7748dd (switched block, 144 cells) | 24 | 2 | 2297 s | 645 passed, 0 failed |
 | 2026-12-17 | b124ad7 (libread refactor, reports) | 24 | 8 | 716 s | 645 passed, 0 failed |
 | 2026-12-17 | a21700e (tidy-up) | 24 | 8 | 808 s | 645 passed, 0 failed |
+| 2026-12-17 | fd563de (specification, unmet list, NA lines) | 24 | 8 | 615 s | 654 passed, 0 failed |
+| 2026-12-17 | dbcb4d1 (specification, unmet list, apt set-up, empty HOME) | 24 | 2 | 2109 s | 663 passed, 0 failed |
 
 Where the time went, and what changed it:
 - The 333-instance block: the detailed router needed about 40 minutes on six threads (the domino
@@ -41,3 +43,8 @@ Where the time went, and what changed it:
   its whole time to the wall: 2297 s on 2 cores, 6.7 minutes under our 45-minute bar. The next
   large addition to CI needs time found elsewhere first (the per-cell checks and the five
   characterization corners are most of the 38 minutes).
+- The specification and its unmet list (spec/zv7t.spec, kit/unmet.tcl) add seconds: the list reads
+  result files and two metric files. .ci/run now runs apt-get update and install first and uses
+  a fresh HOME; on 2 cores the whole run took 2109 s (35.2 minutes; the block's OpenROAD run
+  varies from run to run), under the 45-minute bar (spec ci.bar) and the 60-minute limit
+  (spec ci.limit), both read back from this table by `make unmet`.
