@@ -193,9 +193,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 set n [dict create]
                 foreach r $::spec::rows { dict incr n [dict get $r kind] }
                 puts "PASS spec table $::spec::file: [join [lmap {k v} $n {string cat "$v $k"}] {, }] rows"
-                # each corner's interconnect corner is one of the PDK's openrcx rule sets
-                set pdk [expr {[info exists env(PDK)] && $env(PDK) ne "" ? $env(PDK) : "sky130A"}]
-                set dir [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : ""}] $pdk libs.tech openlane]
+                # each corner's interconnect corner is one of the PDK's openrcx rule sets (the kit
+                # from the environment: kit/env.tcl, one ERROR line if it is wrong)
+                source [file join $::spec::root kit env.tcl]
+                set pdk $::PDK
+                set dir [file join $::PDK_ROOT $pdk libs.tech openlane]
                 set miss {}; set pairs {}
                 foreach r [spec::of corner] {
                     set f [file join $dir rules.openrcx.$pdk.[dict get $r rc].calibre]

@@ -51,7 +51,7 @@ foreach f $results {
     if {![file exists $f]} continue
     foreach l [split [slurp $f] "\n"] {
         if {[regexp {^(PASS|FAIL|ERROR|NA) (\S+) (\S+) ?(.*)$} $l -> st sub ck det]} {
-            lappend lines [list $st $sub $ck $det $f]
+            lappend lines [list $st $sub $ck $det [file normalize $f]]
         }
     }
 }
@@ -67,7 +67,7 @@ proc tally {spec {file ""}} {
     set p 0; set fl 0; set na 0; set first ""
     foreach l $::lines {
         lassign $l st s c det f
-        if {($ck ne "*" && $c ne $ck) || ($sub ne "" && $s ne $sub) || ($file ne "" && [file normalize $f] ne $file)} continue
+        if {($ck ne "*" && $c ne $ck) || ($sub ne "" && $s ne $sub) || ($file ne "" && $f ne $file)} continue
         switch -- $st {
             PASS { incr p }
             NA { incr na }
@@ -143,11 +143,7 @@ foreach r $::spec::rows {
             if {$id ni $built_cells} { lappend unmet [list "cell $id" "not built ([dict get $r function], [dict get $r group], output swing [dict get $r swing])"]; continue }
             set f [bfile check/zv7t__$id.txt]
             if {![in_run $f] || ![file exists $f]} { lappend bad "cell $id: cannot be evaluated: $f is not among this run's results"; continue }
-            set p 0; set fl 0
-            foreach l $lines {
-                if {[lindex $l 1] ne "zv7t__$id"} continue
-                if {[lindex $l 0] eq "PASS"} { incr p } elseif {[lindex $l 0] ne "NA"} { incr fl }
-            }
+            lassign [tally zv7t__$id/*] p fl
             if {$fl} { lappend unmet [list "cell $id" "built, but $fl of its check lines fail"] }
         }
         corner {

@@ -13,19 +13,18 @@ set LOAD 0.005
 set PLOT {inv_1 inv_2 inv_4}
 
 lassign $argv out png metrics ourlib
-# static cells, and flip-flops (against the kit's flop of the same function: CLK -> Q, D)
-set PAIRS {}; set FLOPS {}
-if {[catch {set ourtext [slurp $ourlib]} e]} { puts stderr "ERROR compare_hd: $e"; exit 1 }
-foreach r [spec::of cell] {
-    if {[dict get $r hd] eq "-" || ![regexp "cell \\(\"?zv7t__[dict get $r id]\"?\\)" $ourtext]} continue
-    switch -- [dict get $r group] {
-        static { lappend PAIRS [dict get $r id] [dict get $r hd] }
-        flop - retention { lappend FLOPS [dict get $r id] [dict get $r hd] }
-    }
-}
 set kitlib [file join $::PDK_ROOT $::PDK libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
 if {[catch {
     set ours [char::read_liberty $ourlib]
+    # static cells, and flip-flops (against the kit's flop of the same function: CLK -> Q, D)
+    set PAIRS {}; set FLOPS {}
+    foreach r [spec::of cell] {
+        if {[dict get $r hd] eq "-" || ![dict exists $ours zv7t__[dict get $r id]]} continue
+        switch -- [dict get $r group] {
+            static { lappend PAIRS [dict get $r id] [dict get $r hd] }
+            flop - retention { lappend FLOPS [dict get $r id] [dict get $r hd] }
+        }
+    }
     set kit [dict create]
     foreach {c k} [concat $PAIRS $FLOPS] {
         if {![dict exists $kit $k]} { dict set kit $k [char::read_lib_cell $kitlib sky130_fd_sc_hd__$k] }
