@@ -24,6 +24,7 @@ to build/ci_time.txt.
 | 2026-12-17 | a21700e (tidy-up) | 24 | 8 | 808 s | 645 passed, 0 failed |
 | 2026-12-17 | fd563de (specification, unmet list, NA lines) | 24 | 8 | 615 s | 654 passed, 0 failed |
 | 2026-12-17 | dbcb4d1 (specification, unmet list, apt set-up, empty HOME) | 24 | 2 | 2109 s | 663 passed, 0 failed |
+| 2026-12-17 | 65e65d6 (tidy-up) | 24 | 8 | 553 s | 663 passed, 0 failed |
 
 Where the time went, and what changed it:
 - The 333-instance block: the detailed router needed about 40 minutes on six threads (the domino
