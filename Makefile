@@ -22,14 +22,14 @@ B := build
 CHECKS := $(CELLS:%=$(B)/check/zv7t__%.txt)
 PNGS := $(CELLS:%=reports/png/zv7t__%.png)
 FAULTS := template_height li_spacing contact_removed inner_net_cut model_wrong lef_pin_moved std_pfet_under_hvtp \
-	keeper_gate_cut dmux4_a0_a1_swapped kapwr_via_to_rail rdff_d_save_swapped
+	keeper_gate_cut dmux4_a0_a1_swapped kapwr_via_to_rail rdff_d_save_swapped parasitics_coupling_dup
 # zvqa on hand-drawn user-style cells (tests/cases/user_nand2_*): tests/user_case.tcl
 USER_CASES := magscale nopullup edgepin nouse outdir
 
 # Result files: every line PASS|FAIL|ERROR. RESULTS are what `make` checks; TEST_RESULTS are
 # the kit's own tests that `make test` adds. Other parts of the kit (mk/*.mk) append to both.
 RESULTS := $(CHECKS) $(B)/layouts.txt $(B)/lef.txt $(B)/spec.txt
-TEST_RESULTS := $(B)/tests.txt $(B)/tests_unmet.txt $(FAULTS:%=$(B)/faults/%.txt) $(USER_CASES:%=$(B)/usercases/%.txt)
+TEST_RESULTS := $(B)/tests.txt $(B)/tests_unmet.txt $(B)/tests_pex.txt $(FAULTS:%=$(B)/faults/%.txt) $(USER_CASES:%=$(B)/usercases/%.txt)
 .DEFAULT_GOAL := all
 -include $(wildcard mk/*.mk)
 
@@ -93,6 +93,9 @@ reports/png/zv7t__%.png: $(B)/check/zv7t__%.txt kit/png.py
 $(B)/tests.txt: tests/run.tcl $(CHECKS) $(wildcard tests/cases/*/*)
 	@mkdir -p $(B)
 	tclsh tests/run.tcl > $@.tmp 2>&1; mv $@.tmp $@; cat $@
+$(B)/tests_pex.txt: tests/pex_test.tcl kit/parasitics.tcl kit/zvqa.tcl kit/spec.tcl spec/zv7t.spec
+	@mkdir -p $(B)
+	tclsh tests/pex_test.tcl > $@.tmp 2>&1; mv $@.tmp $@; cat $@
 $(B)/tests_unmet.txt: tests/unmet_test.tcl kit/unmet.tcl kit/spec.tcl
 	@mkdir -p $(B)
 	tclsh tests/unmet_test.tcl > $@.tmp 2>&1; mv $@.tmp $@; cat $@

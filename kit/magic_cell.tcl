@@ -33,6 +33,10 @@ extract style ngspice()
 extract all
 ext2spice lvs
 ext2spice -o ${cell}.lvs.spice
+# the lumped netlist (every capacitor, no resistance): the reference of the R+C netlist's
+# capacitance (kit/parasitics.tcl)
+ext2spice cthresh 0
+ext2spice -o ${cell}.lumped.spice
 # connectivity of the supplies (structural test for tap and fill)
 proc node_at {x y layer} {
     box values ${x} ${y} [expr {$x+1}] [expr {$y+1}]

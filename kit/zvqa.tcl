@@ -7,6 +7,7 @@ source [file join $::ZV_ROOT kit mag.tcl]
 source [file join $::ZV_ROOT kit qadir.tcl]
 source [file join $::ZV_ROOT kit klayout_drc.tcl]
 source [file join $::ZV_ROOT kit netgen_lvs.tcl]
+source [file join $::ZV_ROOT kit parasitics.tcl]
 source [file join $::ZV_ROOT kit extsim.tcl]
 source [file join $::ZV_ROOT kit domino.tcl]
 source [file join $::ZV_ROOT kit retention.tcl]
@@ -23,7 +24,7 @@ set ::failures 0
 set ::passes 0
 # every per-cell check, in the order they run: each gives every cell one verdict line at least,
 # PASS, FAIL or NA (the check does not apply to the cell, and says why)
-set ::ZV_CHECKS {template drc_magic drc_klayout lvs lvs_gds supply_rails extsim retention leakage noise_margin hold lef pins wells lef_pins}
+set ::ZV_CHECKS {template drc_magic drc_klayout lvs lvs_gds parasitics supply_rails extsim retention leakage noise_margin hold lef pins wells lef_pins}
 set ::reported [dict create]
 
 proc report {status cell check detail} {
@@ -403,6 +404,25 @@ proc check_lvs_gds {c bdir schnet} {
     }
 }
 
+# parasitics: the R+C netlist the characterizer and the electrical checks read holds every
+# capacitance once: per net, its total against Magic's lumped extraction (kit/parasitics.tcl);
+# FIXERR: what stopped the rebuild of its capacitors, if anything did
+proc check_parasitics {name bdir {fixerr ""}} {
+    set rc [file join $bdir $name.rc.spice]
+    if {![file exists $rc]} { report FAIL $name parasitics "no R+C netlist $rc (Magic wrote none: see supply_rails)"; return }
+    parasitics_verdict $name $rc [file join $bdir $name.lumped.spice] $fixerr
+}
+proc parasitics_verdict {name rc lump {fixerr ""}} {
+    if {[catch {pex::compare $rc $lump} r]} { report FAIL $name parasitics "no verdict: $r"; return }
+    lassign $r ok sum bad
+    set pre [expr {$fixerr ne "" ? "capacitors not rebuilt ($fixerr); " : ""}]
+    if {$ok && $fixerr eq ""} {
+        report PASS $name parasitics "R+C netlist against the lumped extraction: $sum"
+    } else {
+        report FAIL $name parasitics "$pre[llength $bad] problem(s) in [file tail $rc] against [file tail $lump]: [join [lrange $bad 0 3] {; }]"
+    }
+}
+
 # pin directions from the xschem netlist's PININFO line
 proc pininfo {schnet name} {
     set s [slurp $schnet]
@@ -487,9 +507,14 @@ proc check_cell {dir {only {}} {out ""}} {
         set m [mag::read [dict get $c mag]]
         if {[check_template $c $m]} {
             set md [magic_run $c $bdir]
-            foreach f [list [file join $bdir [dict get $c name].rc.spice] [file join $bdir [dict get $c name].lvs.spice]] { canon_spice $f }
+            # every capacitor of the R+C netlist rebuilt from the lumped extraction (counted once)
+            set rcf [file join $bdir $name.rc.spice]
+            set pexerr ""
+            if {[file exists $rcf] && [catch {pex::fix $rcf [file join $bdir $name.lumped.spice] [pex::substrate [file join $bdir $name.ext]]} e]} { set pexerr $e }
+            foreach f [list $rcf [file join $bdir $name.lvs.spice]] { canon_spice $f }
             if {[{*}$want drc_magic]} { check_drc_magic $c $md }
             if {[{*}$want drc_klayout]} { check_drc_klayout $c $bdir }
+            if {[{*}$want parasitics]} { check_parasitics $name $bdir $pexerr }
             set dyn {leakage noise_margin hold}
             if {[llength [lmap k [concat {lvs lvs_gds extsim retention} $dyn] {if {![{*}$want $k]} continue; set k}]]} {
                 set schnet [xschem_netlist $c $bdir]
@@ -532,6 +557,7 @@ proc usage {} {
     puts stderr "       zvqa array \[--arr 'NAME...'\] \[--out DIR\] \[--cells\] \[CELLDIR...\]"
     puts stderr "           row checks: every pair side by side and stacked, arrays, latch-up (cells/* by default);"
     puts stderr "           --cells adds the per-cell checks pins, wells, lef_pins"
+    puts stderr "       zvqa parasitics RC.spice LUMPED.spice   per-net capacitance of an R+C netlist against the lumped one"
     puts stderr "       zvqa xor \[--out DIR\] \[CELLDIR... | --gds FILE CELL...\]  no cell equals a sky130_fd_sc_hd cell (diff, poly, li1, met1)"
     exit 2
 }
@@ -557,6 +583,16 @@ proc main {argv} {
         }
         array {
             row_array [lrange $argv 1 end]
+            puts "zvqa: $::passes passed, $::failures failed"
+            exit [expr {$::failures ? 1 : 0}]
+        }
+        parasitics {
+            # any R+C netlist against a lumped one of the same cell
+            if {[llength $argv] != 3} usage
+            lassign [lrange $argv 1 2] rc lump
+            set name [file rootname [file tail $rc]]
+            if {[file exists $rc]} { regexp -line {^\.subckt (\S+)} [slurp $rc] -> name }
+            parasitics_verdict $name $rc $lump
             puts "zvqa: $::passes passed, $::failures failed"
             exit [expr {$::failures ? 1 : 0}]
         }

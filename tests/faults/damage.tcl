@@ -65,3 +65,24 @@ proc damage::replace {lines pattern with} {
     if {$i < 0} { error "damage::replace: no line matches $pattern" }
     return [lreplace $lines $i $i $with]
 }
+
+# An R+C netlist (text) with one coupling capacitor duplicated into substrate (the extraction
+# defect the parasitics check exists for): of the capacitors between two nets, neither the
+# substrate SUB, the one whose copy puts its net's total least past the check's limit (LIMIT: a
+# command prefix, net -> fF; NETOF: node -> net; TOTAL: net -> fF). Returns {text what}.
+proc damage::dup_coupling {text sub netof total limit} {
+    set best ""
+    foreach l [split $text "\n"] {
+        if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f$} $l -> a b v]} continue
+        if {[{*}$netof $a] eq $sub || [{*}$netof $b] eq $sub} continue
+        foreach n [list $a $b] {
+            set net [{*}$netof $n]
+            set r [expr {$v / [{*}$limit $net]}]
+            if {$r > 1 && ($best eq "" || $r < [lindex $best 0])} { set best [list $r $n $net $v [{*}$total $net]] }
+        }
+    }
+    if {$best eq ""} { error "damage::dup_coupling: no coupling capacitor exceeds its net's limit" }
+    lassign $best r n net v tot
+    set text [regsub {\n(\.ends)} $text "\nCdup $n $sub ${v}f\n\\1"]
+    return [list $text [format "coupling capacitor %.5f fF of net %s duplicated into substrate (%s): +%.2f %% of its %.4f fF, %.2f x the limit" $v $net $sub [expr {100.0*$v/$tot}] $tot $r]]
+}

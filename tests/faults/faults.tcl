@@ -155,6 +155,29 @@ set ::FAULTS {
         what "array_lu (tap columns every TAP_PITCH_MAX) with its middle tap column replaced by fill"
         damage {}
     }
+    parasitics_coupling_dup {
+        cell dand2_1 check parasitics
+        subject zv7t__dand2_1
+        run {parasitics $dir/zv7t__dand2_1.rc.spice $dir/zv7t__dand2_1.lumped.spice}
+        what "dand2_1's R+C netlist with one coupling capacitor duplicated into substrate"
+        damage {
+            # the good cell's netlists, from its checked build folder
+            set q [file join $::ROOT build qa repo cells dand2_1 qa]
+            source [file join $::ROOT kit spec.tcl]
+            source [file join $::ROOT kit parasitics.tcl]
+            set lump [file join $q zv7t__dand2_1.lumped.spice]
+            file copy -force $lump $dir
+            set h [open [file join $q zv7t__dand2_1.rc.spice]]; set t [read $h]; close $h
+            set nets [dict create]
+            foreach n [dict get [pex::parse [pex::slurpf $lump lumped] $lump] nodes] { dict set nets $n 1 }
+            set tot [pex::totals [dict get [pex::parse [pex::slurpf $lump lumped] $lump] caps]]
+            lassign [damage::dup_coupling $t [pex::substrate [file join $q zv7t__dand2_1.ext]] \
+                [list apply {{nets n} { pex::net_of $n $nets }} $nets] [list dict get $tot] \
+                [list apply {{tot net} { expr {max([spec::num parasitics.tolerance] * [dict get $tot $net], [spec::num parasitics.floor])} }} $tot]] t what
+            dict set f what "dand2_1's R+C netlist with a $what"
+            set h [open [file join $dir zv7t__dand2_1.rc.spice] w]; puts -nonewline $h $t; close $h
+        }
+    }
     kit_cell_xor {
         cell inv_1 check xor_kit
         subject sky130_fd_sc_hd__inv_1

@@ -241,6 +241,17 @@ read-only checkout). The path is kept as folders, so two cell folders never shar
 - `drc_klayout`: the kit's sky130A_mr.drc with feol, beol, offgrid on the same arrangement.
 - `lvs`: netgen on the Magic-extracted netlist against the xschem netlist; only "Circuits match
   uniquely" passes. Cells without devices (tap, fill) compare device count (0) and ports instead.
+- `parasitics`: the R+C netlist every electrical check and the characterizer read
+  (`NAME.rc.spice`) holds each capacitance once. Magic's R+C recipe (`extresist`, `ext2spice
+  extresist on`) adds a net's coupling capacitance to its sub-nodes' substrate capacitance while
+  keeping the coupling capacitors too, and drops the capacitors of a net it renames (`a_X_Y#`);
+  kit/parasitics.tcl therefore rebuilds every capacitor from Magic's lumped extraction of the same
+  cell (`extract all; ext2spice cthresh 0`, written as `NAME.lumped.spice`): a net's substrate
+  capacitance spread over its resistor-network nodes in the shares extresist gave them, each
+  coupling capacitor between the two nets' root nodes. The check sums, per net, every capacitor
+  touching it in the R+C netlist and compares it with the lumped netlist: within 2 % or 0.01 fF
+  (spec `parasitics.tolerance`, `parasitics.floor`), every net on both sides, no negative
+  capacitor. `./zvqa parasitics RC.spice LUMPED.spice` runs it on any pair of netlists.
 - `supply_rails`: no upper-metal supply net (a met2 KAPWR) joins a met1 rail net, read from the
   extracted connectivity, not from names.
 - `lvs_gds`: the GDS the kit wrote, read back into Magic and extracted, against the schematic: the

@@ -23,6 +23,8 @@ marked template:NAME is template/zv7t.tcl's (nm). VDD: a fraction of the corner'
 | wells.lvtn_edge | >= 190 (template:LVTN_EDGE) nm | check:wells | zvqa wells: lvtn to every cell edge | half of lvtn spacing 0.38 um (lvtn.2) |
 | lef_pins.wire_band | = 140 (template:MET1_W) nm | check:lef_pins | zvqa lef_pins: OBS met1 covers a track's wire band or keeps m1.2 from it | m1.1 met1 width: a router's minimum wire |
 | lef.cell | = equal text | check:lef | zvqa lef: the cell's LEF equals its MACRO in lef/zv7t.lef | our decision: one LEF, regenerated and compared |
+| parasitics.tolerance | <= 0.02 of the lumped total | check:parasitics | zvqa parasitics: per net, every capacitor of the R+C netlist touching it against Magic's lumped extraction (extract all; ext2spice cthresh 0) | our decision: every capacitance counted once (Magic's extresist adds a net's coupling to its substrate capacitance) |
+| parasitics.floor | <= 0.01 fF | check:parasitics | zvqa parasitics: the limit of a net whose 2 % is less than this | our decision: a net under 0.5 fF (where 2 % is less) is judged in absolute terms |
 | extsim.high_min | >= 0.90 VDD | check:extsim | zvqa extsim: each output 1 sampled after every step, tt 27 C and ss 100 C (tie cells: DC into 100 kOhm) | our decision: a static gate reads 0.90 VDD as 1 with margin at every corner |
 | extsim.high_max | <= 1.05 VDD | check:extsim | zvqa extsim | our decision: no overshoot past 5 % of the rail after settling |
 | extsim.low_min | >= -0.05 VDD | check:extsim | zvqa extsim | our decision: no undershoot past 5 % of the rail after settling |
@@ -215,6 +217,7 @@ marked template:NAME is template/zv7t.tcl's (nm). VDD: a fraction of the corner'
 | poly_at_edge | drc_magic | tests/faults/faults.tcl |
 | tap_column_removed | latchup | tests/faults/faults.tcl |
 | kit_cell_xor | xor_kit | tests/faults/faults.tcl |
+| parasitics_coupling_dup | parasitics | tests/faults/faults.tcl: a copy of dand2_1's R+C netlist |
 | block_cell_drc | drc_magic | tests/block_fault.tcl |
 | block_lvs_netlist | lvs | tests/block_fault.tcl |
 | block_vrail_short | virtual_rails | tests/faults/faults.tcl, run by tests/block_fault.tcl |
