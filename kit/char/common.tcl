@@ -32,12 +32,14 @@ namespace eval char {
     variable T0 0.2
     variable TWIN 25.0
     # ngspice transient: print step and maximum internal step (ns), and tolerances. Tight
-    # reltol/trtol let the step grow in the long settling tails and shrink on the edges:
-    # on inv_1 (tt) every table entry lies within 1.1 % of a run with a 1 ps maximum step
-    # with TMAX 100 ps (1.1 % with 20 ps too), at a ninth of its time.
+    # reltol/trtol let the step grow in the long settling tails and shrink on the edges.
+    # chgtol 1e-15 C (ngspice's default 1e-14 is ten times the charge of the smallest load, 0.5 fF
+    # at 1.8 V, so the step error on small nodes went unchecked): on inv_1 (tt) every table entry
+    # then lies within 0.5 % (or 1 ps) of a run with a 2 ps maximum step and chgtol 1e-16;
+    # with the default, transitions at the smallest load were 1.2 % off.
     variable TSTEP 0.001
     variable TMAX 0.1
-    variable SPICE_OPTIONS "option reltol=1e-5 trtol=1 gmin=1e-12 abstol=1e-12"
+    variable SPICE_OPTIONS "option reltol=1e-5 trtol=1 gmin=1e-12 abstol=1e-12 chgtol=1e-15"
     # KLU: a deck holds dozens of instances of a cell; ngspice's default solver took 2.3 times
     # as long on a domino OR8's 63 (numbers equal)
     variable SOLVER ".options klu"
