@@ -121,11 +121,11 @@ $(B)/SPEC.md: spec/zv7t.spec kit/spec.tcl template/zv7t.tcl
 	cp $@ spec/SPEC.md
 UNMET_IN := $(RESULTS) $(TEST_RESULTS)
 UNMET_ARGS = --cells "$(CELLS)" --corners "$(CHAR_CORNERS)" --list $(B)/unmet_list.txt
-$(B)/unmet.txt: $(UNMET_IN) $(B)/metrics/compare_hd.tsv $(B)/metrics/domino.tsv reports/ci_time.md kit/unmet.tcl kit/spec.tcl spec/zv7t.spec
+$(B)/unmet.txt: $(UNMET_IN) $(B)/metrics/compare_hd.tsv $(B)/metrics/domino.tsv $(B)/metrics/char_cpu.tsv reports/ci_time.md kit/unmet.tcl kit/spec.tcl spec/zv7t.spec
 	@tclsh kit/unmet.tcl $(UNMET_ARGS) --verdict $@.tmp $(UNMET_IN) > /dev/null; mv $@.tmp $@
 	@cat $(B)/unmet_list.txt $@
 unmet: $(B)/unmet.txt
-release: $(UNMET_IN) $(B)/metrics/compare_hd.tsv $(B)/metrics/domino.tsv
+release: $(UNMET_IN) $(B)/metrics/compare_hd.tsv $(B)/metrics/domino.tsv $(B)/metrics/char_cpu.tsv
 	@tclsh kit/unmet.tcl $(UNMET_ARGS) --verdict $(B)/release.txt --release $(UNMET_IN)
 
 test: $(RESULTS) $(TEST_RESULTS) $(B)/unmet.txt reports

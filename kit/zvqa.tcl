@@ -79,7 +79,10 @@ proc spiceinit {dir} {
 # PDK's own text, the same .param lines and parameter files, its other model files left out) is
 # written once into build/models and read in 0.1 s; the numbers are the same to the last digit
 # (a domino OR4's 1064 measurements compared). Any other device, or no writable build/, takes
-# the PDK's library as it is.
+# the PDK's library as it is. Of each fet's binned models (226 in all) only the bins that hold a
+# device of the netlists (its L and W, edges included) are kept (spice_model_bins): ngspice
+# prepares every model of the deck at the start of each analysis, 9 ms of every op or transient
+# of a small cell with all of them, and picks the same bin from the kept ones.
 proc spice_models {netlists} {
     set full [file join $::TECH combined sky130.lib.spice]
     set fam {^sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$}
@@ -91,8 +94,7 @@ proc spice_models {netlists} {
     }
     set dir [expr {[info exists ::env(ZV_MODELDIR)] ? $::env(ZV_MODELDIR) : [file join $::ZV_ROOT build models]}]
     set lib [file join $dir sky130_fet_01v8.lib.spice]
-    if {[file exists $lib]} { return $lib }
-    if {[catch {
+    if {![file exists $lib] && [catch {
         file mkdir $dir
         set src [file join $::TECH combined]
         # the fets' subcircuits (their binned .model lines lie inside them)
@@ -120,7 +122,71 @@ proc spice_models {netlists} {
         spit $lib.$tag $out
         file rename -force $lib.$tag $lib
     }]} { return $full }
-    return $lib
+    if {[catch {spice_model_bins $netlists $lib} bl]} { return $lib }
+    return $bl
+}
+
+# the library LIB (spice_models') with only the model bins the devices of NETLISTS fall in: the
+# fets' subcircuits and .param lines as they are, a .model block kept when one of its fet's
+# devices has lmin <= L <= lmax and wmin <= W <= wmax (edges kept on both sides: ngspice decides
+# between them as with every bin there). Written once per set of devices into LIB's folder.
+proc spice_model_bins {netlists lib} {
+    set dir [file dirname $lib]
+    set src [file join $dir models_fet_01v8.spice]
+    # devices: {subckt l w}, l and w in um (the netlists' scale)
+    set devs {}
+    foreach f $netlists {
+        foreach l [split [regsub -all {\n\+} [slurp $f] " "] "\n"] {
+            if {![regexp {^X\S+(?:\s+\S+){4}\s+(sky130_fd_pr__\w+)\s(.*)$} $l -> m par]} continue
+            if {![regexp {\ml=([0-9.eE+-]+)} $par -> L] || ![regexp {\mw=([0-9.eE+-]+)} $par -> W]} { error "$f: no l= or w= in '$l'" }
+            lappend devs [list $m $L $W]
+        }
+    }
+    set devs [lsort -unique $devs]
+    set key [format %08x [zlib crc32 [join $devs \n]]]
+    set out [file join $dir fet_01v8_$key.lib.spice]
+    if {[file exists $out]} { return $out }
+    # the model each subcircuit uses (its M line)
+    set lines [split [slurp $src] "\n"]
+    set modof [dict create]; set cur ""
+    foreach l $lines {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> cur]} continue
+        if {$cur ne "" && [regexp -nocase {^M\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)} $l -> mo]} { dict set modof $cur $mo; set cur "" }
+    }
+    set need [dict create]
+    foreach d $devs {
+        lassign $d m L W
+        if {![dict exists $modof $m]} { error "$src: no subcircuit $m" }
+        dict lappend need [dict get $modof $m] [list [expr {$L*1e-6}] [expr {$W*1e-6}]]
+    }
+    set keep {}; set n 0; set i 0; set nl [llength $lines]
+    while {$i < $nl} {
+        set l [lindex $lines $i]
+        if {![regexp -nocase {^\.model\s+([^.\s]+)\.\d+\s} $l -> base]} { lappend keep $l; incr i; continue }
+        set blk [list $l]
+        incr i
+        while {$i < $nl && [string index [lindex $lines $i] 0] eq "+"} { lappend blk [lindex $lines $i]; incr i }
+        if {![dict exists $need $base]} continue
+        set t [join $blk " "]
+        foreach k {lmin lmax wmin wmax} {
+            if {![regexp -nocase "\\m$k\\s*=\\s*(\[0-9.eE+-\]+)" $t -> $k]} { error "$src: model $base without $k" }
+        }
+        set hit 0
+        foreach lw [dict get $need $base] {
+            lassign $lw L W
+            set eps 1e-12
+            if {$L >= $lmin - $eps && $L <= $lmax + $eps && $W >= $wmin - $eps && $W <= $wmax + $eps} { set hit 1 }
+        }
+        if {$hit} { lappend keep {*}$blk; incr n }
+    }
+    if {!$n} { error "no model bin for the devices of $netlists" }
+    set tag [pid]
+    set mf [file join $dir fet_01v8_$key.spice]
+    spit $mf.$tag "* [llength $devs] device sizes: $n model bins of $src (kit/zvqa.tcl spice_model_bins)\n[join $keep \n]\n"
+    file rename -force $mf.$tag $mf
+    spit $out.$tag [string map [list $src $mf] [slurp $lib]]
+    file rename -force $out.$tag $out
+    return $out
 }
 
 # --- the Magic session: GDS, DRC of tap|cell|tap, extraction, LEF ---------------------------

@@ -27,13 +27,17 @@ define CHAR_CELL_RULE
 $(B)/char/$(1)/zv7t__$(2).txt: $(B)/check/zv7t__$(2).txt kit/char/char.tcl $(CHAR_SRC)
 	@mkdir -p $$(@D)
 	@rm -f $(B)/char/$(1)/zv7t__$(2).frag
-	@if tclsh kit/char/char.tcl $(2) $(1) $(B)/char/$(1)/zv7t__$(2).frag 2> $$@.err; then \
+	@if /usr/bin/time -f '%U %S' -o $(B)/char/$(1)/zv7t__$(2).cpu tclsh kit/char/char.tcl $(2) $(1) $(B)/char/$(1)/zv7t__$(2).frag 2> $$@.err; then \
 	   echo "PASS zv7t__$(2) char $(1) Liberty group written" > $$@; \
 	 else \
 	   echo "FAIL zv7t__$(2) char $(1) $$$$(tr '\n' ' ' < $$@.err | cut -c1-400)" > $$@; \
 	 fi; cat $$@
 endef
 $(foreach k,$(CHAR_ALL),$(foreach c,$(CHAR_CELLS),$(eval $(call CHAR_CELL_RULE,$(k),$(c)))))
+
+# the characterizer's CPU time per cell, its largest over the corners (spec char.cpu)
+$(B)/metrics/char_cpu.tsv: $(foreach k,$(CHAR_CORNERS),$(CHAR_CELLS:%=$(B)/char/$(k)/zv7t__%.txt)) kit/char/cpu_metrics.tcl
+	tclsh kit/char/cpu_metrics.tcl $@ "$(CHAR_CORNERS)" $(CHAR_CELLS)
 
 # one Liberty per corner, cells in the order of CHAR_CELLS
 define CHAR_LIB_RULE
@@ -89,10 +93,12 @@ $(B)/tests_char.txt: tests/char_errors.tcl kit/char/char.tcl kit/char/liberty.tc
 # comparison with sky130_fd_sc_hd (the kit's Liberty read at run time)
 reports: reports/compare_hd.md
 compare-hd: reports/compare_hd.md
-reports/compare_hd.md $(B)/metrics/compare_hd.tsv &: lib/zv7t__tt_025C_1v80.lib kit/char/compare_hd.tcl kit/char/common.tcl kit/spec.tcl spec/zv7t.spec $(B)/setup.ok
-	tclsh kit/char/compare_hd.tcl reports/compare_hd.md reports/compare_hd_delay.png $(B)/metrics/compare_hd.tsv lib/zv7t__tt_025C_1v80.lib
+# the delays before the R+C netlists counted each capacitance once (555d456), for the change
+DELAYS_BEFORE := reports/data/delays_555d456_tt.tsv
+reports/compare_hd.md $(B)/metrics/compare_hd.tsv &: lib/zv7t__tt_025C_1v80.lib kit/char/compare_hd.tcl kit/char/common.tcl kit/spec.tcl spec/zv7t.spec $(DELAYS_BEFORE) $(B)/setup.ok
+	tclsh kit/char/compare_hd.tcl reports/compare_hd.md reports/compare_hd_delay.png $(B)/metrics/compare_hd.tsv lib/zv7t__tt_025C_1v80.lib $(DELAYS_BEFORE)
 
 # the domino cells against the specification's targets (widths, evaluate delay against the kit's static cells)
 reports: reports/domino.md
-reports/domino.md $(B)/metrics/domino.tsv &: lib/zv7t__tt_025C_1v80.lib lib/zv7t__ss_100C_1v60.lib lib/zv7t__ff_n40C_1v95.lib kit/char/domino_report.tcl kit/char/common.tcl kit/spec.tcl spec/zv7t.spec $(B)/setup.ok
-	tclsh kit/char/domino_report.tcl reports/domino.md $(B)/metrics/domino.tsv lib/zv7t__tt_025C_1v80.lib lib/zv7t__ss_100C_1v60.lib lib/zv7t__ff_n40C_1v95.lib
+reports/domino.md $(B)/metrics/domino.tsv &: lib/zv7t__tt_025C_1v80.lib lib/zv7t__ss_100C_1v60.lib lib/zv7t__ff_n40C_1v95.lib kit/char/domino_report.tcl kit/char/common.tcl kit/spec.tcl spec/zv7t.spec $(DELAYS_BEFORE) $(B)/setup.ok
+	tclsh kit/char/domino_report.tcl reports/domino.md $(B)/metrics/domino.tsv lib/zv7t__tt_025C_1v80.lib lib/zv7t__ss_100C_1v60.lib lib/zv7t__ff_n40C_1v95.lib $(DELAYS_BEFORE)

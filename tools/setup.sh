@@ -39,6 +39,12 @@ need vvp iverilog
 need openroad ""
 need sta ""
 need gnuplot gnuplot-nox
+# /usr/bin/time (the shell's `time` keyword would satisfy command -v): the characterizer's CPU time
+if [ ! -x /usr/bin/time ] && command -v apt-get >/dev/null; then
+    echo "setup: /usr/bin/time missing, installing Debian package time" >&2
+    (apt-get update -qq && apt-get install -y -qq time) >&2 || true
+fi
+if [ ! -x /usr/bin/time ]; then echo "setup: /usr/bin/time not found" >&2; missing=1; fi
 [ $missing = 0 ] || exit 1
 
 # Versions. The ones the project names are written once, in README.md's "Tools used" text, and read

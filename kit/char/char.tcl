@@ -2,57 +2,49 @@
 # Characterize one cell at one corner on its Magic-extracted R+C netlist with ngspice and
 # write the cell's Liberty group to OUT (a fragment that kit/char/liberty.tcl assembles).
 #   usage: tclsh kit/char/char.tcl CELL CORNER OUT
-# One ngspice process per cell and corner: the models are loaded once; every grid point of
-# every arc is its own instance of the cell (own supply source, own input source, own load)
-# in one circuit, so one .tran measures the whole 7x7 grid, both edges, and `op` before it
-# gives the leakage of every input state.
+# One ngspice process per cell and corner: the models are loaded once; one instance of the cell
+# (char::bench), whose sources and load are altered between runs: an `op` per input state gives
+# the leakage, and every grid point of every arc, each edge, is a transient of its own
+# (char::edge_lines) that stops once the output has settled.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
+# the deck of a one-output combinational cell: leakage per input state (an op each), then every
+# arc's grid, both input edges (edge 1: the input rises, 2: it falls), a transient each
 proc char::deck_comb {ci cn} {
-    variable T0; variable TWIN; variable TSTEP; variable SLEW_LO; variable SLEW_HI; variable DELAY_TH
-    variable CAP_POINT
-    set name [dict get $ci name]
+    variable CAP_POINT; variable TWIN
     set vdd [dict get $cn vdd]
-    set ins [dict get $ci ins]; set out [lindex [dict get $ci outs] 0]
-    set n [llength $ins]
+    set ins [dict get $ci ins]; set n [llength $ins]
     set slews [slews]; set loads [loads [dict get $ci cell]]
-    set d "* zv7t characterization $name [dict get $cn name] (kit/char/char.tcl)\n"
-    append d ".lib [spice_models [list [dict get $ci rc]]] [dict get $cn process]\n$::char::SOLVER\n"
-    append d ".include [dict get $ci rc]\n.temp [dict get $cn temp]\n"
-    # leakage: one instance per input state, DC inputs, no load
+    set d [bench $ci $cn "combinational"]
+    append d ".control\nset noaskquit\nset num_threads=1\n$::char::LEAK_OPTIONS\n"
     for {set i 0} {$i < (1<<$n)} {incr i} {
-        set map [dict merge [supmap $ci vdl$i] [dict create $out olk$i]]
-        set k 0
-        foreach p $ins { dict set map $p [expr {(($i >> $k) & 1) ? "vdl$i" : "0"}]; incr k }
-        append d "Vlk$i vdl$i 0 $vdd\n"
-        append d "Xlk$i [lmap p [dict get $ci rcports] {dict get $map $p}] $name\n"
+        # the inputs held high count as tied to the supply
+        set hi {}
+        foreach p $ins k [lsearch -all $ins *] {
+            append d [hold_input $k [expr {(($i >> $k) & 1) * $vdd}]]
+            if {($i >> $k) & 1} { lappend hi " + i(vin$k)" }
+        }
+        append d "op\nlet lk$i = -(i(vd)[join $hi {}])\nprint lk$i\n"
     }
-    # timing and energy: arc a, slew i, load j
-    set t1 $T0; set t2 [expr {$T0 + $TWIN}]; set tend [expr {$T0 + 2*$TWIN}]
-    set meas {}
-    set a 0
-    foreach arc [arcs $ci] {
+    append d "$::char::SPICE_OPTIONS\n"
+    foreach arc [arcs $ci] a [lsearch -all [arcs $ci] *] {
         lassign $arc pin sense side
         set k [lsearch $ins $pin]
-        for {set i 0} {$i < [llength $slews]} {incr i} {
-            set s [lindex $slews $i]
-            for {set j 0} {$j < [llength $loads]} {incr j} {
-                set id a${a}s${i}l${j}
-                lassign [instance $ci $arc $id $s [lindex $loads $j] $vdd] net m
-                append d $net
-                lappend meas {*}$m
-                if {[list $i $j] eq $CAP_POINT} {
-                    lappend meas [format "meas tran qi1_%s integ i(vi%s) from=%.6gn to=%.6gn" $id $id $t1 $t2]
-                    lappend meas [format "meas tran qi2_%s integ i(vi%s) from=%.6gn to=%.6gn" $id $id $t2 $tend]
-                }
+        set hi {}
+        foreach p $ins q [lsearch -all $ins *] {
+            if {$q == $k} continue
+            append d [hold_input $q [expr {(($side >> $q) & 1) * $vdd}]]
+            if {($side >> $q) & 1} { lappend hi $q }
+        }
+        foreach s $slews i [lsearch -all $slews *] {
+            foreach load $loads j [lsearch -all $loads *] {
+                set qi [expr {[list $i $j] eq $CAP_POINT}]
+                set rise [expr {$sense eq "positive_unate"}]
+                append d [edge_lines 1_a${a}s${i}l$j $k 0 $vdd $s $load $vdd $rise $TWIN [expr {$qi ? {dl tr q qi} : {dl tr q}}] 1 $hi]
+                append d [edge_lines 2_a${a}s${i}l$j $k $vdd 0 $s $load $vdd [expr {!$rise}] $TWIN [expr {$qi ? {dl tr q qi} : {dl tr q}}] 1 $hi]
             }
         }
-        incr a
     }
-    append d ".control\nset noaskquit\nset num_threads=1\n$::char::LEAK_OPTIONS\nop\n"
-    for {set i 0} {$i < (1<<$n)} {incr i} { append d "let lk$i = -i(vlk$i)\nprint lk$i\n" }
-    append d [tran_lines]
-    append d [join $meas "\n"]\n
     append d ".endc\n.end\n"
     return $d
 }
@@ -72,10 +64,8 @@ proc char::deck_tie {ci cn} {
     return $d
 }
 
-# Clocked (domino) cells: each arc has one instance per load; the input slews are run one after
-# another (the input sources are PULSEs whose ramps `alter` sets), so that each transient holds
-# only the arc loads' instances: on a 13-device domino cell a 49-instance transient costs about
-# three times the seven 7-instance ones. Windows: DYN_TWIN ns per edge, maximum step DYN_TMAX.
+# Clocked (domino) cells: windows of DYN_TWIN ns; the bench of the re-simulation check (kit/char/
+# resim.tcl: char::dyn_instance, char::dyn_pulse) keeps the maximum step DYN_TMAX of its own.
 namespace eval char {
     variable DYN_TWIN 20.0
     variable DYN_TMAX 0.1
@@ -111,33 +101,6 @@ proc char::dyn_instance {ci arc id load vdd} {
     append d "Cl$id o$id 0 ${load}p\n"
     return $d
 }
-# measurements of instance ID after the transient of slew index I: dl/tr 1 (input rise), and for
-# the clock dl/tr 2 (input fall); q1/q2 supply charge per window; v1/v2 output at each window end
-proc char::dyn_meas {ci arc id i {windows 2}} {
-    variable T0; variable DYN_TWIN; variable SLEW_LO; variable SLEW_HI; variable DELAY_TH
-    set vdd [dict get $ci vdd]
-    set isclk [expr {[lindex $arc 0] eq [dict get $ci clock]}]
-    set m [regsub {l} $id "s${i}l"]
-    set t1 $T0; set t2 [expr {$T0 + $DYN_TWIN}]; set tend [expr {$T0 + 2*$DYN_TWIN}]
-    set vm [expr {$DELAY_TH*$vdd}]; set vl [expr {$SLEW_LO*$vdd}]; set vh [expr {$SLEW_HI*$vdd}]
-    set l {}
-    lappend l "meas tran dl1_$m trig v(i$id) val=$vm rise=1 targ v(o$id) val=$vm rise=1"
-    lappend l "meas tran tr1_$m trig v(o$id) val=$vl rise=1 targ v(o$id) val=$vh rise=1"
-    if {$isclk} {
-        lappend l "meas tran dl2_$m trig v(i$id) val=$vm fall=1 targ v(o$id) val=$vm fall=1"
-        lappend l "meas tran tr2_$m trig v(o$id) val=$vh fall=1 targ v(o$id) val=$vl fall=1"
-    }
-    lappend l [format "meas tran q1_%s integ i(vd%s) from=%.6gn to=%.6gn" $m $id $t1 $t2]
-    lappend l [format "meas tran v1_%s find v(o%s) at=%.6gn" $m $id [expr {$t2 - 0.001}]]
-    lappend l [format "meas tran qi1_%s integ i(vi%s) from=%.6gn to=%.6gn" $m $id $t1 $t2]
-    if {$windows == 2} {
-        lappend l [format "meas tran q2_%s integ i(vd%s) from=%.6gn to=%.6gn" $m $id $t2 $tend]
-        lappend l [format "meas tran v2_%s find v(o%s) at=%.6gn" $m $id [expr {$tend - 0.001}]]
-        lappend l [format "meas tran qi2_%s integ i(vi%s) from=%.6gn to=%.6gn" $m $id $t2 $tend]
-    }
-    return $l
-}
-
 # the leakage states of a clocked cell, named by what STA can see: {when tag what input-values
 # dynamic-node-level}, the last four as kit/domino.tcl's leak_measure takes a state
 proc char::dyn_states {ci} {
@@ -150,38 +113,50 @@ proc char::dyn_states {ci} {
                  [list "$clk&$out" L "evaluated, node low" [dict set ones $clk 1] low]]
 }
 
-# PART clock: the clock arcs (two windows per slew: evaluate, precharge);
-# PART data: the data arcs, which only raise the output: one window per slew, two at the slew of
-# CAP_POINT (the input's fall gives fall_capacitance, and the output must stay held). Two decks,
-# because a transient's length is the longest any instance in it needs.
-proc char::deck_clocked {ci cn part} {
-    variable T0; variable DYN_TWIN; variable DYN_TMAX; variable TSTEP; variable SPICE_OPTIONS; variable CAP_POINT
-    set name [dict get $ci name]
+# the deck of a clocked (domino) cell. The clock arc, side inputs sensitizing: edge 1 the clock
+# rises (evaluate, the output rises), edge 2 it falls (precharge, the output falls). A data arc
+# (the clock high, nothing evaluated): edge 1 the input rises and the output with it; at CAP_POINT
+# also edge 2, the input falls with the output held high (its fall capacitance), a full window with
+# no stop: the output must still be high at its end (the keeper's hold itself: zvqa hold).
+proc char::deck_clocked {ci cn} {
+    variable T0; variable DYN_TWIN; variable CAP_POINT
     set vdd [dict get $cn vdd]
-    dict set ci vdd $vdd
-    set ins [dict get $ci ins]; set out [lindex [dict get $ci outs] 0]
-    set clk [dict get $ci clock]
-    set f [dict get $ci dyn]
+    set ins [dict get $ci ins]; set clk [dict get $ci clock]
+    set kc [lsearch $ins $clk]
     set slews [slews]; set loads [loads [dict get $ci cell]]
-    set d "* zv7t characterization $name [dict get $cn name] (kit/char/char.tcl): clocked on $clk, $part arcs\n"
-    append d ".lib [spice_models [list [dict get $ci rc]]] [dict get $cn process]\n$::char::SOLVER\n"
-    append d ".include [dict get $ci rc]\n.temp [dict get $cn temp]\n"
-    set arcs [arcs $ci]
-    set ids {}
-    foreach arc $arcs a [lsearch -all $arcs *] {
-        if {([lindex $arc 0] eq $clk) != ($part eq "clock")} continue
-        foreach load $loads j [lsearch -all $loads *] {
-            append d [dyn_instance $ci $arc a${a}l$j $load $vdd]
-            lappend ids [list a${a}l$j $arc]
+    set d [bench $ci $cn "clocked on $clk"]
+    # a data arc starts with the clock high and nothing evaluated: the keeper loop has a second
+    # DC solution (node lost, output high), so the operating point starts from the kept one (node
+    # high, output low); o0 (the output at the start) proves where it landed
+    append d ".nodeset [join [lmap n [dict get $ci dyn dyn] {format "v(x1.%s)=%s" [dict get $ci dyn rcnode $n] $vdd}]] v(o)=0\n"
+    append d ".control\nset noaskquit\nset num_threads=1\n$::char::SPICE_OPTIONS\n"
+    foreach arc [arcs $ci] a [lsearch -all [arcs $ci] *] {
+        lassign $arc pin sense side
+        set k [lsearch $ins $pin]
+        # side inputs held high count as tied to the supply (the clock of a data arc does not)
+        set hi {}
+        foreach p $ins q [lsearch -all $ins *] {
+            if {$q == $k || $q == $kc} continue
+            append d [hold_input $q [expr {(($side >> $q) & 1) * $vdd}]]
+            if {($side >> $q) & 1} { lappend hi $q }
         }
-    }
-    append d ".control\nset noaskquit\nset num_threads=1\n"
-    append d "$SPICE_OPTIONS\n"
-    foreach s $slews i [lsearch -all $slews *] {
-        set w [expr {$part eq "clock" || $i == [lindex $CAP_POINT 0] ? 2 : 1}]
-        foreach e $ids { append d "alter @vi[lindex $e 0]\[pulse\] = \[ [dyn_pulse $s $vdd] \]\n" }
-        append d [format "tran %gn %gn 0 %gn\n" $TSTEP [expr {$T0 + $w*$DYN_TWIN}] $DYN_TMAX]
-        foreach e $ids { append d [join [dyn_meas $ci [lindex $e 1] [lindex $e 0] $i $w] "\n"] "\n" }
+        foreach s $slews i [lsearch -all $slews *] {
+            foreach load $loads j [lsearch -all $loads *] {
+                set qi [expr {[list $i $j] eq $CAP_POINT}]
+                set id a${a}s${i}l$j
+                if {$k == $kc} {
+                    append d [edge_lines 1_$id $k 0 $vdd $s $load $vdd 1 $DYN_TWIN [expr {$qi ? {dl tr q qi} : {dl tr q}}] 1 $hi]
+                    append d [edge_lines 2_$id $k $vdd 0 $s $load $vdd 0 $DYN_TWIN [expr {$qi ? {dl tr q qi} : {dl tr q}}] 1 $hi]
+                    continue
+                }
+                append d [hold_input $kc $vdd]
+                append d [edge_lines 1_$id $k 0 $vdd $s $load $vdd 1 $DYN_TWIN [expr {$qi ? {dl tr q qi o0} : {dl tr q o0}}] 1 $hi]
+                if {$qi} {
+                    # from the evaluated state (the clock and the input high: node low, output high)
+                    append d [edge_lines 2_$id $k $vdd 0 $s $load $vdd 1 $DYN_TWIN {qi} 0]
+                }
+            }
+        }
     }
     append d ".endc\n.end\n"
     return $d
@@ -369,11 +344,13 @@ proc char::characterize {cell corner out} {
                     }
                     set dl [expr {[need $vals dl${e}_$id $deck] * 1e9}]
                     set tr [expr {[need $vals tr${e}_$id $deck] * 1e9}]
-                    # energy drawn from VPWR+VPB over the edge's window, less the leakage of
-                    # the state after the edge, less the 1/2 C V^2 counted as switching power
+                    # energy drawn from VPWR+VPB over the edge's transient (W ns from the edge),
+                    # less the leakage of the state after the edge, less the 1/2 C V^2 counted as
+                    # switching power
                     set st [expr {$e == 1 ? $st1 : $st2}]
                     set q [need $vals q${e}_$id $deck]
-                    set E [expr {-$q*$vdd*1e12 - [lindex $leak $st]*1e-9*$::char::TWIN*1e-9*1e12 - 0.5*$C*$vdd*$vdd}]
+                    set W [expr {[need $vals w${e}_$id $deck]*1e9 - $::char::EDGE_T0}]
+                    set E [expr {-$q*$vdd*1e12 - [lindex $leak $st]*1e-9*$W*1e-9*1e12 - 0.5*$C*$vdd*$vdd}]
                     if {$oe eq "rise"} {
                         lappend row_cr $dl; lappend row_rt $tr; lappend row_pr $E
                     } else {
@@ -414,14 +391,9 @@ proc char::characterize {cell corner out} {
 proc char::characterize_clocked {ci cn out rdir s} {
     set cell [dict get $ci cell]; set name [dict get $ci name]
     set vdd [dict get $cn vdd]
-    set vals {}
-    foreach part {data clock} {
-        set deck [file join $rdir char_$part.spice]
-        spit $deck [deck_clocked $ci $cn $part]
-        set vals [dict merge $vals [spice_values [ngspice $deck]]]
-    }
-    # for the messages of `need`: either deck's log
-    set deck [file join $rdir char_*.spice]
+    set deck [file join $rdir char.spice]
+    spit $deck [deck_clocked $ci $cn]
+    set vals [spice_values [ngspice $deck]]
     set ins [dict get $ci ins]; set clk [dict get $ci clock]
     set out_pin [lindex [dict get $ci outs] 0]
     # leakage per dynamic-node state: the domino leakage bench (kit/domino.tcl) at this corner and
@@ -480,14 +452,15 @@ proc char::characterize_clocked {ci cn out rdir s} {
                     # leakage of the state after the edge: evaluated (L) after a rise, precharge after a fall
                     set lk [dict get $leak [expr {$oe eq "rise" ? "L" : "P"}]]
                     set q [need $vals q${e}_$id $deck]
-                    set E [expr {-$q*$vdd*1e12 - $lk*1e-9*$::char::DYN_TWIN*1e-9*1e12 - 0.5*$C*$vdd*$vdd}]
+                    set W [expr {[need $vals w${e}_$id $deck]*1e9 - $::char::EDGE_T0}]
+                    set E [expr {-$q*$vdd*1e12 - $lk*1e-9*$W*1e-9*1e12 - 0.5*$C*$vdd*$vdd}]
                     if {$oe eq "rise"} {
                         lappend row_cr $dl; lappend row_rt $tr; lappend row_pr $E
                     } else {
                         lappend row_cf $dl; lappend row_ft $tr; lappend row_pf $E
                     }
                 }
-                if {!$isclk && $i == [lindex $CAP_POINT 0]} {
+                if {!$isclk && [list $i $j] eq $CAP_POINT} {
                     # the data input's fall leaves the output held high (measured at CAP_POINT's slew)
                     set vh [need $vals v2_$id $deck]
                     if {abs($vh - $vdd) > $::char::SETTLE*$vdd} { error "cell $cell $where: output not held after the data input falls ([format %.3f $vh] V)" }

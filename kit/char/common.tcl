@@ -39,6 +39,18 @@ namespace eval char {
     # with the default, transitions at the smallest load were 1.2 % off.
     variable TSTEP 0.001
     variable TMAX 0.1
+    # a transient of the characterization stops once its output is within this fraction of VDD
+    # of its rail: what is left of the edge's supply charge is then below 2 x 1e-4 of C VDD
+    variable STOP 1e-4
+    # the measured edge starts with the transient: no idle steps before it
+    variable EDGE_T0 0.0
+    # after the stop the run goes on TAIL ns; if the supply's charge in them exceeds both Q_TAIL
+    # (C) and Q_TAIL_REL of the edge's charge, to the window's end. A tail decaying as 1/t (a node
+    # charged through a source follower) that moved less has less than 2.5 times that left in a
+    # 25 ns window: under a quarter of the 0.01 fF x VDD, or 1 %, the energies are held to.
+    variable TAIL 2.0
+    variable Q_TAIL 2e-18
+    variable Q_TAIL_REL 5e-4
     variable SPICE_OPTIONS "option reltol=1e-5 trtol=1 gmin=1e-12 abstol=1e-12 chgtol=1e-15"
     # KLU: a deck holds dozens of instances of a cell; ngspice's default solver took 2.3 times
     # as long on a domino OR8's 63 (numbers equal)
@@ -521,6 +533,82 @@ proc char::spice_values {out} {
 # The input rises at T0 and falls at T0+TWIN: a linear ramp whose 20-80 % time is SLEW (ns).
 # Returns {netlist-text measure-lines}: delays dl1/dl2 (50 %-50 %), transitions tr1/tr2
 # (20-80 %), supply charge q1/q2 over each edge's window, output v1/v2 at each window's end.
+# The characterization bench: one instance X1 of the cell, every input on a PWL source of its own
+# (vinK, node inK: input K of the cell's list), every supply on the source vd (or on 0), the
+# output on node o loaded by cl. WHAT: the deck's title.
+proc char::bench {ci cn what} {
+    variable LOAD_MIN
+    set d "* zv7t characterization [dict get $ci name] [dict get $cn name] (kit/char/char.tcl): $what\n"
+    append d ".lib [spice_models [list [dict get $ci rc]]] [dict get $cn process]\n$::char::SOLVER\n"
+    append d ".include [dict get $ci rc]\n.temp [dict get $cn temp]\n"
+    set map [dict merge [supmap $ci vd] [dict create [lindex [dict get $ci outs] 0] o]]
+    append d "Vd vd 0 [dict get $cn vdd]\n"
+    foreach p [dict get $ci ins] k [lsearch -all [dict get $ci ins] *] {
+        dict set map $p in$k
+        append d "Vin$k in$k 0 PWL(0 0 1 0)\n"
+    }
+    append d "X1 [lmap p [dict get $ci rcports] {dict get $map $p}] [dict get $ci name]\n"
+    append d "Cl o 0 ${LOAD_MIN}p\n"
+    return $d
+}
+# the .control line that holds input K of the bench at V volts
+proc char::hold_input {k v} { return "alter @vin$k\[pwl\] = \[ 0 $v 1 $v \]\n" }
+# The .control lines of one measured edge of the bench: input K ramps from V0 to V1 from the
+# transient's start (EDGE_T0, a linear ramp whose 20-80 % time is SLEW ns), the load is LOAD pF,
+# the output rises (OUTRISE 1) or falls. The transient starts from the operating point and stops
+# once the output and the input are within STOP x VDD of their rails (ngspice `stop when`), at
+# WIN ns at the latest (STOP 0: never before).
+# Printed, each named with ID: w (the transient's end, s) and v (the output there), and of
+# WHAT: dl (50 %-50 %), tr (20-80 % of the output), q (charge of vd from T0, with that of the
+# inputs in SIDES: side inputs held at VDD count as tied to the supply), qi (charge of the input's
+# source from T0), o0 (the output at the start).
+proc char::edge_lines {id k v0 v1 slew load vdd outrise win what {stop 1} {sides {}}} {
+    variable EDGE_T0; variable TSTEP; variable TMAX; variable SLEW_LO; variable SLEW_HI; variable DELAY_TH; variable STOP; variable TAIL; variable Q_TAIL; variable Q_TAIL_REL
+    set ramp [expr {$slew / ($SLEW_HI - $SLEW_LO)}]
+    set T0 $EDGE_T0
+    set pwl [expr {$T0 > 0 ? [format "0 %s %.6g %s" $v0 [expr {$T0*1e-9}] $v0] : "0 $v0"}]
+    set d [format "alter @vin%d\[pwl\] = \[ %s %.6g %s \]\nalter cl = %sp\n" $k $pwl [expr {($T0+$ramp)*1e-9}] $v1 $load]
+    if {$stop} {
+        # the input's ramp over too: a slow one still draws short-circuit current
+        append d [format "stop when v(o) %s %.6g when v(in%d) %s %.6g\n" \
+            [expr {$outrise ? ">" : "<"}] [expr {$outrise ? (1-$STOP)*$vdd : $STOP*$vdd}] \
+            $k [expr {$v1 > $v0 ? ">" : "<"}] [expr {$v1 > $v0 ? (1-$STOP)*$vdd : $STOP*$vdd}]]
+    }
+    set tran [format "tran %gn %gn 0 %gn" $TSTEP [expr {$T0 + $win}] $TMAX]
+    # a stop met on a transient's last point can leave a pause pending that ends the next
+    # transient at its first point (seen on 4 of some 40,000 runs): such a run is made again
+    append d "$tran\nif length(time) < 3\n  destroy all\n  $tran\nend\n"
+    if {$stop} {
+        # an internal node charged through a source follower draws a tail of supply current for
+        # tens of ns after the output has settled: the run goes on TAIL ns, and to the end of the
+        # window if the supply moved more than Q_TAIL and more than Q_TAIL_REL of the edge's
+        # charge in them; a stop less than TAIL + 0.5 ns before the window's end runs to its end
+        set wend [expr {($T0 + $win)*1e-9}]
+        append d [format "let ts = time\[length(time)-1\]\nif ts < %.6g\n  let te = ts + %.6g\n  delete all\n  stop when time > \$&te\n  resume\n" \
+            [expr {$wend - ($TAIL + 0.5)*1e-9}] [expr {$TAIL*1e-9}]]
+        append d [format "  meas tran dqt integ i(vd) from=\$&ts to=\$&te\n  meas tran qst integ i(vd) from=0 to=\$&ts\n  if abs(dqt) > %g & abs(dqt) > %g*abs(qst)\n    delete all\n    resume\n  end\nelse\n  if ts < %.6g\n    delete all\n    resume\n  end\nend\n" \
+            $Q_TAIL $Q_TAIL_REL [expr {$wend*(1 - 1e-6)}]]
+    }
+    set ie [expr {$v1 > $v0 ? "rise" : "fall"}]; set oe [expr {$outrise ? "rise" : "fall"}]
+    set vm [expr {$DELAY_TH*$vdd}]; set vl [expr {$SLEW_LO*$vdd}]; set vh [expr {$SLEW_HI*$vdd}]
+    foreach m $what {
+        switch -- $m {
+            dl { append d "meas tran dl$id trig v(in$k) val=$vm $ie=1 targ v(o) val=$vm $oe=1\n" }
+            tr { append d "meas tran tr$id trig v(o) val=[expr {$outrise ? $vl : $vh}] $oe=1 targ v(o) val=[expr {$outrise ? $vh : $vl}] $oe=1\n" }
+            q {
+                append d "let isup = i(vd)[join [lmap x $sides {string cat " + i(vin$x)"}] {}]\n"
+                append d [format "meas tran q%s integ isup from=%.6gn\n" $id $T0]
+            }
+            qi { append d [format "meas tran qi%s integ i(vin%d) from=%.6gn\n" $id $k $T0] }
+            o0 { append d "let o0$id = v(o)\[0\]\nprint o0$id\n" }
+        }
+    }
+    append d "let w$id = time\[length(time)-1\]\nprint w$id\nlet v$id = v(o)\[length(time)-1\]\nprint v$id\n"
+    append d "destroy all\n"
+    if {$stop} { append d "delete all\n" }
+    return $d
+}
+
 # the .control lines that run the transient of a characterization deck
 proc char::tran_lines {} {
     variable TSTEP; variable TMAX; variable SPICE_OPTIONS; variable T0; variable TWIN
@@ -562,4 +650,59 @@ proc char::instance {ci arc id slew load vdd} {
     lappend meas [format "meas tran v1_%s find v(o%s) at=%.6gn" $id $id [expr {$t2 - 0.001}]]
     lappend meas [format "meas tran v2_%s find v(o%s) at=%.6gn" $id $id [expr {$tend - 0.001}]]
     return [list $d $meas]
+}
+
+# --- delays before and after a change of the netlists or the method ---------------------------
+# every timing arc's cell_rise and cell_fall of every cell of LIB (read_liberty's dict) at slew S
+# (ns) and load C (pF): {cell {arc {rise fall} ...} ...}, arc "OUT<-PIN TYPE" (a missing table: "")
+proc char::delay_points {lib s c} {
+    set out [dict create]
+    dict for {cell cd} $lib {
+        dict for {key tab} [dict get $cd tables] {
+            lassign $key op ip tn
+            if {$tn ni {cell_rise cell_fall}} continue
+            dict set out $cell "$op<-$ip" $tn [bilinear $tab $s $c]
+        }
+    }
+    return $out
+}
+# the TSV a report reads its "before" delays from: cell arc rise fall (ns, "-" when absent)
+proc char::delay_tsv {pts} {
+    set s ""
+    dict for {cell arcs} $pts {
+        dict for {arc d} $arcs {
+            append s [format "%s\t%s\t%s\t%s\n" $cell $arc \
+                [expr {[dict exists $d cell_rise] ? [format %.5f [dict get $d cell_rise]] : "-"}] \
+                [expr {[dict exists $d cell_fall] ? [format %.5f [dict get $d cell_fall]] : "-"}]]
+        }
+    }
+    return $s
+}
+proc char::read_delay_tsv {f} {
+    set out [dict create]
+    foreach l [split [slurp $f] "\n"] {
+        if {$l eq "" || [string index $l 0] eq "#"} continue
+        lassign [split $l "\t"] cell arc r fl
+        if {$r ne "-"} { dict set out $cell $arc cell_rise $r }
+        if {$fl ne "-"} { dict set out $cell $arc cell_fall $fl }
+    }
+    return $out
+}
+# a Markdown table of the change of every arc's delays of CELLS from BEFORE to NOW (delay_points)
+proc char::delay_change_md {before now cells} {
+    set s "| cell | arc | rise before ns | rise now ns | change | fall before ns | fall now ns | change |\n|[string repeat {---|} 8]\n"
+    foreach cell $cells {
+        if {![dict exists $now $cell]} continue
+        dict for {arc d} [dict get $now $cell] {
+            set row [list $cell $arc]
+            foreach t {cell_rise cell_fall} {
+                set b [expr {[dict exists $before $cell $arc $t] ? [dict get $before $cell $arc $t] : ""}]
+                set n [expr {[dict exists $d $t] ? [dict get $d $t] : ""}]
+                lappend row [expr {$b eq "" ? "-" : [format %.4f $b]}] [expr {$n eq "" ? "-" : [format %.4f $n]}] \
+                    [expr {$b eq "" || $n eq "" || $b == 0 ? "-" : [format "%+.1f %%" [expr {100.0*($n-$b)/$b}]]}]
+            }
+            append s "| [join $row { | }] |\n"
+        }
+    }
+    return $s
 }

@@ -4,7 +4,8 @@
 # Liberty is read from PDK_ROOT at run time (never copied into the repository).
 # Also a PNG of delay against load for inv_1/2/4, ours and the kit's (gnuplot), and each cell's
 # ratios to METRICS (cell, metric, value, detail; `make unmet` compares them with the targets).
-#   usage: tclsh kit/char/compare_hd.tcl OUT.md OUT.png METRICS.tsv OUR.lib
+#   usage: tclsh kit/char/compare_hd.tcl OUT.md OUT.png METRICS.tsv OUR.lib BEFORE.tsv
+# BEFORE.tsv: the delays an earlier Liberty had (char::delay_tsv), for the change of every delay
 # The pairs are the specification's cell rows (spec/zv7t.spec: a cell's hd field) that OUR.lib holds.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
@@ -12,7 +13,7 @@ set SLEW 0.05
 set LOAD 0.005
 set PLOT {inv_1 inv_2 inv_4}
 
-lassign $argv out png metrics ourlib
+lassign $argv out png metrics ourlib before
 set kitlib [file join $::PDK_ROOT $::PDK libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
 if {[catch {
     set ours [char::read_liberty $ourlib]
@@ -30,6 +31,19 @@ if {[catch {
         if {![dict exists $kit $k]} { dict set kit $k [char::read_lib_cell $kitlib sky130_fd_sc_hd__$k] }
     }
 } e]} { puts stderr "ERROR compare_hd: $e"; exit 1 }
+
+# the change of every delay since the R+C netlists counted each coupling capacitance once
+# (BEFORE: the delays of 555d456's Liberty, kit/char/common.tcl delay_points)
+proc change_section {s lib before cells} {
+    if {[catch {char::read_delay_tsv $before} b]} { puts stderr "ERROR [file tail [info script]]: $b"; exit 1 }
+    append s "\n## Delays since the capacitance fix\n\n"
+    append s "Every arc's delay at $::SLEW ns and [expr {$::LOAD*1000}] fF, tt_025C_1v80: before, from `[file tail $before]`\n"
+    append s "(the Liberty of 555d456, whose R+C netlists counted each coupling capacitance twice and dropped the\n"
+    append s "capacitors of the nets Magic's extresist renamed), and now, with every capacitance counted once\n"
+    append s "(zvqa parasitics).\n\n"
+    append s [char::delay_change_md $b [char::delay_points $lib $::SLEW $::LOAD] $cells]
+    return $s
+}
 
 proc at {cd key} {
     global SLEW LOAD
@@ -194,6 +208,10 @@ spit [file join $::ZV_ROOT build char compare_hd.gp] $gp
 lassign [run gnuplot [file join $::ZV_ROOT build char compare_hd.gp]] rc gout
 if {$rc || ![file exists $png.tmp]} { puts stderr "ERROR compare_hd: gnuplot failed: $gout"; exit 1 }
 file rename -force $png.tmp $png
+# the change since the capacitance fix: every cell with timing but the domino cells (reports/domino.md)
+set chg {}
+foreach r [spec::of cell] { if {[dict get $r group] ne "domino"} { lappend chg zv7t__[dict get $r id] } }
+set s [change_section $s $ours $before $chg]
 file mkdir [file dirname $metrics]
 char::write_atomic $metrics $mt
 char::write_atomic $out $s

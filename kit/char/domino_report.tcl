@@ -4,14 +4,27 @@
 # and the kit's sky130_fd_sc_hd Liberty (read from PDK_ROOT at run time), both interpolated at
 # one input slew and load (kit/char/common.tcl bilinear). Each cell's figures also go to METRICS
 # (cell, metric, value, detail; read by `make unmet`).
-#   usage: tclsh kit/char/domino_report.tcl OUT.md METRICS.tsv OUR_TT.lib OUR_SS.lib OUR_FF.lib
+#   usage: tclsh kit/char/domino_report.tcl OUT.md METRICS.tsv OUR_TT.lib OUR_SS.lib OUR_FF.lib BEFORE.tsv
 # The domino cells and their hd counterparts are the specification's cell rows of group domino.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set SLEW 0.05
 set LOAD 0.005
 
-lassign $argv out metrics tt ss ff
+# the change of every delay since the R+C netlists counted each coupling capacitance once
+# (BEFORE: the delays of 555d456's Liberty, kit/char/common.tcl delay_points)
+proc change_section {s lib before cells} {
+    if {[catch {char::read_delay_tsv $before} b]} { puts stderr "ERROR [file tail [info script]]: $b"; exit 1 }
+    append s "\n## Delays since the capacitance fix\n\n"
+    append s "Every arc's delay at $::SLEW ns and [expr {$::LOAD*1000}] fF, tt_025C_1v80: before, from `[file tail $before]`\n"
+    append s "(the Liberty of 555d456, whose R+C netlists counted each coupling capacitance twice and dropped the\n"
+    append s "capacitors of the nets Magic's extresist renamed), and now, with every capacitance counted once\n"
+    append s "(zvqa parasitics).\n\n"
+    append s [char::delay_change_md $b [char::delay_points $lib $::SLEW $::LOAD] $cells]
+    return $s
+}
+
+lassign $argv out metrics tt ss ff before
 set kitlib [file join $::PDK_ROOT $::PDK libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
 if {[catch {
     set libs [dict create tt [char::read_liberty $tt] ss [char::read_liberty $ss] ff [char::read_liberty $ff]]
@@ -99,6 +112,9 @@ append s "\nEvery domino cell evaluates and precharges at ss 100 C 1.60 V (zvqa 
 append s "at ff -40 C 1.95 V (its Liberty: each grid point's output must settle within [expr {round(100*[spec::num char.settle])}] % of the rail, or\n"
 append s "the characterization stops). Widths grew from the first layouts so that the cells route in a\n"
 append s "block (pins 0.68 apart where the grid allows 0.34, no met1 but the rails and a low foot bus).\n"
+set chg {}
+foreach r [spec::of cell] { if {[dict get $r group] eq "domino"} { lappend chg zv7t__[dict get $r id] } }
+set s [change_section $s [dict get $libs tt] $before $chg]
 file mkdir [file dirname $metrics]
 char::write_atomic $metrics $mt
 char::write_atomic $out $s

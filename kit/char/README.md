@@ -27,29 +27,45 @@ Make rules: `mk/char.mk`. Output: `lib/zv7t__tt_025C_1v80.lib`, `lib/zv7t__ss_10
 - **Grid** 7 x 7: input slews 0.01 .. 1.5 ns and loads 0.0005 .. 0.2 x drive pF (drive = the `_N`
   of the name), both geometric series, rounded to 4 significant digits *before* simulation so the
   index printed is the point simulated.
-- **One ngspice process per cell and corner** (models loaded once). Every grid point is its own
-  instance of the cell in one circuit, with its own supply source (VPWR and VPB), input source and
-  load; one `tran` measures all 49 points and both edges (input rises at 0.2 ns, falls 25 ns later).
-  `op` before it gives the leakage of every input state from one instance per state.
+- **One ngspice process per cell and corner** (models loaded once) on one instance of the cell
+  (`char::bench`): every input on a PWL source of its own, the supplies on one source `vd`, the
+  load a capacitor whose value is altered between runs. `op` per input state gives the leakage;
+  then every grid point of every arc, each edge, is a transient of its own (`char::edge_lines`):
+  the input ramps from the operating point of the state before the edge, and the run **stops**
+  (ngspice `stop when`) once the output and the input are within 1e-4 VDD of their rails (STOP),
+  then goes on 2 ns (TAIL) and, if the supply moved more than 2e-18 C and more than 5e-4 of the
+  edge's charge in them (a node charged through a source follower: a domino cell's stack nodes
+  at precharge), on to the end of the window (TWIN 25 ns, 20 ns for clocked cells), as every edge
+  of the earlier method ran. A side input held high counts as tied to the supply: its source's
+  current is added to the supply's (as the earlier method, whose side inputs sat on the supply).
   `set num_threads=1`: parallelism comes from make, one target per cell and corner.
+- **Model bins**: the deck's model library keeps, of each fet's 226 binned models, those whose
+  L and W range holds a device of the cell (kit/zvqa.tcl `spice_model_bins`, edges included):
+  ngspice prepares every model of the deck at the start of each analysis (9 ms of every op or
+  transient of a small cell with all of them), and picks the same bin from the kept ones.
+- **Clocked cells**: a data arc starts with the clock high and the dynamic node kept (a
+  `.nodeset` of the node high and the output low picks that one of the keeper loop's two DC
+  solutions; the output at the start, `o0`, is printed); its input falling is run at CAP_POINT
+  (its fall capacitance), for the whole window, and the output must still be high at its end (the
+  keeper's hold over 10 us is zvqa's `hold` check).
 - **Input**: linear ramp, 20-80 % time = slew (`slew_derate_from_library 1`).
   **Delay** 50 % in to 50 % out; **transition** 20-80 % of the output.
-- **Settling**: each output must be within 1 % of its rail at the end of its 25 ns window, else the
-  run stops with an error naming the grid point (the window is long enough for ss with the largest
-  load and slowest slew).
-- **Accuracy of the transient**: `reltol=1e-5 trtol=1`, maximum step 100 ps (the tolerances keep
-  the step small on the edges; the maximum only bounds it in the settling tails). On inv_1 (tt)
-  every table entry lies within 1.1 % of a run with a 1 ps maximum step, as with a 20 ps maximum,
-  at a ninth of its run time (8 s against 68 s); a domino OR2 moved by at most 1.4 % (on an entry of
-  0.0019) from 20 ps to 100 ps at 40 % of the time. The default-tolerance 20 ps run
-  was off by up to 31 % on transitions.
+- **Settling**: each output must be within 1 % of its rail at the end of its run, else the
+  characterization stops with an error naming the grid point (the window is long enough for ss
+  with the largest load and slowest slew).
+- **Accuracy of the transient**: `reltol=1e-5 trtol=1 chgtol=1e-15`, maximum step 100 ps (the
+  tolerances keep the step small on the edges; the maximum only bounds it in the settling tails).
+  chgtol: ngspice's default, 1e-14 C, is ten times the charge of the smallest load at 1.8 V; with it
+  a transient of one instance took steps so long that inv_4's falling energy at the slowest slew
+  and smallest load was 5 % off a 2 ps-step run. With 1e-15, every entry of inv_1 (tt) lies within
+  0.43 of the comparison's allowance (1 % or 1 ps) of a run with a 2 ps maximum step and chgtol 1e-16.
 - **Internal energy** (pJ, `rise_power`/`fall_power`): energy drawn from VPWR+VPB over the edge's
-  window, less the leakage of the state after the edge over the window, less 1/2 C V^2 of the load
+  run, less the leakage of the state after the edge over the run, less 1/2 C V^2 of the load
   (the switching energy a power tool adds per transition, as the kit's tables do). A falling output
   therefore shows about -1/2 C V^2 plus short-circuit energy: negative, as in the kit.
 - **Pin capacitance**: the charge the input source delivers over the rising (falling) edge's
-  window, divided by VDD, at grid point (slew 0.1225 ns, load 0.01 pF x drive): rise_capacitance,
-  fall_capacitance; capacitance is their mean. Because the window covers the whole edge, this is
+  run, divided by VDD, at grid point (slew 0.1225 ns, load 0.01 pF x drive): rise_capacitance,
+  fall_capacitance; capacitance is their mean. Because the run covers the whole edge, this is
   the total charge of the input (Miller included), so rise and fall come out almost equal.
 - **Leakage** (nW): `op` with `gmin=1e-15 abstol=1e-16` (the defaults, 1e-12 S across every
   junction and 1 pA, are as large as an off transistor's current: with them inv_1 at A=0 showed 29 times
