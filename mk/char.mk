@@ -35,9 +35,10 @@ $(B)/char/$(1)/zv7t__$(2).txt: $(B)/check/zv7t__$(2).txt kit/char/char.tcl $(CHA
 endef
 $(foreach k,$(CHAR_ALL),$(foreach c,$(CHAR_CELLS),$(eval $(call CHAR_CELL_RULE,$(k),$(c)))))
 
-# the characterizer's CPU time per cell, its largest over the corners (spec char.cpu)
-$(B)/metrics/char_cpu.tsv: $(foreach k,$(CHAR_CORNERS),$(CHAR_CELLS:%=$(B)/char/$(k)/zv7t__%.txt)) kit/char/cpu_metrics.tcl
-	tclsh kit/char/cpu_metrics.tcl $@ "$(CHAR_CORNERS)" $(CHAR_CELLS)
+# the characterizer's CPU time per cell, its largest over the corners (spec char.cpu), and the
+# sum over the corners against 555d456's method (spec char.cpu_ratio)
+$(B)/metrics/char_cpu.tsv: $(foreach k,$(CHAR_CORNERS),$(CHAR_CELLS:%=$(B)/char/$(k)/zv7t__%.txt)) kit/char/cpu_metrics.tcl reports/data/char_cpu_555d456.tsv
+	tclsh kit/char/cpu_metrics.tcl $@ "$(CHAR_CORNERS)" reports/data/char_cpu_555d456.tsv $(CHAR_CELLS)
 
 # one Liberty per corner, cells in the order of CHAR_CELLS
 define CHAR_LIB_RULE

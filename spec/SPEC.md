@@ -63,6 +63,7 @@ marked template:NAME is template/zv7t.tcl's (nm). VDD: a fraction of the corner'
 | id | limit | applies | measure | where | source |
 |---|---|---|---|---|---|
 | char.cpu | <= 30 s CPU per corner | group:physical group:static group:domino group:power group:retention | metric:char_cpu | mk/char.mk: /usr/bin/time of each cell's characterization at each corner of the run, the largest (build/metrics/char_cpu.tsv) | our decision: the next forty cells and the nine-corner grid must fit the CI bar |
+| char.cpu_ratio | <= 0.1 x 555d456's method | group:physical group:static group:domino group:power group:retention | metric:char_cpu_ratio | build/metrics/char_cpu.tsv: the run's CPU over its corners against reports/data/char_cpu_555d456.tsv (555d456's method on the same netlists, this machine, 2026-12-17); reports/char_method.md compares both methods side by side | our decision: characterization ten times faster, the same answers |
 | hd.area | <= 0.875 x hd | group:static | metric:area_ratio | reports/compare_hd.md (kit/char/compare_hd.tcl) | our decision: 7 tracks against hd's 9 (7/9 = 0.78) with room for denser pins |
 | hd.delay | <= 1.10 x hd | group:static | metric:delay_ratio | reports/compare_hd.md: mean of cell_rise and cell_fall | our decision: a shorter cell may be at most 10 % slower |
 | hd.fo4 | <= 1.00 x hd | group:static | metric:fo4_ratio | reports/compare_hd.md: mean delay into 4 x the cell's own input capacitance | our decision: as fast as hd per unit of its own load |
