@@ -115,9 +115,10 @@ proc char::dyn_states {ci} {
 
 # the deck of a clocked (domino) cell. The clock arc, side inputs sensitizing: edge 1 the clock
 # rises (evaluate, the output rises), edge 2 it falls (precharge, the output falls). A data arc
-# (the clock high, nothing evaluated): edge 1 the input rises and the output with it; at CAP_POINT
-# also edge 2, the input falls with the output held high (its fall capacitance), a full window with
-# no stop: the output must still be high at its end (the keeper's hold itself: zvqa hold).
+# (the clock rising at T0/4 from a precharge, as the earlier method ran it): edge 1 at T0 the input
+# rises and the output with it; at CAP_POINT also edge 2, the input falls with the output held high
+# (its fall capacitance), a full window with no stop: the output must still be high at its end (the
+# keeper's hold itself: zvqa hold).
 proc char::deck_clocked {ci cn} {
     variable T0; variable DYN_TWIN; variable CAP_POINT
     set vdd [dict get $cn vdd]
@@ -125,10 +126,6 @@ proc char::deck_clocked {ci cn} {
     set kc [lsearch $ins $clk]
     set slews [slews]; set loads [loads [dict get $ci cell]]
     set d [bench $ci $cn "clocked on $clk"]
-    # a data arc starts with the clock high and nothing evaluated: the keeper loop has a second
-    # DC solution (node lost, output high), so the operating point starts from the kept one (node
-    # high, output low); o0 (the output at the start) proves where it landed
-    append d ".nodeset [join [lmap n [dict get $ci dyn dyn] {format "v(x1.%s)=%s" [dict get $ci dyn rcnode $n] $vdd}]] v(o)=0\n"
     append d ".control\nset noaskquit\nset num_threads=1\n$::char::SPICE_OPTIONS\n"
     foreach arc [arcs $ci] a [lsearch -all [arcs $ci] *] {
         lassign $arc pin sense side
@@ -145,15 +142,17 @@ proc char::deck_clocked {ci cn} {
                 set qi [expr {[list $i $j] eq $CAP_POINT}]
                 set id a${a}s${i}l$j
                 if {$k == $kc} {
-                    append d [edge_lines 1_$id $k 0 $vdd $s $load $vdd 1 $DYN_TWIN [expr {$qi ? {dl tr q qi} : {dl tr q}}] 1 $hi]
-                    append d [edge_lines 2_$id $k $vdd 0 $s $load $vdd 0 $DYN_TWIN [expr {$qi ? {dl tr q qi} : {dl tr q}}] 1 $hi]
+                    append d [edge_lines 1_$id $k 0 $vdd $s $load $vdd 1 $DYN_TWIN [expr {$qi ? {dl tr q qi} : {dl tr q}}] 1 $hi "" 0]
+                    append d [edge_lines 2_$id $k $vdd 0 $s $load $vdd 0 $DYN_TWIN [expr {$qi ? {dl tr q qi} : {dl tr q}}] 1 $hi "" 0]
                     continue
                 }
-                append d [hold_input $kc $vdd]
-                append d [edge_lines 1_$id $k 0 $vdd $s $load $vdd 1 $DYN_TWIN [expr {$qi ? {dl tr q qi o0} : {dl tr q o0}}] 1 $hi]
+                # the clock rises at T0/4 from a precharge, the input at T0 (a unique DC start)
+                append d [clock_high $kc $vdd]
+                append d [edge_lines 1_$id $k 0 $vdd $s $load $vdd 1 $DYN_TWIN [expr {$qi ? {dl tr q qi} : {dl tr q}}] 1 $hi $T0 0]
                 if {$qi} {
                     # from the evaluated state (the clock and the input high: node low, output high)
-                    append d [edge_lines 2_$id $k $vdd 0 $s $load $vdd 1 $DYN_TWIN {qi} 0]
+                    append d [hold_input $kc $vdd]
+                    append d [edge_lines 2_$id $k $vdd 0 $s $load $vdd 1 $DYN_TWIN {qi} 0 {} "" 0]
                 }
             }
         }
@@ -452,7 +451,7 @@ proc char::characterize_clocked {ci cn out rdir s} {
                     # leakage of the state after the edge: evaluated (L) after a rise, precharge after a fall
                     set lk [dict get $leak [expr {$oe eq "rise" ? "L" : "P"}]]
                     set q [need $vals q${e}_$id $deck]
-                    set W [expr {[need $vals w${e}_$id $deck]*1e9 - $::char::EDGE_T0}]
+                    set W [expr {[need $vals w${e}_$id $deck]*1e9 - ($isclk ? $::char::EDGE_T0 : $::char::T0)}]
                     set E [expr {-$q*$vdd*1e12 - $lk*1e-9*$W*1e-9*1e12 - 0.5*$C*$vdd*$vdd}]
                     if {$oe eq "rise"} {
                         lappend row_cr $dl; lappend row_rt $tr; lappend row_pr $E

@@ -39,6 +39,12 @@ namespace eval char {
     # with the default, transitions at the smallest load were 1.2 % off.
     variable TSTEP 0.001
     variable TMAX 0.1
+    # in a static gate, an input ramp longer than RAMP_SLOW (ns) lets the step grow to TMAX while
+    # the short-circuit current flows; TMAX_SLOW bounds it there (inv_4, ff, slowest slew: energy
+    # 1.3 % off a 2 ps-step run with 100 ps, within 0.1 % with 20 ps). A domino cell's evaluate
+    # has no such current (the precharge pfet is off): its runs keep TMAX.
+    variable RAMP_SLOW 1.0
+    variable TMAX_SLOW 0.02
     # a transient of the characterization stops once its output is within this fraction of VDD
     # of its rail: what is left of the edge's supply charge is then below 2 x 1e-4 of C VDD
     variable STOP 1e-4
@@ -553,19 +559,25 @@ proc char::bench {ci cn what} {
 }
 # the .control line that holds input K of the bench at V volts
 proc char::hold_input {k v} { return "alter @vin$k\[pwl\] = \[ 0 $v 1 $v \]\n" }
-# The .control lines of one measured edge of the bench: input K ramps from V0 to V1 from the
-# transient's start (EDGE_T0, a linear ramp whose 20-80 % time is SLEW ns), the load is LOAD pF,
+# the .control line that raises input K (a clock) at T0/4, before an edge at T0
+proc char::clock_high {k vdd} {
+    variable T0
+    return [format "alter @vin%d\[pwl\] = \[ 0 0 %.6g 0 %.6g %s \]\n" $k [expr {$T0/4*1e-9}] [expr {($T0/4+0.02)*1e-9}] $vdd]
+}
+# The .control lines of one measured edge of the bench: input K ramps from V0 to V1 at T0 (a
+# linear ramp whose 20-80 % time is SLEW ns), the load is LOAD pF,
 # the output rises (OUTRISE 1) or falls. The transient starts from the operating point and stops
 # once the output and the input are within STOP x VDD of their rails (ngspice `stop when`), at
 # WIN ns at the latest (STOP 0: never before).
 # Printed, each named with ID: w (the transient's end, s) and v (the output there), and of
 # WHAT: dl (50 %-50 %), tr (20-80 % of the output), q (charge of vd from T0, with that of the
 # inputs in SIDES: side inputs held at VDD count as tied to the supply), qi (charge of the input's
-# source from T0), o0 (the output at the start).
-proc char::edge_lines {id k v0 v1 slew load vdd outrise win what {stop 1} {sides {}}} {
-    variable EDGE_T0; variable TSTEP; variable TMAX; variable SLEW_LO; variable SLEW_HI; variable DELAY_TH; variable STOP; variable TAIL; variable Q_TAIL; variable Q_TAIL_REL
+# source from T0). T0: the edge's start (ns), EDGE_T0 unless given. SLOWMAX 1: a ramp longer than
+# RAMP_SLOW runs at the maximum step TMAX_SLOW (a static gate's short-circuit current).
+proc char::edge_lines {id k v0 v1 slew load vdd outrise win what {stop 1} {sides {}} {t0 ""} {slowmax 1}} {
+    variable EDGE_T0; variable TSTEP; variable TMAX; variable SLEW_LO; variable SLEW_HI; variable DELAY_TH; variable STOP; variable TAIL; variable Q_TAIL; variable Q_TAIL_REL; variable RAMP_SLOW; variable TMAX_SLOW
     set ramp [expr {$slew / ($SLEW_HI - $SLEW_LO)}]
-    set T0 $EDGE_T0
+    set T0 [expr {$t0 eq "" ? $EDGE_T0 : $t0}]
     set pwl [expr {$T0 > 0 ? [format "0 %s %.6g %s" $v0 [expr {$T0*1e-9}] $v0] : "0 $v0"}]
     set d [format "alter @vin%d\[pwl\] = \[ %s %.6g %s \]\nalter cl = %sp\n" $k $pwl [expr {($T0+$ramp)*1e-9}] $v1 $load]
     if {$stop} {
@@ -574,7 +586,7 @@ proc char::edge_lines {id k v0 v1 slew load vdd outrise win what {stop 1} {sides
             [expr {$outrise ? ">" : "<"}] [expr {$outrise ? (1-$STOP)*$vdd : $STOP*$vdd}] \
             $k [expr {$v1 > $v0 ? ">" : "<"}] [expr {$v1 > $v0 ? (1-$STOP)*$vdd : $STOP*$vdd}]]
     }
-    set tran [format "tran %gn %gn 0 %gn" $TSTEP [expr {$T0 + $win}] $TMAX]
+    set tran [format "tran %gn %gn 0 %gn" $TSTEP [expr {$T0 + $win}] [expr {$slowmax && $ramp > $RAMP_SLOW ? $TMAX_SLOW : $TMAX}]]
     # a stop met on a transient's last point can leave a pause pending that ends the next
     # transient at its first point (seen on 4 of some 40,000 runs): such a run is made again
     append d "$tran\nif length(time) < 3\n  destroy all\n  $tran\nend\n"
@@ -600,7 +612,6 @@ proc char::edge_lines {id k v0 v1 slew load vdd outrise win what {stop 1} {sides
                 append d [format "meas tran q%s integ isup from=%.6gn\n" $id $T0]
             }
             qi { append d [format "meas tran qi%s integ i(vin%d) from=%.6gn\n" $id $k $T0] }
-            o0 { append d "let o0$id = v(o)\[0\]\nprint o0$id\n" }
         }
     }
     append d "let w$id = time\[length(time)-1\]\nprint w$id\nlet v$id = v(o)\[length(time)-1\]\nprint v$id\n"

@@ -43,11 +43,12 @@ Make rules: `mk/char.mk`. Output: `lib/zv7t__tt_025C_1v80.lib`, `lib/zv7t__ss_10
   L and W range holds a device of the cell (kit/zvqa.tcl `spice_model_bins`, edges included):
   ngspice prepares every model of the deck at the start of each analysis (9 ms of every op or
   transient of a small cell with all of them), and picks the same bin from the kept ones.
-- **Clocked cells**: a data arc starts with the clock high and the dynamic node kept (a
-  `.nodeset` of the node high and the output low picks that one of the keeper loop's two DC
-  solutions; the output at the start, `o0`, is printed); its input falling is run at CAP_POINT
-  (its fall capacitance), for the whole window, and the output must still be high at its end (the
-  keeper's hold over 10 us is zvqa's `hold` check).
+- **Clocked cells**: a data arc's run starts precharged (clock low), the clock rises at 0.05 ns
+  and the input at T0 = 0.2 ns, as the earlier method ran it (the clock's feedthrough settles
+  inside the measured window at ss); a clock arc's edges start at the transient's start. A data
+  input's fall is run at CAP_POINT (its fall capacitance), for the whole window, from the
+  evaluated state, and the output must still be high at its end (the keeper's hold over 10 us is
+  zvqa's `hold` check).
 - **Input**: linear ramp, 20-80 % time = slew (`slew_derate_from_library 1`).
   **Delay** 50 % in to 50 % out; **transition** 20-80 % of the output.
 - **Settling**: each output must be within 1 % of its rail at the end of its run, else the
