@@ -12,7 +12,14 @@
 #   hold          CLK high for HOLD_T with the data inputs low after a precharge: the dynamic node
 #                 stays >= HOLD_DYN x VDD and the output <= HOLD_OUT x VDD; the same bench with the
 #                 keeper removed shows how long an unkept node holds (it must fail within HOLD_T,
-#                 else the check could not fail and says so)
+#                 else the check could not fail and says so); its transient runs at the leakage
+#                 bench's gmin (the first of LEAK_OPTS; ngspice's default 1e-12 puts 1.8 pA across every
+#                 reverse-biased junction, as much as the leakage that discharges the node) and abstol
+#                 HOLD_ABSTOL: the leakage bench's 1e-19 stalled the transient (dand2_1 at 27 C: 52 ns
+#                 not reached in 300 s, with KLU or without), so did 1e-18 (dand2lvk_1 and dmux4_1 at
+#                 27 C); 1e-17 runs in seconds and gives dand2_1 the node levels of 1e-18 to 1 uV. At
+#                 this gmin the first transient's initial op of some cells is found by ngspice's
+#                 transient op (the log says so); the precharge sets the state the check reads
 # The device roles come from the extracted netlist, never from names: precharge pfets (gate = the
 # clock, one side a supply), dynamic nodes (their other side), keepers (pfets from a supply to a
 # dynamic node whose gate is not the clock). A net that only reaches gates (no DC path after
@@ -21,6 +28,7 @@
 set ::DOM [dict create temps {-40 27 125} vdd 1.80 corner tt \
     nm_freq 1.0e9 nm_tol 0.005 nm_cycles 6 nm_floor [spec::num noise_margin.floor] nm_tmax 0.025 \
     hold_t [spec::num hold.time] hold_dyn [spec::num hold.node_min] hold_out [spec::num hold.out_max] hold_pre 2 \
+    hold_abstol 1e-17 \
     leak_opts {{gmin=1e-18 abstol=1e-19} {gmin=1e-20 abstol=1e-21}} leak_rforce 1e9 leak_res [spec::num leakage.tie_share] leak_level [spec::num leakage.state_level] leak_floor 1e-17]
 
 # device lines of an extracted SPICE netlist: dict name -> {terms {d g s b} model}
@@ -501,6 +509,7 @@ proc check_hold {c bdir f} {
     }
     lappend variants [list u "keeper [join [dict get $f keep] {, }] removed" [dict get $f keep] [expr {[llength $fl] ? "vdd" : ""}]]
     set tend [expr {$hold_pre + $hold_t}]
+    if {![regexp {gmin=\S+} [lindex $leak_opts 0] gmin]} { error "no gmin in leak_opts [lindex $leak_opts 0]" }
     set d "* zvqa keeper hold $name: CLK high for $hold_t ns after a $hold_pre ns precharge; data patterns: [join $pdesc {, }]\n"
     append d ".lib [spice_models [list [dict get $f rcnet]]] $corner\n"
     append d [format "VCLK clk 0 PWL(0 0 %.3fn 0 %.3fn %s)\n" $hold_pre [expr {$hold_pre+0.05}] $vdd]
@@ -525,7 +534,7 @@ proc check_hold {c bdir f} {
     set rn [dict get $f rcnode [lindex $dyn 0]]
     foreach t $temps {
         set tt [string map {- m} $t]
-        append d "option temp=$t\ntran [expr {$tend/1000.0}]n ${tend}n\n"
+        append d "option temp=$t $gmin abstol=$hold_abstol\ntran [expr {$tend/1000.0}]n ${tend}n\n"
         foreach v $variants {
             set vt [lindex $v 0]
             foreach pt $pats k [lsearch -all $pats *] {

@@ -129,7 +129,9 @@ clock precharging a node that is no supply), on the Magic R+C-extracted netlist,
 - `hold`: 125 C (and -40, 27 C), CLK high for 10 us after a precharge, inputs low: node >= 0.90 VDD,
   X <= 0.10 VDD (spec `hold.time`, `hold.node_min`, `hold.out_max`); the same bench without the keeper must lose the node within that time (it is
   measured and printed), so the check can fail. A net with no DC path after extraction (a cut
-  keeper gate) is tied to each rail in turn and the worse decides.
+  keeper gate) is tied to each rail in turn and the worse decides. The transient runs at the
+  leakage bench's gmin 1e-18 (ngspice's default 1e-12 adds 1.8 pA per reverse-biased junction)
+  and abstol 1e-17 (1e-19 and 1e-18 stalled it).
 
 ## Power-management cells
 The true supply is the port **KAPWR** (the name the kit's lpflow cells give their always-on
