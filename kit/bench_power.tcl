@@ -8,7 +8,10 @@
 # Supplies as a switched row has them (zv7t__tapkapwr): nwell (VPB) on KAPWR, VNB = VGND = 0.
 #   R_on      SLEEP = 0, ILOAD drawn from VPWR (DC): R = (KAPWR - VPWR) / ILOAD
 #   off leak  SLEEP = 1.8 V, VPWR held at 0 V and at 1.8 V: current out of the KAPWR source; op at
-#             two tolerances 100x apart, a value is printed only if they agree to LEAK_RES
+#             two tolerances 100x apart, a value is printed only if they agree to LEAK_RES; at the
+#             tighter op each printed value is split into channel, GIDL and junction from the
+#             devices' own BSIM4 currents (kit/leak_split.tcl); the parts must add up to the
+#             total, and to each supply's current, within LEAK_RES of the total (else an error)
 #   wake-up   SLEEP falls (SLEW 20-80 %), VPWR starts at 0 V with CWAKE on it: SLEEP 50 % -> VPWR
 #             90 % of VDD, and the peak current out of KAPWR
 #   aobuf_2   A -> X 50-50 % delay at SLEW / CLOAD, and leakage from KAPWR, A low and high, with
@@ -19,6 +22,7 @@
 set t_start [::tcl::clock::milliseconds]
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root kit mag.tcl]
+source [file join $root kit leak_split.tcl]
 set report [file normalize [expr {[llength $argv] ? [lindex $argv 0] : [file join $root reports power_cells.md]}]]
 if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} { puts stderr "PDK_ROOT is not set (the sky130A kit lies under it)"; exit 1 }
 set pdk $env(PDK_ROOT)
@@ -56,6 +60,11 @@ foreach c {hdr_1 hdr_4 aobuf_2} {
     set txt [slurp $f]
     if {![regexp -line "^\\.subckt zv7t__$c (.*)$" $txt -> ports]} { puts stderr "$f: no .subckt zv7t__$c line"; exit 1 }
     set ndev [regexp -all -line {^X\S+ .* sky130_fd_pr__} $txt]
+    # devices: name -> {terms {d g s b} model}, nets folded as below
+    set devs [dict create]
+    foreach {- n a b cc dd m} [regexp -all -line -inline {^(X\S+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\S+)} $txt] {
+        dict set devs $n [dict create terms [lmap t [list $a $b $cc $dd] {lindex [split $t .] 0}] model $m]
+    }
     # nets that reach a device terminal (d g s b), extracted sub-nodes (VPWR.t0) folded to their net
     set devnets {}
     foreach l [split $txt "\n"] {
@@ -63,7 +72,14 @@ foreach c {hdr_1 hdr_4 aobuf_2} {
             foreach n [list $a $b $cc $d] { lappend devnets [lindex [split $n .] 0] }
         }
     }
-    dict set net $c [dict create file $f ports [string trim $ports] ndev $ndev devnets [lsort -unique $devnets]]
+    # the smallest resistor on KAPWR or the nwell: one floating-point step of VDD across it is the
+    # finest current the supply sources' branch currents resolve
+    set rmin ""
+    foreach {- a b r} [regexp -all -line -inline {^R\S+ (\S+) (\S+) (\S+)} $txt] {
+        if {[lindex [split $a .] 0] ni {KAPWR VPB} && [lindex [split $b .] 0] ni {KAPWR VPB}} continue
+        if {$rmin eq "" || $r < $rmin} { set rmin $r }
+    }
+    dict set net $c [dict create file $f ports [string trim $ports] ndev $ndev devnets [lsort -unique $devnets] devs $devs rmin $rmin]
 }
 set width [dict create]
 foreach c {hdr_1 hdr_4 aobuf_2 tapkapwr} {
@@ -135,7 +151,12 @@ foreach t $TEMPS {
                 append d "let lh${tag}_${c}_${tt}_$k = -i(vko${tag}_$c) - i(vkb${tag}_$c)\nprint lh${tag}_${c}_${tt}_$k\n"
                 append d "let lc${tag}_${c}_${tt}_$k = -i(vko${tag}_$c)\nprint lc${tag}_${c}_${tt}_$k\n"
             }
-            if {$k == 2} { append d "let drop_${c}_$tt = v(kr_$c) - v(vr_$c)\nprint drop_${c}_$tt\n" }
+            if {$k == 2} {
+                append d "let drop_${c}_$tt = v(kr_$c) - v(vr_$c)\nprint drop_${c}_$tt\n"
+                foreach tag {0 1} {
+                    dict for {n dv} [dict get $net $c devs] { append d [leak_q_prints q_${tt}_${tag}_${c}_$n xo${tag}_$c $n [dict get $dv model]] }
+                }
+            }
         }
         foreach r {p n} { foreach a {0 1} { append d "let la$r${a}_${tt}_$k = -i(vkl$r$a)\nprint la$r${a}_${tt}_$k\n" } }
     }
@@ -285,6 +306,49 @@ foreach c {hdr_1 hdr_4} {
         lappend rows_h [list $c $t $il $drop [expr {$drop/$il}] {*}$ls $tw $ip]
     }
 }
+# off leakage by mechanism, each printed total at the tighter op: rows {header T VPWR total
+# channel gidl junction {KAPWR {ch gi ju} VPB {ch gi ju}} {device net A ...}}; the parts must add
+# up. A total under SPLIT_ULPS floating-point steps of VDD across the smallest resistor on KAPWR or
+# the nwell is no device current (seen: 2.5 fA out of KAPWR whose sign follows that resistor's
+# value, devices carrying 1e-32 A): not split, listed in rows_u {header T VPWR total devices' sum}
+set SPLIT_ULPS 10
+set ulp [expr {2.0**(floor(log($VDD)/log(2)) - 52)}]
+set rows_s {}; set rows_u {}
+foreach c {hdr_1 hdr_4} {
+    set ires [expr {$ulp / [dict get $net $c rmin]}]
+    foreach t $TEMPS {
+        set tt [string map {- m} $t]
+        foreach tag {0 1} {
+            lassign [leak lh${tag}_${c}_$tt] ts tot
+            if {$tot eq ""} continue
+            set r [leak_by_supply $log q_${tt}_${tag}_${c}_ [dict get $net $c devs] {KAPWR VPB}]
+            if {abs($tot) < $SPLIT_ULPS * $ires} {
+                set dsum 0.0
+                dict for {p v} [dict get $r supplies] { set dsum [expr {$dsum + [tcl::mathop::+ {*}$v]}] }
+                lappend rows_u [list $c $t $tag $tot $dsum $ires]
+                continue
+            }
+            set sup [dict get $r supplies]
+            # measured: the KAPWR port's source, and the nwell's (VPB): the total less the first
+            set lc [need lc${tag}_${c}_${tt}_2]
+            set meas [dict create KAPWR $lc VPB [expr {$tot - $lc}]]
+            set all {0.0 0.0 0.0}
+            dict for {p v} $sup {
+                set all [lmap x $all y $v {expr {$x + $y}}]
+                set ps [tcl::mathop::+ {*}$v]
+                if {abs($ps - [dict get $meas $p]) > $LEAK_RES * abs($tot)} {
+                    lappend errs [format "%s %s C VPWR %s: %s's channel + GIDL + junction %s, its current %s: off by more than %.0f %% of the total" $c $t [expr {$tag ? "1.8 V" : "0 V"}] $p [pA $ps] [pA [dict get $meas $p]] [expr {100*$LEAK_RES}]]
+                }
+            }
+            if {abs([tcl::mathop::+ {*}$all] - $tot) > $LEAK_RES * abs($tot)} {
+                lappend errs [format "%s %s C VPWR %s: channel + GIDL + junction %s, total %s: off by more than %.0f %%" $c $t [expr {$tag ? "1.8 V" : "0 V"}] [pA [tcl::mathop::+ {*}$all]] [pA $tot] [expr {100*$LEAK_RES}]]
+            }
+            set by {}
+            foreach g [dict get $r gidl] { lassign $g n m gn a; if {$a >= 0.1 * [lindex $all 1]} { lappend by $n $gn $a } }
+            lappend rows_s [list $c $t $tag $tot {*}$all $sup $by]
+        }
+    }
+}
 set rows_a {}
 foreach t $TEMPS {
     set tt [string map {- m} $t]
@@ -329,11 +393,67 @@ foreach r $rows_h {
     append md "| zv7t__$c | $t | [format %.0f [expr {$il*1e6}]] uA | [format %.3f $drop] | [format %.0f $ron] | $l0 | $l1 | [ns $tw] | [format %.3f [expr {$ip*1e3}]] |\n"
 }
 append md "\nOff leakage = all current out of KAPWR (header source and nwell); \"channel\" = the part through the\n"
-append md "header's KAPWR diffusion. With VPWR at 0 V, up to 27 C nearly all of it is the reverse-biased junction of\n"
-append md "the VPWR p+ diffusions in the KAPWR nwell (flat from -40 to 27 C in these models, 4x on hdr_4);\n"
-append md "the hvt channel takes over only at 125 C. That junction part flows whatever the header does: it\n"
-append md "belongs to the well plan (nwell on KAPWR), as cells/hdr_1/sleep.md says for whole rows. With VPWR at 1.8 V\n"
-append md "there is no drain-source voltage and no reverse-biased junction: a few fA at most, not resolved to 1 %, so only a bound.\n"
+append md "header's KAPWR diffusion. With VPWR at 1.8 V there is no drain-source voltage and no reverse-biased\n"
+append md "junction: a few fA at most, mostly not resolved to 1 %, so only a bound.\n"
+# shares over the VPWR = 0 V rows, per temperature: GIDL of the total, junction (A), channel of the total
+set hs [dict create]
+foreach r $rows_s {
+    lassign $r c t tag tot ch gi ju
+    if {$tag} continue
+    dict lappend hs "$t gidl" [expr {$gi / $tot}]
+    dict lappend hs "$t ju" $ju
+    dict lappend hs "$t ch" [expr {$ch / $tot}]
+    dict lappend hs "$c g" $gi
+}
+proc lmin {l} { return [tcl::mathfunc::min {*}$l] }
+proc lmax {l} { return [tcl::mathfunc::max {*}$l] }
+# a range of shares, one number when both ends round alike
+proc pct {l} {
+    set a [format %.1f [expr {100*[lmin $l]}]]; set b [format %.1f [expr {100*[lmax $l]}]]
+    return [expr {$a eq $b ? "$a %" : "$a-$b %"}]
+}
+# a current as pA prints it, or in A when under a hundredth of a fA
+proc pAx {a} { return [expr {abs($a) < 1e-17 ? [format "%.1e A" $a] : [pA $a]}] }
+# the largest change of a header's GIDL over the temperatures
+set gmove 0.0
+foreach c {hdr_1 hdr_4} { set gs [dict get $hs "$c g"]; set gmove [expr {max($gmove, ([lmax $gs] - [lmin $gs]) / [lmax $gs])}] }
+append md "\n**Off leakage by mechanism**, at the same ops, from the devices' own BSIM4 currents (kit/leak_split.tcl,\n"
+append md "as in reports/domino_leakage.md): for every device terminal on KAPWR or on the nwell (VPB, at KAPWR here), the\n"
+append md "current that supply sends into it is channel (drain current), GIDL (gate-induced drain leakage, igidl +\n"
+append md "igisl, into the nwell) or junction (the diffusion-nwell diodes, ibd + ibs, ngspice's gmin x V included:\n"
+append md "1.8e-20 A a junction at this op). The parts add up to each source's current and to the total within\n"
+append md "[expr {round($LEAK_RES*100)}] % (checked: the bench fails otherwise); only resolved totals are split. With VPWR at 0 V the off\n"
+append md "leakage is GIDL (all but [format %.2g [expr {100*(1 - [lmin [dict get $hs {-40 gidl}]])}]] % of it at -40 C, [format %.2g [expr {100*(1 - [lmin [dict get $hs {27 gidl}]])}]] % at 27 C): every header pfet has its gate\n"
+append md "(SLEEP) at 1.8 V and its VPWR diffusion at 0 V, and that drain's GIDL flows from the nwell into VPWR.\n"
+append md "It is flat from -40 to 27 C because the sky130 models' GIDL (BSIM4 version 4.5) has no temperature term:\n"
+append md "each header's GIDL moves by at most [format %.2g [expr {100*$gmove}]] % from -40 to 125 C (4x on hdr_4, four times the fingers). The junctions carry\n"
+append md "[format "%.2g-%.2g pA" [expr {1e12*[lmin [dict get $hs {27 ju}]]}] [expr {1e12*[lmax [dict get $hs {27 ju}]]}]] at 27 C; at 125 C the hvt channel takes over ([pct [dict get $hs {125 ch}]] of the total) and the\n"
+append md "junctions carry [format "%.3g-%.3g pA" [expr {1e12*[lmin [dict get $hs {125 ju}]]}] [expr {1e12*[lmax [dict get $hs {125 ju}]]}]]. The junction part flows whatever the header does: it belongs\n"
+append md "to the well plan (nwell on KAPWR), as cells/hdr_1/sleep.md says for whole rows.\n"
+append md "pA; per source channel / GIDL / junction; GIDL carried by: the devices with at\n"
+append md "least 10 % of it and the node it flows into.\n\n"
+foreach u $rows_u {
+    lassign $u c t tag tot dsum ires
+    append md "zv7t__$c at $t C with VPWR at [expr {$tag ? "1.8 V" : "0 V"}]: the [pA $tot] above is no device current (the devices' own\n"
+    append md "currents add to [format %.2g $dsum] A); it is under $SPLIT_ULPS floating-point steps of 1.8 V across the smallest resistor on KAPWR or\n"
+    append md "the nwell ([dict get $net $c rmin] Ohm; one step is [pA $ires] of source current). Not split.\n"
+}
+if {[llength $rows_u]} { append md "\n" }
+append md "| header | T (C) | VPWR | total | channel | GIDL | junction | KAPWR pA | nwell (VPB) pA | GIDL carried by |\n"
+append md "|---|---|---|---|---|---|---|---|---|---|\n"
+proc p3 {a} { return [format %.3g [expr {$a*1e12}]] }
+foreach r $rows_s {
+    lassign $r c t tag tot ch gi ju sup by
+    set cols [lmap p {KAPWR VPB} {join [lmap x [dict get $sup $p] {p3 $x}] { / }}]
+    # devices alike (same node, same current) in one group
+    set grp [dict create]
+    foreach {n gn a} $by { dict lappend grp "$gn [pA $a]" $n }
+    set who [lmap {k ns} $grp {
+        lassign $k gn
+        set x "[join $ns {, }] (at $gn) [lrange $k 1 end][expr {[llength $ns] > 1 ? " each" : ""}]"
+    }]
+    append md "| zv7t__$c | $t | [expr {$tag ? "1.8 V" : "0 V"}] | [pA $tot] | [pAx $ch] | [pAx $gi] | [pAx $ju] | [join $cols { | }] | [join $who {; }] |\n"
+}
 append md "\n## Always-on buffer zv7t__aobuf_2 (A -> X, KAPWR / VGND)\n\n"
 append md "Input ramp [ps $SLEW] ps 20-80 %, load [format %g [expr {$CLOAD*1e15}]] fF; delay 50 % -> 50 %. Row on: VPWR = 1.8 V; row off: VPWR = 0 V.\n"
 append md "Leakage from KAPWR with A low / A high (nW at 1.8 V in brackets, as the Liberty states it).\n\n"

@@ -204,6 +204,45 @@ proc dyn_leak_states {f} {
     return $states
 }
 
+# ---- leakage by mechanism (kit/leak_split.tcl) ------------------------------------------------
+# ngspice lines that read every device of state TAG's instance (x<tag>)
+proc leak_split_prints {tt tag devs} {
+    set s ""
+    dict for {n dv} $devs { append s [leak_q_prints s_${tt}_${tag}_$n x$tag $n [dict get $dv model]] }
+    return $s
+}
+
+# what a device is in the domino cell: precharge, keeper, output pfet/nfet (gate on a dynamic
+# node), else its type and gate
+proc dyn_role {f n} {
+    if {$n in [dict get $f pre]} { return precharge }
+    if {$n in [dict get $f keep]} { return keeper }
+    if {![dict exists [dict get $f lvs] $n]} { return device }
+    set ty [string range [dict get $f lvs $n model] 0 3]
+    set g [lindex [dict get $f lvs $n terms] 1]
+    if {$g in [dict get $f dyn]} { return "output $ty" }
+    return "$ty gate $g"
+}
+
+# one state's supply currents by mechanism, from its devices' BSIM4 currents at the op: for every
+# device terminal on a supply at VDD (VPWR, VPB), the current that supply sends into it, as
+# channel, GIDL (igidl + igisl) and junction (ibd + ibs) (leak_by_supply). A current that leaves a
+# supply through an on device's channel and crosses to ground through an off device's GIDL would
+# be booked as channel: the nfets' GIDL (anywhere in the cell) is returned so that the report can
+# show it is nil (agidl = 0 in the sky130 nfet models). Returns dict: supplies (p -> {channel gidl
+# junction}, A), nfet_gidl (A), carriers (list of {device role net A} for every device with GIDL,
+# net = where it sits, largest first).
+proc leak_split {out tt tag devs f vpw} {
+    set r [leak_by_supply $out s_${tt}_${tag}_ $devs $vpw]
+    set nfg 0.0; set carriers {}
+    foreach g [dict get $r gidl] {
+        lassign $g n model net a
+        if {[string match nfet* $model]} { set nfg [expr {$nfg + $a}] }
+        lappend carriers [list $n [dyn_role $f $n] $net $a]
+    }
+    return [dict create supplies [dict get $r supplies] nfet_gidl $nfg carriers $carriers]
+}
+
 # the leakage bench, one ngspice process: every state its own instance (own supply sources),
 # one op per temperature at each setting of LEAK_OPTS (the last reported; with two, each
 # supply's share must agree within LEAK_RES). The keeper loop has more than one DC solution
@@ -217,13 +256,19 @@ proc dyn_leak_states {f} {
 # (as dyn_leak_states: tag, what, input values, node level), corner, temps, vdd, leak_opts;
 # the check's by default. Returns a dict {errs summary vpw secs tot}, tot: temperature -> tag
 # -> |I| summed over the supplies at VDD (A); rows go to BDIR/BENCH.txt. An op ngspice only
-# reached by its transient fallback is no DC solution: an error.
+# reached by its transient fallback is no DC solution: an error. At the last op of each
+# temperature every device's own BSIM4 currents are read too, and each state's supply currents
+# split into channel, GIDL and junction (leak_split); rows to BDIR/BENCH_split.txt, read by
+# kit/domino_leakage_report.tcl (which checks that the parts add up). The split changes no
+# total and no verdict: a split it cannot make is an ERROR row in that file.
 proc leak_measure {c bdir f {bench leakage} {opts {}}} {
     set name [dict get $c name]
     dict with ::DOM {}
     set states [expr {[dict exists $opts states] ? [dict get $opts states] : [dyn_leak_states $f]}]
     foreach k {corner temps vdd leak_opts} { if {[dict exists $opts $k]} { set $k [dict get $opts $k] } }
     set vpw [dict keys [dict filter [dict get $f sup] value vdd]]
+    # the devices as the deck has them (the all-low-Vt bench changes their models)
+    set sdevs [spice_devices [slurp [dict get $f rcnet]]]
     set nk [llength $leak_opts]
     set expect [dict create]
     foreach st $states { dict set expect [lindex $st 0] [dyn_expect $c $bdir $f [lindex $st 2]] }
@@ -264,12 +309,13 @@ proc leak_measure {c bdir f {bench leakage} {opts {}}} {
             }
             if {$k == $nk} {
                 dict for {j tn} $ties { append d [format "let f_%s_%d = abs(i(vf%d))\nprint f_%s_%d\n" $tt $j $j $tt $j] }
+                foreach st $states { append d [leak_split_prints $tt [lindex $st 0] $sdevs] }
             }
         }
     }
     append d ".endc\n.end\n"
     lassign [dyn_run $bdir $bench $d 0] out secs
-    set errs {}; set rows {}; set summary {}; set totals {}
+    set errs {}; set rows {}; set summary {}; set totals {}; set srows {}
     if {[regexp -line {^Note: Transient op started} $out]} {
         lappend errs "an op reached only by ngspice's transient fallback (no DC solution; see $bdir/$bench.log)"
     }
@@ -287,11 +333,12 @@ proc leak_measure {c bdir f {bench leakage} {opts {}}} {
             }
             # the state's total (what is reported) must be resolved; so must every supply's share
             # that could move it: one of at least LEAK_RES of the total
-            set sum 0.0; set suma 0.0; set parts {}; set ab {}
+            set sum 0.0; set suma 0.0; set parts {}; set ab {}; set meas {}
             foreach p $vpw {
                 set a [dyn_val $out "i_${tt}_${tag}_${p}_[expr {max(1, $nk - 1)}]"]; set b [dyn_val $out "i_${tt}_${tag}_${p}_$nk"]
                 if {$a eq "" || $b eq ""} { lappend errs "${t}C $tag: no current for $p"; continue }
                 lappend ab $p $a $b
+                lappend meas $p $b
                 set sum [expr {$sum + $b}]; set suma [expr {$suma + $a}]
                 lappend parts "$p [expr {$b < $leak_floor ? "< [fmt_pA $leak_floor]" : [fmt_pA $b]}]"
             }
@@ -312,6 +359,16 @@ proc leak_measure {c bdir f {bench leakage} {opts {}}} {
             }
             dict set tot $tag $sum
             lappend rows [list $t $tag $sum $parts]
+            if {[catch {leak_split $out $tt $tag $sdevs $f $vpw} sp]} {
+                lappend srows [list $t $tag ERROR $sp]
+            } else {
+                set ps {}; set all {0.0 0.0 0.0}
+                dict for {p v} [dict get $sp supplies] {
+                    lappend ps $p [expr {[dict exists $meas $p] ? [dict get $meas $p] : ""}] {*}$v
+                    set all [lmap x $all y $v {expr {$x + $y}}]
+                }
+                lappend srows [list $t $tag $sum {*}$all [dict get $sp nfet_gidl] $ps [dict get $sp carriers]]
+            }
         }
         dict set totals $t $tot
         set h [dict get $tot H]; set l [dict get $tot L]
@@ -324,6 +381,7 @@ proc leak_measure {c bdir f {bench leakage} {opts {}}} {
         lappend summary $line
     }
     spit [file join $bdir $bench.txt] [join [lmap r $rows {join $r "\t"}] "\n"]
+    spit [file join $bdir ${bench}_split.txt] [join [lmap r $srows {join $r "\t"}] "\n"]
     return [dict create errs $errs summary $summary vpw $vpw secs $secs tot $totals]
 }
 

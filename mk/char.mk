@@ -9,7 +9,7 @@ CHAR_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 tt_n40C_1v80 tt_125C_1v80
 # the specification's grid tt/ss/ff x -40/25/125 C (spec/zv7t.spec, corners with grid 1): `make char-grid`
 CHAR_GRID := $(shell tclsh kit/spec.tcl names corner grid 1)
 CHAR_ALL := $(sort $(CHAR_CORNERS) $(CHAR_GRID))
-CHAR_SRC := kit/char/common.tcl kit/zvqa.tcl kit/mag.tcl kit/extsim.tcl kit/qadir.tcl kit/domino.tcl
+CHAR_SRC := kit/char/common.tcl kit/zvqa.tcl kit/mag.tcl kit/extsim.tcl kit/qadir.tcl kit/domino.tcl kit/leak_split.tcl
 CHAR_LIBS := $(CHAR_CORNERS:%=$(B)/lib/zv7t__%.lib)
 CHAR_RESULTS := $(foreach k,$(CHAR_CORNERS),$(CHAR_CELLS:%=$(B)/char/$(k)/zv7t__%.txt)) \
 	$(CHAR_CORNERS:%=$(B)/char/libeq_%.txt) $(CHAR_CORNERS:%=$(B)/char/resim_%.txt) $(B)/char/sta.txt

@@ -2,7 +2,7 @@
 # netlists (written by their `zvqa check`), report reports/power_cells.md.
 .DEFAULT_GOAL := all
 reports: reports/power_cells.md
-reports/power_cells.md: $(POWER_CELLS:%=$(B)/check/zv7t__%.txt) kit/bench_power.tcl kit/mag.tcl $(B)/setup.ok
+reports/power_cells.md: $(POWER_CELLS:%=$(B)/check/zv7t__%.txt) kit/bench_power.tcl kit/mag.tcl kit/leak_split.tcl $(B)/setup.ok
 	tclsh kit/bench_power.tcl $@
 
 # Steady sleep of a switched row (kit/sleep_bias.tcl): the switched-row tap, the other power cells

@@ -121,7 +121,10 @@ clock precharging a node that is no supply), on the Magic R+C-extracted netlist,
   starts afresh each time, so the bench ties the dynamic node and the output to the state's levels
   through 1 GOhm; a state the cell holds by itself draws nothing through the ties, and more than
   1 % of the state's leakage in them fails the check. The Liberty's leakage of a clocked cell comes
-  from the same bench (with the precharge state added, at the characterizer's gmin 1e-15).
+  from the same bench (with the precharge state added, at the characterizer's gmin 1e-15). At the
+  same operating point the bench reads every device's own BSIM4 currents and splits each supply's
+  current into channel, GIDL and junction (kit/leak_split.tcl; reports/domino_leakage.md, which
+  fails unless the parts add up to within 1 %).
 - `noise_margin`: the DC input level that gives the same output level with the clock running at
   **1 GHz, 50 %** (as in Subthreshold Leakage Current Characteristics of Domino Logic Circuits,
   section 3, Noise immunity), by bisection to 5 mV, for each input alone and all together;

@@ -52,6 +52,101 @@ Preferred state by temperature: -40 C: L in 0, H in 9, S in 0 of 9 cells; 27 C: 
 
 ![leakage against temperature](domino_leakage.png)
 
+## What leaks: channel, GIDL, junction
+
+Each state's supply currents at the operating point above, split by what carries them, from the
+devices' own BSIM4 currents (ngspice, the device inside each sky130 model subcircuit): for every
+device terminal on VPWR or VPB, the current that supply sends into it is channel (drain current:
+subthreshold here), GIDL (gate-induced drain leakage, igidl + igisl, into the nwell) or junction
+(the diffusion-well diodes, ibd + ibs, which include ngspice's gmin x V: 1.8e-20 A a junction at this
+op). The parts add up to the measured current of each supply and of the state within
+1 % (checked: the report is not written otherwise). No nfet carries GIDL (agidl = 0 in the sky130 nfet
+models; checked), so none hides in the VPWR channel current that on pfets pass to the pull-down.
+pA; per supply channel / GIDL / junction; the last column names the off devices with at least 10 %
+of the state's GIDL and the node their GIDL flows into.
+
+**What dominates.** At -40 C GIDL is 98-100 % of each state's leakage (19 states, 9 cells).
+At 27 C it is 16-99 %, the larger part in 14 of the 19 states; in the others (dor2_1 H, dor4_1 H, dor4lvk_1 H, dor4slp_1 H, dor8_1 H)
+the channel current of the low-Vt pull-down nfets, fed from VPWR through the on keeper, is
+larger. VPB's current is GIDL (all but 0.0082 % of it at -40 C, 0.058 % at 27 C),
+of the off hvt pfets with the gate at VDD and a drain at 0 V: with the node low the precharge pfet
+(gate CLK) and the keeper (gate X), with the node high the output pfet (gate on the node, drain X).
+The junction diodes carry 0.00032-0.0012 pA at 27 C and 3e-08-5.8e-08 pA at -40 C, the order of
+ngspice's gmin x V itself (1.8e-20 A a junction). At 125 C the channel current is
+57-99 % of the total; on VPB the junctions (4.5-17 pA) overtake GIDL in
+19 of the 19 states.
+
+**Why it is flat from -40 to 27 C.** The sky130 models are BSIM4 version 4.5 (their cards say
+version = 4.5; ngspice runs them as BSIM4v5), whose GIDL (agidl, bgidl, cgidl, egidl) has no
+temperature term: each device's GIDL moves by at most 0.0085 % from -40 to 125 C here. The
+13 states that are at least 90 % GIDL at both temperatures leak 1.01 to 1.09 times as much at 27 C as at
+-40 C; the channel and junction currents, thermally activated, stay small beside GIDL up to 27 C.
+The other 6 states grow by up to 6.1x (dor8_1 H): low-Vt channel current.
+
+Subthreshold Leakage Current Characteristics of Domino Logic Circuits (section 2) counts
+subthreshold current alone, at 110 C: our 125 C rows are the ones to set beside it. At -40 and
+27 C GIDL, which it leaves out, decides which state leaks less.
+
+| cell | T (C) | state | total pA | channel pA | GIDL pA | junction pA | VPWR pA | VPB pA | GIDL carried by |
+|---|---|---|---|---|---|---|---|---|---|
+| zv7t__dand2_1 | -40 | H | 1.43 | 0.00 | 1.43 | 3.03e-08 | 0.000323 / 0 / 1.32e-15 | 2.73e-12 / 1.43 / 3.03e-08 | output pfet X1 (at X) 1.43 |
+| zv7t__dand2_1 | -40 | L | 4.05 | 0.00 | 4.05 | 5.53e-08 | 6.85e-05 / 0 / 2.44e-15 | 1.79e-12 / 4.05 / 5.53e-08 | precharge X2 (at dyn) 2.25, keeper X3 (at dyn) 1.80 |
+| zv7t__dand2_1 | 27 | H | 1.56 | 0.14 | 1.43 | 0.000681 | 0.135 / 0 / 5.17e-11 | 4.27e-08 / 1.43 / 0.000681 | output pfet X1 (at X) 1.43 |
+| zv7t__dand2_1 | 27 | L | 4.09 | 0.04 | 4.05 | 0.00107 | 0.039 / 0 / 1.01e-10 | 1.76e-08 / 4.05 / 0.00107 | precharge X2 (at dyn) 2.25, keeper X3 (at dyn) 1.80 |
+| zv7t__dand2_1 | 125 | H | 72.22 | 60.99 | 1.43 | 9.8 | 61 / 0 / -9.52e-06 | 0.000161 / 1.43 / 9.8 | output pfet X1 (at X) 1.43 |
+| zv7t__dand2_1 | 125 | L | 45.00 | 25.58 | 4.05 | 15.4 | 25.6 / 0 / -6.99e-07 | 4.71e-05 / 4.05 / 15.4 | precharge X2 (at dyn) 2.25, keeper X3 (at dyn) 1.80 |
+| zv7t__dand2lvk_1 | -40 | H | 1.43 | 0.00 | 1.43 | 3.03e-08 | 0.000326 / 0 / 1.36e-15 | 2.73e-12 / 1.43 / 3.03e-08 | output pfet X1 (at X) 1.43 |
+| zv7t__dand2lvk_1 | -40 | L | 5.09 | 0.00 | 5.09 | 5.81e-08 | 0.000119 / 0 / 2.9e-15 | 3.51e-10 / 5.09 / 5.81e-08 | keeper X6 (at dyn) 2.84, precharge X2 (at dyn) 2.25 |
+| zv7t__dand2lvk_1 | 27 | H | 1.56 | 0.14 | 1.43 | 0.000681 | 0.135 / 0 / 5.12e-11 | 4.27e-08 / 1.43 / 0.000681 | output pfet X1 (at X) 1.43 |
+| zv7t__dand2lvk_1 | 27 | L | 5.34 | 0.25 | 5.09 | 0.00106 | 0.25 / 0 / 1.07e-10 | 1.24e-06 / 5.09 / 0.00106 | keeper X6 (at dyn) 2.84, precharge X2 (at dyn) 2.25 |
+| zv7t__dand2lvk_1 | 125 | H | 72.22 | 60.99 | 1.43 | 9.8 | 61 / 0 / -8.33e-06 | 0.000161 / 1.43 / 9.8 | output pfet X1 (at X) 1.43 |
+| zv7t__dand2lvk_1 | 125 | L | 234.60 | 214.90 | 5.09 | 14.6 | 215 / 0 / -4.27e-05 | 0.00109 / 5.09 / 14.6 | keeper X6 (at dyn) 2.84, precharge X2 (at dyn) 2.25 |
+| zv7t__dand4_1 | -40 | H | 1.45 | 0.00 | 1.45 | 3.15e-08 | 0.00012 / 0 / 2.41e-15 | 2.17e-12 / 1.45 / 3.15e-08 | output pfet X8 (at X) 1.45 |
+| zv7t__dand4_1 | -40 | L | 2.87 | 0.00 | 2.87 | 4.17e-08 | 0.000168 / 0 / 4.2e-15 | 1.74e-12 / 2.87 / 4.17e-08 | precharge X4 (at dyn) 2.25, keeper X7 (at dyn) 0.63 |
+| zv7t__dand4_1 | 27 | H | 1.50 | 0.05 | 1.45 | 0.000749 | 0.0539 / 0 / 9.85e-11 | 4.05e-08 / 1.45 / 0.000749 | output pfet X8 (at X) 1.45 |
+| zv7t__dand4_1 | 27 | L | 2.91 | 0.04 | 2.87 | 0.000316 | 0.0389 / 0 / 1.74e-10 | 1.69e-08 / 2.87 / 0.000316 | precharge X4 (at dyn) 2.25, keeper X7 (at dyn) 0.63 |
+| zv7t__dand4_1 | 125 | H | 65.65 | 53.42 | 1.45 | 10.8 | 53.4 / 0 / -2.59e-07 | 0.000176 / 1.45 / 10.8 | output pfet X8 (at X) 1.45 |
+| zv7t__dand4_1 | 125 | L | 32.16 | 24.74 | 2.87 | 4.54 | 24.7 / 0 / 4.91e-07 | 4.39e-05 / 2.87 / 4.54 | precharge X4 (at dyn) 2.25, keeper X7 (at dyn) 0.63 |
+| zv7t__dor2_1 | -40 | H | 1.47 | 0.01 | 1.46 | 3.15e-08 | 0.00752 / 0 / 1.68e-15 | 1.99e-12 / 1.46 / 3.15e-08 | output pfet X0 (at X) 1.46 |
+| zv7t__dor2_1 | -40 | L | 4.50 | 0.00 | 4.50 | 4.17e-08 | 0.000144 / 0 / 4.46e-15 | 3.48e-12 / 4.5 / 4.17e-08 | keeper X1 (at dyn) 2.25, precharge X4 (at dyn) 2.25 |
+| zv7t__dor2_1 | 27 | H | 3.35 | 1.89 | 1.46 | 0.000749 | 1.89 / 0 / 2.28e-11 | 3.93e-08 / 1.46 / 0.000749 | output pfet X0 (at X) 1.46 |
+| zv7t__dor2_1 | 27 | L | 4.54 | 0.04 | 4.50 | 0.000316 | 0.0418 / 0 / 1.85e-10 | 3.36e-08 / 4.5 / 0.000316 | keeper X1 (at dyn) 2.25, precharge X4 (at dyn) 2.25 |
+| zv7t__dor2_1 | 125 | H | 254.69 | 242.46 | 1.46 | 10.8 | 242 / 0 / -5.74e-05 | 0.000178 / 1.46 / 10.8 | output pfet X0 (at X) 1.46 |
+| zv7t__dor2_1 | 125 | L | 41.39 | 32.35 | 4.50 | 4.54 | 32.3 / 0 / -3.83e-06 | 8.76e-05 / 4.5 / 4.54 | precharge X4 (at dyn) 2.25, keeper X1 (at dyn) 2.25 |
+| zv7t__dor4_1 | -40 | H | 1.46 | 0.01 | 1.44 | 3.11e-08 | 0.015 / 0 / 2.7e-15 | 2.36e-12 / 1.44 / 3.11e-08 | output pfet X7 (at X) 1.44 |
+| zv7t__dor4_1 | -40 | L | 2.87 | 0.00 | 2.87 | 4.25e-08 | 4.86e-05 / 0 / 4.86e-15 | 2.7e-12 / 2.87 / 4.25e-08 | precharge X3 (at dyn) 1.73, keeper X6 (at dyn) 1.13 |
+| zv7t__dor4_1 | 27 | H | 5.23 | 3.78 | 1.44 | 0.000726 | 3.78 / 0 / 2.57e-11 | 4.16e-08 / 1.44 / 0.000726 | output pfet X7 (at X) 1.44 |
+| zv7t__dor4_1 | 27 | L | 2.91 | 0.04 | 2.87 | 0.000361 | 0.0415 / 0 / 2.02e-10 | 3.22e-08 / 2.87 / 0.000361 | precharge X3 (at dyn) 1.73, keeper X6 (at dyn) 1.13 |
+| zv7t__dor4_1 | 125 | H | 463.30 | 451.40 | 1.44 | 10.5 | 451 / 0 / -9.99e-05 | 0.000173 / 1.44 / 10.5 | output pfet X7 (at X) 1.44 |
+| zv7t__dor4_1 | 125 | L | 42.82 | 34.76 | 2.87 | 5.19 | 34.8 / 0 / -1.37e-06 | 9.86e-05 / 2.87 / 5.19 | precharge X3 (at dyn) 1.73, keeper X6 (at dyn) 1.13 |
+| zv7t__dor4lvk_1 | -40 | H | 1.46 | 0.01 | 1.44 | 3.11e-08 | 0.015 / 0 / 2.96e-15 | 2.36e-12 / 1.44 / 3.11e-08 | output pfet X6 (at X) 1.44 |
+| zv7t__dor4lvk_1 | -40 | L | 3.21 | 0.00 | 3.21 | 5.27e-08 | 5.19e-05 / 0 / 5.98e-15 | 3.92e-12 / 3.21 / 5.27e-08 | precharge X2 (at dyn) 1.73, keeper X5 (at dyn) 1.48 |
+| zv7t__dor4lvk_1 | 27 | H | 5.23 | 3.78 | 1.44 | 0.000726 | 3.78 / 0 / 2.74e-11 | 4.16e-08 / 1.44 / 0.000726 | output pfet X6 (at X) 1.44 |
+| zv7t__dor4lvk_1 | 27 | L | 3.26 | 0.04 | 3.21 | 0.000794 | 0.0449 / 0 / 2.26e-10 | 4.22e-08 / 3.21 / 0.000794 | precharge X2 (at dyn) 1.73, keeper X5 (at dyn) 1.48 |
+| zv7t__dor4lvk_1 | 125 | H | 463.30 | 451.40 | 1.44 | 10.5 | 451 / 0 / -9.07e-05 | 0.000173 / 1.44 / 10.5 | output pfet X6 (at X) 1.44 |
+| zv7t__dor4lvk_1 | 125 | L | 56.90 | 42.79 | 3.21 | 10.9 | 42.8 / 0 / 1.3e-06 | 0.000121 / 3.21 / 10.9 | precharge X2 (at dyn) 1.73, keeper X5 (at dyn) 1.48 |
+| zv7t__dor4slp_1 | -40 | H | 1.46 | 0.02 | 1.44 | 3.11e-08 | 0.0151 / 0 / 3.29e-15 | 2.36e-12 / 1.44 / 3.11e-08 | output pfet X6 (at X) 1.44 |
+| zv7t__dor4slp_1 | -40 | L | 2.87 | 0.00 | 2.87 | 4.25e-08 | 0.000127 / 0 / 6.05e-15 | 2.7e-12 / 2.87 / 4.25e-08 | precharge X2 (at dyn) 1.73, keeper X3 (at dyn) 1.13 |
+| zv7t__dor4slp_1 | -40 | S | 2.87 | 0.00 | 2.87 | 4.25e-08 | 0.000104 / 0 / 6.05e-15 | 2.7e-12 / 2.87 / 4.25e-08 | precharge X2 (at dyn) 1.73, keeper X3 (at dyn) 1.13 |
+| zv7t__dor4slp_1 | 27 | H | 5.26 | 3.82 | 1.44 | 0.000726 | 3.82 / 0 / 4.95e-11 | 4.16e-08 / 1.44 / 0.000726 | output pfet X6 (at X) 1.44 |
+| zv7t__dor4slp_1 | 27 | L | 2.91 | 0.04 | 2.87 | 0.000361 | 0.0416 / 0 / 2.51e-10 | 3.22e-08 / 2.87 / 0.000361 | precharge X2 (at dyn) 1.73, keeper X3 (at dyn) 1.13 |
+| zv7t__dor4slp_1 | 27 | S | 2.91 | 0.04 | 2.87 | 0.000361 | 0.0415 / 0 / 2.51e-10 | 3.22e-08 / 2.87 / 0.000361 | precharge X2 (at dyn) 1.73, keeper X3 (at dyn) 1.13 |
+| zv7t__dor4slp_1 | 125 | H | 482.38 | 470.49 | 1.44 | 10.5 | 470 / 0 / -0.000103 | 0.000173 / 1.44 / 10.5 | output pfet X6 (at X) 1.44 |
+| zv7t__dor4slp_1 | 125 | L | 42.82 | 34.76 | 2.87 | 5.19 | 34.8 / 0 / 1.1e-07 | 9.86e-05 / 2.87 / 5.19 | precharge X2 (at dyn) 1.73, keeper X3 (at dyn) 1.13 |
+| zv7t__dor4slp_1 | 125 | S | 42.82 | 34.76 | 2.87 | 5.19 | 34.8 / 0 / 1.1e-07 | 9.86e-05 / 2.87 / 5.19 | precharge X2 (at dyn) 1.73, keeper X3 (at dyn) 1.13 |
+| zv7t__dor8_1 | -40 | H | 1.47 | 0.03 | 1.44 | 3.11e-08 | 0.03 / 0 / 2.48e-15 | 2.36e-12 / 1.44 / 3.11e-08 | output pfet X10 (at X) 1.44 |
+| zv7t__dor8_1 | -40 | L | 2.87 | 0.00 | 2.87 | 5.69e-08 | 8.32e-05 / 0 / 2.61e-15 | 2.7e-12 / 2.87 / 5.69e-08 | precharge X1 (at dyn) 1.73, keeper X9 (at dyn) 1.13 |
+| zv7t__dor8_1 | 27 | H | 9.00 | 7.56 | 1.44 | 0.000726 | 7.56 / 0 / -4.67e-11 | 4.16e-08 / 1.44 / 0.000726 | output pfet X10 (at X) 1.44 |
+| zv7t__dor8_1 | 27 | L | 2.91 | 0.04 | 2.87 | 0.00116 | 0.0415 / 0 / 1.07e-10 | 3.22e-08 / 2.87 / 0.00116 | precharge X1 (at dyn) 1.73, keeper X9 (at dyn) 1.13 |
+| zv7t__dor8_1 | 125 | H | 884.77 | 872.87 | 1.44 | 10.5 | 873 / 0 / -0.000175 | 0.000173 / 1.44 / 10.5 | output pfet X10 (at X) 1.44 |
+| zv7t__dor8_1 | 125 | L | 54.30 | 34.76 | 2.87 | 16.7 | 34.8 / 0 / 1.71e-06 | 9.86e-05 / 2.87 / 16.7 | precharge X1 (at dyn) 1.73, keeper X9 (at dyn) 1.13 |
+| zv7t__dmux4_1 | -40 | H | 1.45 | 0.00 | 1.45 | 3.15e-08 | 0.00108 / 0 / 2.81e-15 | 2.17e-12 / 1.45 / 3.15e-08 | output pfet X7 (at X) 1.45 |
+| zv7t__dmux4_1 | -40 | L | 3.15 | 0.00 | 3.15 | 5.69e-08 | 9.13e-05 / 0 / 3.49e-15 | 2.7e-12 / 3.15 / 5.69e-08 | precharge X6 (at dyn) 1.73, keeper X9 (at dyn) 1.42 |
+| zv7t__dmux4_1 | 27 | H | 1.97 | 0.52 | 1.45 | 0.000749 | 0.516 / 0 / 1.03e-10 | 4.05e-08 / 1.45 / 0.000749 | output pfet X7 (at X) 1.45 |
+| zv7t__dmux4_1 | 27 | L | 3.19 | 0.04 | 3.15 | 0.00116 | 0.0415 / 0 / 1.44e-10 | 3.23e-08 / 3.15 / 0.00116 | precharge X6 (at dyn) 1.73, keeper X9 (at dyn) 1.42 |
+| zv7t__dmux4_1 | 125 | H | 149.10 | 136.87 | 1.45 | 10.8 | 137 / 0 / -2.36e-05 | 0.000176 / 1.45 / 10.8 | output pfet X7 (at X) 1.45 |
+| zv7t__dmux4_1 | 125 | L | 54.71 | 34.89 | 3.15 | 16.7 | 34.9 / 0 / 2.54e-06 | 9.9e-05 / 3.15 / 16.7 | precharge X6 (at dyn) 1.73, keeper X9 (at dyn) 1.42 |
+
 ## Noise margin (clock running, 1 GHz 50 %)
 
 The DC level on the inputs that gives the same level at the output, by bisection to 5 mV, tt
@@ -102,12 +197,12 @@ other jobs share the machine).
 
 | cell | leakage s | noise_margin s | hold s | total s |
 |---|---|---|---|---|
-| zv7t__dand2_1 | 0.7 | 2.6 | 1.8 | 5.1 |
-| zv7t__dand2lvk_1 | 0.6 | 2.9 | 1.7 | 5.2 |
-| zv7t__dand4_1 | 0.6 | 5.8 | 3.3 | 9.7 |
-| zv7t__dor2_1 | 0.6 | 2.7 | 1.2 | 4.5 |
-| zv7t__dor4_1 | 0.6 | 6.0 | 1.1 | 7.7 |
-| zv7t__dor4lvk_1 | 0.6 | 6.1 | 1.2 | 7.9 |
-| zv7t__dor4slp_1 | 0.9 | 11.2 | 1.4 | 13.5 |
-| zv7t__dor8_1 | 0.9 | 21.0 | 1.4 | 23.3 |
-| zv7t__dmux4_1 | 0.7 | 21.9 | 13.7 | 36.3 |
+| zv7t__dand2_1 | 1.2 | 4.2 | 2.6 | 8.0 |
+| zv7t__dand2lvk_1 | 1.3 | 4.7 | 2.5 | 8.5 |
+| zv7t__dand4_1 | 0.7 | 6.2 | 3.0 | 9.9 |
+| zv7t__dor2_1 | 1.1 | 3.8 | 0.9 | 5.8 |
+| zv7t__dor4_1 | 1.0 | 9.1 | 2.1 | 12.2 |
+| zv7t__dor4lvk_1 | 0.9 | 6.3 | 1.4 | 8.6 |
+| zv7t__dor4slp_1 | 1.4 | 13.6 | 2.4 | 17.4 |
+| zv7t__dor8_1 | 1.2 | 23.6 | 2.2 | 27.0 |
+| zv7t__dmux4_1 | 1.3 | 23.0 | 22.3 | 46.6 |

@@ -37,11 +37,40 @@ and it is at least 0.01 fA.
 | zv7t__hdr_4 | 125 | 200 uA | 0.176 | 880 | 290 pA (channel 260 pA) | 2.64 fA (channel 2.52 fA) | 11.18 | 0.929 |
 
 Off leakage = all current out of KAPWR (header source and nwell); "channel" = the part through the
-header's KAPWR diffusion. With VPWR at 0 V, up to 27 C nearly all of it is the reverse-biased junction of
-the VPWR p+ diffusions in the KAPWR nwell (flat from -40 to 27 C in these models, 4x on hdr_4);
-the hvt channel takes over only at 125 C. That junction part flows whatever the header does: it
-belongs to the well plan (nwell on KAPWR), as cells/hdr_1/sleep.md says for whole rows. With VPWR at 1.8 V
-there is no drain-source voltage and no reverse-biased junction: a few fA at most, not resolved to 1 %, so only a bound.
+header's KAPWR diffusion. With VPWR at 1.8 V there is no drain-source voltage and no reverse-biased
+junction: a few fA at most, mostly not resolved to 1 %, so only a bound.
+
+**Off leakage by mechanism**, at the same ops, from the devices' own BSIM4 currents (kit/leak_split.tcl,
+as in reports/domino_leakage.md): for every device terminal on KAPWR or on the nwell (VPB, at KAPWR here), the
+current that supply sends into it is channel (drain current), GIDL (gate-induced drain leakage, igidl +
+igisl, into the nwell) or junction (the diffusion-nwell diodes, ibd + ibs, ngspice's gmin x V included:
+1.8e-20 A a junction at this op). The parts add up to each source's current and to the total within
+1 % (checked: the bench fails otherwise); only resolved totals are split. With VPWR at 0 V the off
+leakage is GIDL (all but 0.023 % of it at -40 C, 0.51 % at 27 C): every header pfet has its gate
+(SLEEP) at 1.8 V and its VPWR diffusion at 0 V, and that drain's GIDL flows from the nwell into VPWR.
+It is flat from -40 to 27 C because the sky130 models' GIDL (BSIM4 version 4.5) has no temperature term:
+each header's GIDL moves by at most 6.9e-05 % from -40 to 125 C (4x on hdr_4, four times the fingers). The junctions carry
+0.00032-0.0013 pA at 27 C; at 125 C the hvt channel takes over (89.7 % of the total) and the
+junctions carry 4.57-18.3 pA. The junction part flows whatever the header does: it belongs
+to the well plan (nwell on KAPWR), as cells/hdr_1/sleep.md says for whole rows.
+pA; per source channel / GIDL / junction; GIDL carried by: the devices with at
+least 10 % of it and the node it flows into.
+
+zv7t__hdr_4 at -40 C with VPWR at 1.8 V: the 2.80 fA above is no device current (the devices' own
+currents add to -3.3e-31 A); it is under 10 floating-point steps of 1.8 V across the smallest resistor on KAPWR or
+the nwell (0.088 Ohm; one step is 2.52 fA of source current). Not split.
+zv7t__hdr_4 at 125 C with VPWR at 1.8 V: the 2.64 fA above is no device current (the devices' own
+currents add to -6.7e-23 A); it is under 10 floating-point steps of 1.8 V across the smallest resistor on KAPWR or
+the nwell (0.088 Ohm; one step is 2.52 fA of source current). Not split.
+
+| header | T (C) | VPWR | total | channel | GIDL | junction | KAPWR pA | nwell (VPB) pA | GIDL carried by |
+|---|---|---|---|---|---|---|---|---|---|
+| zv7t__hdr_1 | -40 | 0 V | 2.92 pA | 6.7e-19 A | 2.92 pA | 4.2e-20 A | 6.7e-07 / 0 / 1.24e-15 | 3.99e-12 / 2.92 / 4.17e-08 | X0, X1 (at VPWR) 1.46 pA each |
+| zv7t__hdr_1 | 27 | 0 V | 2.93 pA | 13.6 fA | 2.92 pA | 0.32 fA | 0.0136 / 0 / 5.23e-11 | 7.86e-08 / 2.92 / 0.000317 | X0, X1 (at VPWR) 1.46 pA each |
+| zv7t__hdr_1 | 125 | 0 V | 72.5 pA | 65.0 pA | 2.92 pA | 4.57 pA | 65 / 0 / -1.02e-05 | 0.000357 / 2.92 / 4.57 | X0, X1 (at VPWR) 1.46 pA each |
+| zv7t__hdr_4 | -40 | 0 V | 11.7 pA | 2.7e-18 A | 11.7 pA | 1.7e-19 A | 2.68e-06 / 0 / 2.01e-14 | 1.59e-11 / 11.7 / 1.67e-07 | X0, X1, X2, X3, X4, X5, X6, X7 (at VPWR) 1.46 pA each |
+| zv7t__hdr_4 | 27 | 0 V | 11.7 pA | 54.6 fA | 11.7 pA | 1.27 fA | 0.0546 / 0 / 8.22e-10 | 3.14e-07 / 11.7 / 0.00127 | X0, X1, X2, X3, X4, X5, X6, X7 (at VPWR) 1.46 pA each |
+| zv7t__hdr_4 | 125 | 0 V | 290 pA | 260 pA | 11.7 pA | 18.3 pA | 260 / 0 / 7.25e-07 | 0.00143 / 11.7 / 18.3 | X0, X1, X2, X3, X4, X5, X6, X7 (at VPWR) 1.46 pA each |
 
 ## Always-on buffer zv7t__aobuf_2 (A -> X, KAPWR / VGND)
 
@@ -92,4 +121,4 @@ equals about 1106 hdr_1 (or 276 hdr_4), i.e. an R_on of the order of
 3.1 ohm from hdr_1's 27 C value, before their wiring; a scaling estimate, not their number.
 Our headers are standard cells for rows (a 2.38 um row, KAPWR on met2), theirs are macros beside a whole tile.
 
-Bench run time: 15 s on one core (ngspice 15 s: one process, three temperatures).
+Bench run time: 23 s on one core (ngspice 23 s: one process, three temperatures).
