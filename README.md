@@ -121,7 +121,10 @@ clock precharging a node that is no supply), on the Magic R+C-extracted netlist,
   starts afresh each time, so the bench ties the dynamic node and the output to the state's levels
   through 1 GOhm; a state the cell holds by itself draws nothing through the ties, and more than
   1 % of the state's leakage in them fails the check. The Liberty's leakage of a clocked cell comes
-  from the same bench (with the precharge state added, at the characterizer's gmin 1e-15).
+  from the same bench (with the precharge state added, at the characterizer's gmin 1e-15). At the
+  same operating point the bench reads every device's own BSIM4 currents and splits each supply's
+  current into channel, GIDL and junction (kit/leak_split.tcl; reports/domino_leakage.md, which
+  fails unless the parts add up to within 1 %).
 - `noise_margin`: the DC input level that gives the same output level with the clock running at
   **1 GHz, 50 %** (as in Subthreshold Leakage Current Characteristics of Domino Logic Circuits,
   section 3, Noise immunity), by bisection to 5 mV, for each input alone and all together;
@@ -129,7 +132,9 @@ clock precharging a node that is no supply), on the Magic R+C-extracted netlist,
 - `hold`: 125 C (and -40, 27 C), CLK high for 10 us after a precharge, inputs low: node >= 0.90 VDD,
   X <= 0.10 VDD (spec `hold.time`, `hold.node_min`, `hold.out_max`); the same bench without the keeper must lose the node within that time (it is
   measured and printed), so the check can fail. A net with no DC path after extraction (a cut
-  keeper gate) is tied to each rail in turn and the worse decides.
+  keeper gate) is tied to each rail in turn and the worse decides. The transient runs at the
+  leakage bench's gmin 1e-18 (ngspice's default 1e-12 adds 1.8 pA per reverse-biased junction)
+  and abstol 1e-17 (1e-19 and 1e-18 stalled it).
 
 ## Power-management cells
 The true supply is the port **KAPWR** (the name the kit's lpflow cells give their always-on
