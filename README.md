@@ -312,6 +312,13 @@ timestamp) and `library lef` (lef/zv7t.lef equals the regenerated one, byte for 
   state probabilities; tie cells carry their constant function; tap and fill are in the
   Liberty with area and supply pins only (physical cells). One arc a cell is re-simulated off-grid
   and must lie within 10 % of the table (spec `resim.tolerance`); a copy with a delay table halved must fail that check.
+- Method (kit/char/README.md): one ngspice process per cell and corner on one instance of the
+  cell; every grid point's edge is a transient of its own that stops once output and input have
+  settled (on to the end of the window while the supply still moves). Each cell's CPU time at each
+  corner is measured (`/usr/bin/time`, build/metrics/char_cpu.tsv): the specification's
+  `char.cpu` (30 s a cell and corner) and `char.cpu_ratio` (a tenth of 555d456's method) are
+  judged by `make unmet`. reports/char_method.md compares the method with 555d456's on the same
+  netlists: CPU time per cell kind and every Liberty entry.
 - Block: every cell, taps in aligned columns at most TAP_PITCH_MAX apart, fill in every gap;
   router, Magic drc(full), KLayout deck and netgen LVS must all be clean; OpenSTA times it on
   clk. Power domains: the block has an always-on region (the clock tree and the sleep/save/restore
@@ -333,5 +340,5 @@ timestamp) and `library lef` (lef/zv7t.lef equals the regenerated one, byte for 
   333 instances the router took about 40 minutes, so the block stays small (reports/block.md).
 - `.ci/run` installs the Debian packages the project uses (apt-get; the list and why each is in the
   script), sets HOME to a fresh empty folder, runs `make setup` and `make -j$(nproc) test`, writes
-  build/ci_time.txt and closes with the "N passed, N failed" line. Measured wall times are in
-  reports/ci_time.md.
+  build/ci_time.txt (with the run's CPU time and the characterization's share of it) and closes
+  with the "N passed, N failed" line. Measured wall times are in reports/ci_time.md.

@@ -1,15 +1,17 @@
 # kit/char: the zv7t characterizer
 
 Our own Tcl, driving ngspice-45 on the **Magic R+C-extracted netlist** of each cell
-(`build/qa/repo/cells/<c>/qa/zv7t__<c>.rc.spice`, written by `zvqa check`), never the schematic.
-Make rules: `mk/char.mk`. Output: `lib/zv7t__tt_025C_1v80.lib`, `lib/zv7t__ss_100C_1v60.lib`,
-`lib/zv7t__ff_n40C_1v95.lib`.
+(`build/qa/repo/cells/<c>/qa/zv7t__<c>.rc.spice`, written by `zvqa check`, its capacitance checked
+by `zvqa parasitics`), never the schematic. Make rules: `mk/char.mk`. Output: `lib/zv7t__<corner>.lib`
+for the corners of mk/char.mk's CHAR_CORNERS (the specification's; `make char-grid` the rest).
 
 | file | what |
 |---|---|
-| `common.tcl` | corners, NLDM grid, cell facts, number format, the instance + measurements of one grid point, a Liberty parser, bilinear interpolation |
+| `common.tcl` | corners, NLDM grid, cell facts, number format, the bench and the runs of one edge (`bench`, `edge_lines`), the re-simulation's instance, a Liberty parser, bilinear interpolation, delays for the reports |
 | `char.tcl CELL CORNER OUT` | one cell at one corner: one ngspice process, writes the cell's Liberty group |
 | `liberty.tcl CORNER OUT FRAG...` | header + cell groups -> one Liberty (written to .tmp, renamed) |
+| `lib_compare.tcl REF NEW [CELL...]` | every entry of two Liberty files (1 % or each kind's floor) |
+| `cpu_metrics.tcl` | build/metrics/char_cpu.tsv from the targets' CPU times |
 | `resim.tcl CORNER LIB CELL...` | re-simulation check against a Liberty |
 | `sta.tcl`, `sta_run.tcl` | OpenROAD / OpenSTA read every Liberty (with the tech LEF and lef/zv7t.lef) and time `tests/cases/sta/zv7t_chain.v` |
 | `compare_hd.tcl` | `reports/compare_hd.md` and `reports/compare_hd_delay.png` against sky130_fd_sc_hd |
@@ -20,8 +22,8 @@ Make rules: `mk/char.mk`. Output: `lib/zv7t__tt_025C_1v80.lib`, `lib/zv7t__ss_10
   has VPWR/VGND only) decide the pg_pins. Subckt port order: the `.subckt` line of the rc netlist.
 - Function, unateness and the sensitizing state of side inputs: the Verilog model, run in
   iverilog (`model_truth` of kit/zvqa.tcl).
-- Corners (`char::CORNERS` in common.tcl): tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V, named
-  as the kit's files. template/zv7t.tcl's CORNERS are the extsim corners (tt 27 C) and stay as they are.
+- Corners (`char::CORNERS` in common.tcl): the specification's corner rows, each name read as
+  process, temperature and VDD (tt_025C_1v80: tt 25 C 1.80 V), named as the kit's files. template/zv7t.tcl's CORNERS are the extsim corners (tt 27 C) and stay as they are.
 
 ## Method
 - **Grid** 7 x 7: input slews 0.01 .. 1.5 ns and loads 0.0005 .. 0.2 x drive pF (drive = the `_N`
@@ -113,9 +115,9 @@ Make rules: `mk/char.mk`. Output: `lib/zv7t__tt_025C_1v80.lib`, `lib/zv7t__ss_10
   and `tests/char_errors.tcl` (unknown cell, unknown corner, missing or wrong rc netlist, missing
   cell group: clear errors, nothing half-written).
 
-## Wall time of the whole characterization (30 cell/corner targets + 3 Liberty files)
-Measured with `rm -rf build/char build/lib; time make char` after the per-cell checks, on this
-shared 8-core machine (other jobs running, load 3-4):
-- `make -j8 char`: 32-37 s (critical path: ss inv_4, about 30 s in one ngspice process).
-- `taskset -c 0,1 make -j2 char`: 81-96 s.
-- Whole `make test` from `rm -rf build`: 43 s with `-j8`, 4 min 24 s with `taskset -c 0,1 make -j2`.
+## CPU time
+Every characterization target of mk/char.mk runs under `/usr/bin/time`; build/metrics/char_cpu.tsv
+holds each cell's largest CPU time over the run's corners and its sum against 555d456's method
+(reports/data/char_cpu_555d456.tsv), which `make unmet` compares with the specification's
+`char.cpu` and `char.cpu_ratio`. reports/char_method.md: both methods side by side on the same
+netlists, per cell and corner, and every Liberty entry of the two.
