@@ -21,7 +21,7 @@ Liberty: zv7t__tt_025C_1v80.lib + zv7t__tt_provisional_missing.lib.
 | PASS | drc_klayout | sky130A_mr.drc feol beol offgrid: 0 violations on the merged block |
 | PASS | lvs | netgen: Circuits match uniquely (Circuit 1 contains 144 devices, Circuit 2 contains 144 devices.) |
 | PASS | virtual_rails | 11 virtual rails, each its own extracted node, reaching the true supply (VPWR) only through header channels: VVPWR_0 1 headers/8 channels; VVPWR_1 2 headers/10 channels; VVPWR_2 2 headers/4 channels; VVPWR_3 1 headers/8 channels; VVPWR_4 1 headers/8 channels; VVPWR_5 2 headers/4 channels; VVPWR_6 2 headers/10 channels; VVPWR_7 1 headers/8 channels; VVPWR_8 1 headers/8 channels; VVPWR_9 2 headers/10 channels; VVPWR_10 1 headers/8 channels |
-| PASS | sta | OpenSTA, Liberty zv7t__tt_025C_1v80.lib + zv7t__tt_provisional_missing.lib, OpenRCX SPEF: longest path 1.623 ns clk -> sw_u119/D |
+| PASS | sta | OpenSTA, Liberty zv7t__tt_025C_1v80.lib + zv7t__tt_provisional_missing.lib, OpenRCX SPEF: longest path 1.584 ns clk -> sw_u119/D |
 
 ## The block
 
@@ -35,7 +35,7 @@ Liberty: zv7t__tt_025C_1v80.lib + zv7t__tt_provisional_missing.lib.
 | utilisation | 43.7 % of the core in logic cells and taps; 100.0 % with fill |
 | nets | 151 |
 | router violations | 0 |
-| longest path (OpenSTA, OpenRCX SPEF, clock on clk, period 2.0 ns) | 1.623 ns, clk -> sw_u119/D |
+| longest path (OpenSTA, OpenRCX SPEF, clock on clk, period 2.0 ns) | 1.584 ns, clk -> sw_u119/D |
 
 ## The two regions
 
@@ -83,13 +83,13 @@ at most 28.5 um apart, so no cell is more than 14.3 um of 0.34 um met1 (about 5 
 | stage | s |
 |---|---|
 | cores | 8 |
-| openroad | 60.1 |
-| magic | 3.9 |
-| klayout | 5.5 |
-| netgen | 0.1 |
-| vrail_check | 0.0 |
+| openroad | 81.7 |
+| magic | 4.5 |
+| klayout | 7.8 |
+| netgen | 0.2 |
+| vrail_check | 0.1 |
 | sta | 0.1 |
-| total | 69.7 |
+| total | 94.4 |
 
 ## How the block is built
 - **Netlist**: gen_block.tcl reads lef/zv7t.lef (pins, directions, supply pins) and the Liberty (functions,

@@ -14,10 +14,10 @@ specification's (spec/zv7t.spec, hd.*); `make unmet` lists every one not met.
 
 | cell | hd cell | area um2 | hd | ratio | rise ns | hd | ratio | fall ns | hd | ratio | FO4 ns | hd | ratio | E rise fJ | hd | E fall fJ | hd | E mean fJ | hd | ratio | leakage pW | hd | ratio | pin cap fF | hd |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1 | inv_1 | 3.284 | 3.754 | 0.87 | 0.0931 | 0.0634 | 1.47 | 0.0528 | 0.0448 | 1.18 | 0.0999 | 0.0733 | 1.36 | 14.245 | 14.915 | -8.672 | -9.355 | 2.787 | 2.780 | 1.00 | 1.377 | 5.327 | 0.26 | 2.167 | 2.302 |
-| inv_2 | inv_2 | 3.284 | 3.754 | 0.87 | 0.0643 | 0.0499 | 1.29 | 0.0392 | 0.0327 | 1.20 | 0.0943 | 0.0729 | 1.29 | 18.484 | 20.173 | -10.477 | -12.324 | 4.003 | 3.925 | 1.02 | 2.753 | 4.248 | 0.65 | 4.100 | 4.459 |
-| inv_4 | inv_4 | 5.474 | 6.256 | 0.88 | 0.0530 | 0.0457 | 1.16 | 0.0330 | 0.0273 | 1.21 | 0.0959 | 0.0805 | 1.19 | 28.477 | 32.555 | -13.191 | -16.581 | 7.643 | 7.987 | 0.96 | 5.506 | 4.463 | 1.23 | 8.031 | 9.004 |
-| buf_2 | buf_2 | 5.474 | 5.005 | 1.09 | 0.1005 | 0.1013 | 0.99 | 0.1198 | 0.1230 | 0.97 | 0.1244 | 0.1180 | 1.05 | 16.821 | 19.065 | 7.700 | 7.400 | 12.261 | 13.233 | 0.93 | 4.131 | 3.934 | 1.05 | 2.132 | 1.727 |
+| inv_1 | inv_1 | 3.284 | 3.754 | 0.87 | 0.0911 | 0.0634 | 1.44 | 0.0519 | 0.0448 | 1.16 | 0.0933 | 0.0733 | 1.27 | 13.607 | 14.915 | -8.680 | -9.355 | 2.464 | 2.780 | 0.89 | 1.377 | 5.327 | 0.26 | 1.992 | 2.302 |
+| inv_2 | inv_2 | 3.284 | 3.754 | 0.87 | 0.0628 | 0.0499 | 1.26 | 0.0383 | 0.0327 | 1.17 | 0.0891 | 0.0729 | 1.22 | 17.554 | 20.173 | -10.498 | -12.324 | 3.528 | 3.925 | 0.90 | 2.753 | 4.248 | 0.65 | 3.821 | 4.459 |
+| inv_4 | inv_4 | 5.474 | 6.256 | 0.88 | 0.0512 | 0.0457 | 1.12 | 0.0319 | 0.0273 | 1.17 | 0.0908 | 0.0805 | 1.13 | 26.491 | 32.555 | -13.268 | -16.581 | 6.611 | 7.987 | 0.83 | 5.504 | 4.463 | 1.23 | 7.519 | 9.004 |
+| buf_2 | buf_2 | 5.474 | 5.005 | 1.09 | 0.1035 | 0.1013 | 1.02 | 0.1251 | 0.1230 | 1.02 | 0.1287 | 0.1180 | 1.09 | 17.597 | 19.065 | 7.940 | 7.400 | 12.768 | 13.233 | 0.96 | 4.130 | 3.934 | 1.05 | 2.130 | 1.727 |
 | tiehi | conb_1 | 3.284 | 3.754 | 0.87 | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | 0.000 | 3.240 | 0.00 | - | - |
 | tielo | conb_1 | 3.284 | 3.754 | 0.87 | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | 0.000 | 3.240 | 0.00 | - | - |
 | tiehi + tielo | conb_1 | 6.568 | 3.754 | 1.75 | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | 0.000 | 3.240 | 0.00 | - | - |
@@ -34,9 +34,26 @@ clock-low states). Our flop carries a retention latch the hd cell has not.
 
 | cell | hd cell | area um2 | hd | ratio | CLK->Q rise | hd | ratio | CLK->Q fall | hd | ratio | setup rise | hd | setup fall | hd | hold rise | hd | hold fall | hd | leakage pW | hd | ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| rdff_1 | dfxtp_1 | 40.510 | 20.019 | 2.02 | 0.2230 | 0.3162 | 0.71 | 0.4477 | 0.3024 | 1.48 | 0.1792 | 0.0544 | 0.2502 | 0.1116 | -0.2217 | -0.0317 | -0.0439 | -0.0545 | 119.800 | 8.439 | 14.20 |
+| rdff_1 | dfxtp_1 | 40.510 | 20.019 | 2.02 | 0.2250 | 0.3162 | 0.71 | 0.4714 | 0.3024 | 1.56 | 0.1900 | 0.0544 | 0.2605 | 0.1116 | -0.2256 | -0.0317 | -0.0391 | -0.0545 | 123.400 | 8.439 | 14.62 |
 
 ![delay against load](compare_hd_delay.png)
 
 The plot: mean of cell_rise and cell_fall at 0.05 ns input slew against load, inv_1/2/4, ours
 (solid) and hd (dashed), interpolated in each library's table (extrapolated beyond its last load).
+
+## Delays since the capacitance fix
+
+Every arc's delay at 0.05 ns and 5.0 fF, tt_025C_1v80: before, from `delays_555d456_tt.tsv`
+(the Liberty of 555d456, whose R+C netlists counted each coupling capacitance twice and dropped the
+capacitors of the nets Magic's extresist renamed), and now: every capacitance counted once (zvqa
+parasitics), characterized by the method that reports/char_method.md compares with 555d456's on
+the same netlists (no entry of the flip-flop's moved; every other entry within 1 % or its floor).
+
+| cell | arc | rise before ns | rise now ns | change | fall before ns | fall now ns | change |
+|---|---|---|---|---|---|---|---|
+| zv7t__inv_1 | Y<-A | 0.0931 | 0.0911 | -2.1 % | 0.0528 | 0.0519 | -1.8 % |
+| zv7t__inv_2 | Y<-A | 0.0643 | 0.0628 | -2.3 % | 0.0392 | 0.0383 | -2.1 % |
+| zv7t__inv_4 | Y<-A | 0.053 | 0.0512 | -3.3 % | 0.033 | 0.0319 | -3.5 % |
+| zv7t__buf_2 | X<-A | 0.1006 | 0.1035 | +2.9 % | 0.1198 | 0.1251 | +4.4 % |
+| zv7t__aobuf_2 | X<-A | 0.101 | 0.1038 | +2.8 % | 0.121 | 0.1262 | +4.3 % |
+| zv7t__rdff_1 | Q<-CLK | 0.223 | 0.225 | +0.9 % | 0.4477 | 0.4714 | +5.3 % |

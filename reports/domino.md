@@ -12,17 +12,76 @@ fall. Width in 0.46 um sites.
 
 | cell | sites | target | met | CLK->X ns | worst data->X ns | precharge ns | hd cell | hd worst arc ns | ratio | target | met | ss CLK->X | ff CLK->X |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| dand2_1 | 7 | <= 6 | no | 0.2898 | 0.2851 (B) | 0.2342 | and2_1 | 0.1630 (B->X cell_fall) | 1.78 | <= 0.75 | no | 0.4925 | 0.1938 |
-| dand2lvk_1 | 7 | <= 6 | no | 0.2952 | 0.2905 (B) | 0.2319 | and2_1 | 0.1630 (B->X cell_fall) | 1.81 | <= 0.75 | no | 0.5758 | 0.1906 |
-| dand4_1 | 10 | <= 8 | no | 0.3254 | 0.3197 (D) | 0.2510 | and4_1 | 0.2062 (D->X cell_fall) | 1.58 | <= 0.75 | no | 0.5767 | 0.2193 |
-| dor2_1 | 7 | <= 6 | no | 0.2307 | 0.2214 (A) | 0.2404 | or2_1 | 0.2359 (A->X cell_fall) | 0.98 | <= 0.45 | no | 0.3693 | 0.165 |
-| dor4_1 | 10 | <= 8 | no | 0.2316 | 0.2148 (B) | 0.2387 | or4_1 | 0.5351 (A->X cell_fall) | 0.43 | <= 0.20 | no | 0.3756 | 0.1674 |
-| dor4lvk_1 | 10 | <= 8 | no | 0.2426 | 0.2262 (B) | 0.2498 | or4_1 | 0.5351 (A->X cell_fall) | 0.45 | <= 0.20 | no | 0.3995 | 0.1716 |
-| dor4slp_1 | 11 | <= 8 | no | 0.2393 | 0.2237 (A) | 0.2503 | or4_1 | 0.5351 (A->X cell_fall) | 0.45 | <= 0.20 | no | 0.392 | 0.1717 |
-| dor8_1 | 15 | <= 12 | no | 0.2882 | 0.2672 (D) | 0.3323 | (none: hd has no or8) | - | - | - | - | 0.4823 | 0.2034 |
-| dmux4_1 | 14 | <= 12 | no | 0.3218 | 0.3093 (A1) | 0.2936 | mux4_1 | 0.5555 (S0->X cell_fall) | 0.58 | <= 0.30 | no | 0.5517 | 0.2191 |
+| dand2_1 | 7 | <= 6 | no | 0.2562 | 0.2517 (B) | 0.2062 | and2_1 | 0.1630 (B->X cell_fall) | 1.57 | <= 0.75 | no | 0.4331 | 0.1718 |
+| dand2lvk_1 | 7 | <= 6 | no | 0.2620 | 0.2575 (B) | 0.2048 | and2_1 | 0.1630 (B->X cell_fall) | 1.61 | <= 0.75 | no | 0.5091 | 0.1696 |
+| dand4_1 | 10 | <= 8 | no | 0.2943 | 0.2886 (D) | 0.2282 | and4_1 | 0.2062 (D->X cell_fall) | 1.43 | <= 0.75 | no | 0.519 | 0.1988 |
+| dor2_1 | 7 | <= 6 | no | 0.2031 | 0.1968 (A) | 0.2059 | or2_1 | 0.2359 (A->X cell_fall) | 0.86 | <= 0.45 | no | 0.3235 | 0.146 |
+| dor4_1 | 10 | <= 8 | no | 0.2051 | 0.1928 (B) | 0.2035 | or4_1 | 0.5351 (A->X cell_fall) | 0.38 | <= 0.20 | no | 0.3313 | 0.1488 |
+| dor4lvk_1 | 10 | <= 8 | no | 0.2147 | 0.2027 (B) | 0.2129 | or4_1 | 0.5351 (A->X cell_fall) | 0.40 | <= 0.20 | no | 0.3521 | 0.1522 |
+| dor4slp_1 | 11 | <= 8 | no | 0.2106 | 0.1997 (A) | 0.2111 | or4_1 | 0.5351 (A->X cell_fall) | 0.39 | <= 0.20 | no | 0.3434 | 0.1516 |
+| dor8_1 | 15 | <= 12 | no | 0.2430 | 0.2280 (D) | 0.2675 | (none: hd has no or8) | - | - | - | - | 0.4044 | 0.1723 |
+| dmux4_1 | 14 | <= 12 | no | 0.2693 | 0.2615 (A1) | 0.2391 | mux4_1 | 0.5555 (S0->X cell_fall) | 0.48 | <= 0.30 | no | 0.4584 | 0.1843 |
 
 Every domino cell evaluates and precharges at ss 100 C 1.60 V (zvqa extsim, every vector) and
 at ff -40 C 1.95 V (its Liberty: each grid point's output must settle within 1 % of the rail, or
 the characterization stops). Widths grew from the first layouts so that the cells route in a
 block (pins 0.68 apart where the grid allows 0.34, no met1 but the rails and a low foot bus).
+
+## Delays since the capacitance fix
+
+Every arc's delay at 0.05 ns and 5.0 fF, tt_025C_1v80: before, from `delays_555d456_tt.tsv`
+(the Liberty of 555d456, whose R+C netlists counted each coupling capacitance twice and dropped the
+capacitors of the nets Magic's extresist renamed), and now: every capacitance counted once (zvqa
+parasitics), characterized by the method that reports/char_method.md compares with 555d456's on
+the same netlists (no entry of the flip-flop's moved; every other entry within 1 % or its floor).
+
+| cell | arc | rise before ns | rise now ns | change | fall before ns | fall now ns | change |
+|---|---|---|---|---|---|---|---|
+| zv7t__dand2_1 | X<-A | 0.2799 | 0.2467 | -11.9 % | - | - | - |
+| zv7t__dand2_1 | X<-B | 0.2851 | 0.2517 | -11.7 % | - | - | - |
+| zv7t__dand2_1 | X<-CLK | 0.2898 | 0.2562 | -11.6 % | 0.2342 | 0.2062 | -12.0 % |
+| zv7t__dand2lvk_1 | X<-A | 0.2853 | 0.2525 | -11.5 % | - | - | - |
+| zv7t__dand2lvk_1 | X<-B | 0.2905 | 0.2575 | -11.3 % | - | - | - |
+| zv7t__dand2lvk_1 | X<-CLK | 0.2952 | 0.262 | -11.2 % | 0.2319 | 0.2048 | -11.7 % |
+| zv7t__dand4_1 | X<-A | 0.2895 | 0.2586 | -10.7 % | - | - | - |
+| zv7t__dand4_1 | X<-B | 0.3025 | 0.2715 | -10.2 % | - | - | - |
+| zv7t__dand4_1 | X<-C | 0.3131 | 0.2822 | -9.9 % | - | - | - |
+| zv7t__dand4_1 | X<-D | 0.3197 | 0.2886 | -9.7 % | - | - | - |
+| zv7t__dand4_1 | X<-CLK | 0.3254 | 0.2943 | -9.6 % | 0.251 | 0.2282 | -9.1 % |
+| zv7t__dor2_1 | X<-A | 0.2214 | 0.1968 | -11.1 % | - | - | - |
+| zv7t__dor2_1 | X<-B | 0.2133 | 0.1897 | -11.1 % | - | - | - |
+| zv7t__dor2_1 | X<-CLK | 0.2307 | 0.2031 | -11.9 % | 0.2404 | 0.2059 | -14.4 % |
+| zv7t__dor4_1 | X<-A | 0.2145 | 0.1925 | -10.3 % | - | - | - |
+| zv7t__dor4_1 | X<-B | 0.2149 | 0.1928 | -10.2 % | - | - | - |
+| zv7t__dor4_1 | X<-C | 0.2146 | 0.1926 | -10.3 % | - | - | - |
+| zv7t__dor4_1 | X<-D | 0.2086 | 0.1876 | -10.1 % | - | - | - |
+| zv7t__dor4_1 | X<-CLK | 0.2316 | 0.2051 | -11.5 % | 0.2387 | 0.2035 | -14.8 % |
+| zv7t__dor4lvk_1 | X<-A | 0.2259 | 0.2025 | -10.4 % | - | - | - |
+| zv7t__dor4lvk_1 | X<-B | 0.2262 | 0.2027 | -10.4 % | - | - | - |
+| zv7t__dor4lvk_1 | X<-C | 0.2259 | 0.2025 | -10.3 % | - | - | - |
+| zv7t__dor4lvk_1 | X<-D | 0.2192 | 0.1968 | -10.2 % | - | - | - |
+| zv7t__dor4lvk_1 | X<-CLK | 0.2426 | 0.2147 | -11.5 % | 0.2498 | 0.2129 | -14.8 % |
+| zv7t__dor4slp_1 | X<-A | 0.2237 | 0.1997 | -10.7 % | - | - | - |
+| zv7t__dor4slp_1 | X<-B | 0.2233 | 0.1994 | -10.7 % | - | - | - |
+| zv7t__dor4slp_1 | X<-C | 0.223 | 0.1991 | -10.7 % | - | - | - |
+| zv7t__dor4slp_1 | X<-D | 0.2228 | 0.199 | -10.7 % | - | - | - |
+| zv7t__dor4slp_1 | X<-CLK | 0.2393 | 0.2106 | -12.0 % | 0.2503 | 0.2111 | -15.7 % |
+| zv7t__dor4slp_1 | X<-SLEEP | 0.1891 | 0.1715 | -9.3 % | - | - | - |
+| zv7t__dor8_1 | X<-A | 0.2591 | 0.2214 | -14.5 % | - | - | - |
+| zv7t__dor8_1 | X<-B | 0.2671 | 0.2279 | -14.7 % | - | - | - |
+| zv7t__dor8_1 | X<-C | 0.2671 | 0.2279 | -14.7 % | - | - | - |
+| zv7t__dor8_1 | X<-D | 0.2672 | 0.228 | -14.7 % | - | - | - |
+| zv7t__dor8_1 | X<-E | 0.2663 | 0.2271 | -14.7 % | - | - | - |
+| zv7t__dor8_1 | X<-F | 0.2662 | 0.227 | -14.7 % | - | - | - |
+| zv7t__dor8_1 | X<-G | 0.2656 | 0.2266 | -14.7 % | - | - | - |
+| zv7t__dor8_1 | X<-H | 0.2647 | 0.2258 | -14.7 % | - | - | - |
+| zv7t__dor8_1 | X<-CLK | 0.2882 | 0.243 | -15.7 % | 0.3323 | 0.2675 | -19.5 % |
+| zv7t__dmux4_1 | X<-A0 | 0.2992 | 0.2534 | -15.3 % | - | - | - |
+| zv7t__dmux4_1 | X<-A1 | 0.3093 | 0.2615 | -15.5 % | - | - | - |
+| zv7t__dmux4_1 | X<-A2 | 0.309 | 0.2612 | -15.5 % | - | - | - |
+| zv7t__dmux4_1 | X<-A3 | 0.3089 | 0.261 | -15.5 % | - | - | - |
+| zv7t__dmux4_1 | X<-S0 | 0.294 | 0.2482 | -15.6 % | - | - | - |
+| zv7t__dmux4_1 | X<-S1 | 0.3043 | 0.2565 | -15.7 % | - | - | - |
+| zv7t__dmux4_1 | X<-S2 | 0.3039 | 0.2562 | -15.7 % | - | - | - |
+| zv7t__dmux4_1 | X<-S3 | 0.3038 | 0.2561 | -15.7 % | - | - | - |
+| zv7t__dmux4_1 | X<-CLK | 0.3218 | 0.2693 | -16.3 % | 0.2936 | 0.2391 | -18.6 % |

@@ -38,7 +38,7 @@ stays under 1 % of the state's leakage, else the check fails.
 | zv7t__dor8_1 | -40 | 1.47 | 2.87 | - | H | 1.9x | 11.59 | 32.51 | 8x |
 | zv7t__dor8_1 | 27 | 9.00 | 2.91 | - | L | 3.1x | 2961.23 | 6375.80 | 1018x |
 | zv7t__dor8_1 | 125 | 884.77 | 54.30 | - | L | 16.3x | 185886.25 | 299441.58 | 3423x |
-| zv7t__dmux4_1 | -40 | 1.45 | 3.15 | - | H | 2.2x | 11.91 | 32.51 | 8x |
+| zv7t__dmux4_1 | -40 | 1.45 | 3.15 | - | H | 2.2x | 11.92 | 32.51 | 8x |
 | zv7t__dmux4_1 | 27 | 1.97 | 3.19 | - | H | 1.6x | 3024.06 | 6375.77 | 1537x |
 | zv7t__dmux4_1 | 125 | 149.10 | 54.71 | - | L | 2.7x | 189049.61 | 299381.28 | 3456x |
 
@@ -89,20 +89,20 @@ subthreshold current alone, at 110 C: our 125 C rows are the ones to set beside 
 
 | cell | T (C) | state | total pA | channel pA | GIDL pA | junction pA | VPWR pA | VPB pA | GIDL carried by |
 |---|---|---|---|---|---|---|---|---|---|
-| zv7t__dand2_1 | -40 | H | 1.43 | 0.00 | 1.43 | 3.03e-08 | 0.000323 / 0 / 1.32e-15 | 2.73e-12 / 1.43 / 3.03e-08 | output pfet X1 (at X) 1.43 |
-| zv7t__dand2_1 | -40 | L | 4.05 | 0.00 | 4.05 | 5.53e-08 | 6.85e-05 / 0 / 2.44e-15 | 1.79e-12 / 4.05 / 5.53e-08 | precharge X2 (at dyn) 2.25, keeper X3 (at dyn) 1.80 |
+| zv7t__dand2_1 | -40 | H | 1.43 | 0.00 | 1.43 | 3.03e-08 | 0.00035 / 0 / 1.32e-15 | 2.73e-12 / 1.43 / 3.03e-08 | output pfet X1 (at X) 1.43 |
+| zv7t__dand2_1 | -40 | L | 4.05 | 0.00 | 4.05 | 5.53e-08 | 6.9e-05 / 0 / 2.44e-15 | 1.79e-12 / 4.05 / 5.53e-08 | precharge X2 (at dyn) 2.25, keeper X3 (at dyn) 1.80 |
 | zv7t__dand2_1 | 27 | H | 1.56 | 0.14 | 1.43 | 0.000681 | 0.135 / 0 / 5.17e-11 | 4.27e-08 / 1.43 / 0.000681 | output pfet X1 (at X) 1.43 |
 | zv7t__dand2_1 | 27 | L | 4.09 | 0.04 | 4.05 | 0.00107 | 0.039 / 0 / 1.01e-10 | 1.76e-08 / 4.05 / 0.00107 | precharge X2 (at dyn) 2.25, keeper X3 (at dyn) 1.80 |
 | zv7t__dand2_1 | 125 | H | 72.22 | 60.99 | 1.43 | 9.8 | 61 / 0 / -9.52e-06 | 0.000161 / 1.43 / 9.8 | output pfet X1 (at X) 1.43 |
 | zv7t__dand2_1 | 125 | L | 45.00 | 25.58 | 4.05 | 15.4 | 25.6 / 0 / -6.99e-07 | 4.71e-05 / 4.05 / 15.4 | precharge X2 (at dyn) 2.25, keeper X3 (at dyn) 1.80 |
-| zv7t__dand2lvk_1 | -40 | H | 1.43 | 0.00 | 1.43 | 3.03e-08 | 0.000326 / 0 / 1.36e-15 | 2.73e-12 / 1.43 / 3.03e-08 | output pfet X1 (at X) 1.43 |
+| zv7t__dand2lvk_1 | -40 | H | 1.43 | 0.00 | 1.43 | 3.03e-08 | 0.000344 / 0 / 1.36e-15 | 2.73e-12 / 1.43 / 3.03e-08 | output pfet X1 (at X) 1.43 |
 | zv7t__dand2lvk_1 | -40 | L | 5.09 | 0.00 | 5.09 | 5.81e-08 | 0.000119 / 0 / 2.9e-15 | 3.51e-10 / 5.09 / 5.81e-08 | keeper X6 (at dyn) 2.84, precharge X2 (at dyn) 2.25 |
 | zv7t__dand2lvk_1 | 27 | H | 1.56 | 0.14 | 1.43 | 0.000681 | 0.135 / 0 / 5.12e-11 | 4.27e-08 / 1.43 / 0.000681 | output pfet X1 (at X) 1.43 |
 | zv7t__dand2lvk_1 | 27 | L | 5.34 | 0.25 | 5.09 | 0.00106 | 0.25 / 0 / 1.07e-10 | 1.24e-06 / 5.09 / 0.00106 | keeper X6 (at dyn) 2.84, precharge X2 (at dyn) 2.25 |
 | zv7t__dand2lvk_1 | 125 | H | 72.22 | 60.99 | 1.43 | 9.8 | 61 / 0 / -8.33e-06 | 0.000161 / 1.43 / 9.8 | output pfet X1 (at X) 1.43 |
 | zv7t__dand2lvk_1 | 125 | L | 234.60 | 214.90 | 5.09 | 14.6 | 215 / 0 / -4.27e-05 | 0.00109 / 5.09 / 14.6 | keeper X6 (at dyn) 2.84, precharge X2 (at dyn) 2.25 |
-| zv7t__dand4_1 | -40 | H | 1.45 | 0.00 | 1.45 | 3.15e-08 | 0.00012 / 0 / 2.41e-15 | 2.17e-12 / 1.45 / 3.15e-08 | output pfet X8 (at X) 1.45 |
-| zv7t__dand4_1 | -40 | L | 2.87 | 0.00 | 2.87 | 4.17e-08 | 0.000168 / 0 / 4.2e-15 | 1.74e-12 / 2.87 / 4.17e-08 | precharge X4 (at dyn) 2.25, keeper X7 (at dyn) 0.63 |
+| zv7t__dand4_1 | -40 | H | 1.45 | 0.00 | 1.45 | 3.15e-08 | 0.000135 / 0 / 2.41e-15 | 2.17e-12 / 1.45 / 3.15e-08 | output pfet X8 (at X) 1.45 |
+| zv7t__dand4_1 | -40 | L | 2.87 | 0.00 | 2.87 | 4.17e-08 | 0.000166 / 0 / 4.2e-15 | 1.74e-12 / 2.87 / 4.17e-08 | precharge X4 (at dyn) 2.25, keeper X7 (at dyn) 0.63 |
 | zv7t__dand4_1 | 27 | H | 1.50 | 0.05 | 1.45 | 0.000749 | 0.0539 / 0 / 9.85e-11 | 4.05e-08 / 1.45 / 0.000749 | output pfet X8 (at X) 1.45 |
 | zv7t__dand4_1 | 27 | L | 2.91 | 0.04 | 2.87 | 0.000316 | 0.0389 / 0 / 1.74e-10 | 1.69e-08 / 2.87 / 0.000316 | precharge X4 (at dyn) 2.25, keeper X7 (at dyn) 0.63 |
 | zv7t__dand4_1 | 125 | H | 65.65 | 53.42 | 1.45 | 10.8 | 53.4 / 0 / -2.59e-07 | 0.000176 / 1.45 / 10.8 | output pfet X8 (at X) 1.45 |
@@ -127,7 +127,7 @@ subthreshold current alone, at 110 C: our 125 C rows are the ones to set beside 
 | zv7t__dor4lvk_1 | 125 | L | 56.90 | 42.79 | 3.21 | 10.9 | 42.8 / 0 / 1.3e-06 | 0.000121 / 3.21 / 10.9 | precharge X2 (at dyn) 1.73, keeper X5 (at dyn) 1.48 |
 | zv7t__dor4slp_1 | -40 | H | 1.46 | 0.02 | 1.44 | 3.11e-08 | 0.0151 / 0 / 3.29e-15 | 2.36e-12 / 1.44 / 3.11e-08 | output pfet X6 (at X) 1.44 |
 | zv7t__dor4slp_1 | -40 | L | 2.87 | 0.00 | 2.87 | 4.25e-08 | 0.000127 / 0 / 6.05e-15 | 2.7e-12 / 2.87 / 4.25e-08 | precharge X2 (at dyn) 1.73, keeper X3 (at dyn) 1.13 |
-| zv7t__dor4slp_1 | -40 | S | 2.87 | 0.00 | 2.87 | 4.25e-08 | 0.000104 / 0 / 6.05e-15 | 2.7e-12 / 2.87 / 4.25e-08 | precharge X2 (at dyn) 1.73, keeper X3 (at dyn) 1.13 |
+| zv7t__dor4slp_1 | -40 | S | 2.87 | 0.00 | 2.87 | 4.25e-08 | 8.72e-05 / 0 / 6.05e-15 | 2.7e-12 / 2.87 / 4.25e-08 | precharge X2 (at dyn) 1.73, keeper X3 (at dyn) 1.13 |
 | zv7t__dor4slp_1 | 27 | H | 5.26 | 3.82 | 1.44 | 0.000726 | 3.82 / 0 / 4.95e-11 | 4.16e-08 / 1.44 / 0.000726 | output pfet X6 (at X) 1.44 |
 | zv7t__dor4slp_1 | 27 | L | 2.91 | 0.04 | 2.87 | 0.000361 | 0.0416 / 0 / 2.51e-10 | 3.22e-08 / 2.87 / 0.000361 | precharge X2 (at dyn) 1.73, keeper X3 (at dyn) 1.13 |
 | zv7t__dor4slp_1 | 27 | S | 2.91 | 0.04 | 2.87 | 0.000361 | 0.0415 / 0 / 2.51e-10 | 3.22e-08 / 2.87 / 0.000361 | precharge X2 (at dyn) 1.73, keeper X3 (at dyn) 1.13 |
@@ -135,13 +135,13 @@ subthreshold current alone, at 110 C: our 125 C rows are the ones to set beside 
 | zv7t__dor4slp_1 | 125 | L | 42.82 | 34.76 | 2.87 | 5.19 | 34.8 / 0 / 1.1e-07 | 9.86e-05 / 2.87 / 5.19 | precharge X2 (at dyn) 1.73, keeper X3 (at dyn) 1.13 |
 | zv7t__dor4slp_1 | 125 | S | 42.82 | 34.76 | 2.87 | 5.19 | 34.8 / 0 / 1.1e-07 | 9.86e-05 / 2.87 / 5.19 | precharge X2 (at dyn) 1.73, keeper X3 (at dyn) 1.13 |
 | zv7t__dor8_1 | -40 | H | 1.47 | 0.03 | 1.44 | 3.11e-08 | 0.03 / 0 / 2.48e-15 | 2.36e-12 / 1.44 / 3.11e-08 | output pfet X10 (at X) 1.44 |
-| zv7t__dor8_1 | -40 | L | 2.87 | 0.00 | 2.87 | 5.69e-08 | 8.32e-05 / 0 / 2.61e-15 | 2.7e-12 / 2.87 / 5.69e-08 | precharge X1 (at dyn) 1.73, keeper X9 (at dyn) 1.13 |
+| zv7t__dor8_1 | -40 | L | 2.87 | 0.00 | 2.87 | 5.69e-08 | 8.31e-05 / 0 / 2.61e-15 | 2.7e-12 / 2.87 / 5.69e-08 | precharge X1 (at dyn) 1.73, keeper X9 (at dyn) 1.13 |
 | zv7t__dor8_1 | 27 | H | 9.00 | 7.56 | 1.44 | 0.000726 | 7.56 / 0 / -4.67e-11 | 4.16e-08 / 1.44 / 0.000726 | output pfet X10 (at X) 1.44 |
 | zv7t__dor8_1 | 27 | L | 2.91 | 0.04 | 2.87 | 0.00116 | 0.0415 / 0 / 1.07e-10 | 3.22e-08 / 2.87 / 0.00116 | precharge X1 (at dyn) 1.73, keeper X9 (at dyn) 1.13 |
 | zv7t__dor8_1 | 125 | H | 884.77 | 872.87 | 1.44 | 10.5 | 873 / 0 / -0.000175 | 0.000173 / 1.44 / 10.5 | output pfet X10 (at X) 1.44 |
 | zv7t__dor8_1 | 125 | L | 54.30 | 34.76 | 2.87 | 16.7 | 34.8 / 0 / 1.71e-06 | 9.86e-05 / 2.87 / 16.7 | precharge X1 (at dyn) 1.73, keeper X9 (at dyn) 1.13 |
-| zv7t__dmux4_1 | -40 | H | 1.45 | 0.00 | 1.45 | 3.15e-08 | 0.00108 / 0 / 2.81e-15 | 2.17e-12 / 1.45 / 3.15e-08 | output pfet X7 (at X) 1.45 |
-| zv7t__dmux4_1 | -40 | L | 3.15 | 0.00 | 3.15 | 5.69e-08 | 9.13e-05 / 0 / 3.49e-15 | 2.7e-12 / 3.15 / 5.69e-08 | precharge X6 (at dyn) 1.73, keeper X9 (at dyn) 1.42 |
+| zv7t__dmux4_1 | -40 | H | 1.45 | 0.00 | 1.45 | 3.15e-08 | 0.00116 / 0 / 2.81e-15 | 2.17e-12 / 1.45 / 3.15e-08 | output pfet X7 (at X) 1.45 |
+| zv7t__dmux4_1 | -40 | L | 3.15 | 0.00 | 3.15 | 5.69e-08 | 8.32e-05 / 0 / 3.49e-15 | 2.7e-12 / 3.15 / 5.69e-08 | precharge X6 (at dyn) 1.73, keeper X9 (at dyn) 1.42 |
 | zv7t__dmux4_1 | 27 | H | 1.97 | 0.52 | 1.45 | 0.000749 | 0.516 / 0 / 1.03e-10 | 4.05e-08 / 1.45 / 0.000749 | output pfet X7 (at X) 1.45 |
 | zv7t__dmux4_1 | 27 | L | 3.19 | 0.04 | 3.15 | 0.00116 | 0.0415 / 0 / 1.44e-10 | 3.23e-08 / 3.15 / 0.00116 | precharge X6 (at dyn) 1.73, keeper X9 (at dyn) 1.42 |
 | zv7t__dmux4_1 | 125 | H | 149.10 | 136.87 | 1.45 | 10.8 | 137 / 0 / -2.36e-05 | 0.000176 / 1.45 / 10.8 | output pfet X7 (at X) 1.45 |
@@ -155,33 +155,33 @@ inputs together. HVK (hvt keeper) and LVK (std-Vt keeper, same W/L) side by side
 
 | cell | keeper | T (C) | worst input | V | all inputs V |
 |---|---|---|---|---|---|
-| zv7t__dand2_1 | HVK | -40 | B | 1.144 | 1.318 |
-| zv7t__dand2_1 | HVK | 27 | B | 1.163 | 1.359 |
-| zv7t__dand2_1 | HVK | 125 | B | 1.198 | 1.425 |
-| zv7t__dand2lvk_1 | LVK | -40 | B | 1.141 | 1.312 |
-| zv7t__dand2lvk_1 | LVK | 27 | B | 1.185 | 1.387 |
-| zv7t__dand2lvk_1 | LVK | 125 | B | 1.280 | 1.520 |
-| zv7t__dand4_1 | HVK | -40 | D | 1.011 | 1.337 |
-| zv7t__dand4_1 | HVK | 27 | D | 1.020 | 1.403 |
-| zv7t__dand4_1 | HVK | 125 | D | 1.049 | 1.505 |
-| zv7t__dor2_1 | HVK | -40 | B | 1.160 | 1.024 |
-| zv7t__dor2_1 | HVK | 27 | B | 1.185 | 1.033 |
-| zv7t__dor2_1 | HVK | 125 | B | 1.232 | 1.058 |
-| zv7t__dor4_1 | HVK | -40 | D | 1.039 | 0.872 |
-| zv7t__dor4_1 | HVK | 27 | D | 1.043 | 0.862 |
-| zv7t__dor4_1 | HVK | 125 | D | 1.058 | 0.850 |
-| zv7t__dor4lvk_1 | LVK | -40 | D | 1.062 | 0.888 |
-| zv7t__dor4lvk_1 | LVK | 27 | D | 1.077 | 0.884 |
-| zv7t__dor4lvk_1 | LVK | 125 | D | 1.112 | 0.884 |
-| zv7t__dor4slp_1 | HVK | -40 | A | 1.068 | 0.856 |
-| zv7t__dor4slp_1 | HVK | 27 | SLEEP | 1.068 | 0.831 |
-| zv7t__dor4slp_1 | HVK | 125 | SLEEP | 1.043 | 0.799 |
-| zv7t__dor8_1 | HVK | -40 | A | 1.125 | 0.869 |
-| zv7t__dor8_1 | HVK | 27 | A | 1.137 | 0.856 |
-| zv7t__dor8_1 | HVK | 125 | A | 1.160 | 0.840 |
-| zv7t__dmux4_1 | HVK | -40 | A0 | 1.144 | 1.014 |
-| zv7t__dmux4_1 | HVK | 27 | A0 | 1.163 | 1.024 |
-| zv7t__dmux4_1 | HVK | 125 | A0 | 1.198 | 1.036 |
+| zv7t__dand2_1 | HVK | -40 | B | 1.112 | 1.277 |
+| zv7t__dand2_1 | HVK | 27 | B | 1.128 | 1.315 |
+| zv7t__dand2_1 | HVK | 125 | B | 1.156 | 1.372 |
+| zv7t__dand2lvk_1 | LVK | -40 | B | 1.109 | 1.274 |
+| zv7t__dand2lvk_1 | LVK | 27 | B | 1.150 | 1.343 |
+| zv7t__dand2lvk_1 | LVK | 125 | B | 1.229 | 1.457 |
+| zv7t__dand4_1 | HVK | -40 | D | 0.986 | 1.286 |
+| zv7t__dand4_1 | HVK | 27 | D | 0.992 | 1.343 |
+| zv7t__dand4_1 | HVK | 125 | D | 1.011 | 1.429 |
+| zv7t__dor2_1 | HVK | -40 | B | 1.137 | 1.008 |
+| zv7t__dor2_1 | HVK | 27 | B | 1.160 | 1.017 |
+| zv7t__dor2_1 | HVK | 125 | B | 1.204 | 1.043 |
+| zv7t__dor4_1 | HVK | -40 | D | 1.011 | 0.859 |
+| zv7t__dor4_1 | HVK | 27 | D | 1.014 | 0.846 |
+| zv7t__dor4_1 | HVK | 125 | D | 1.027 | 0.831 |
+| zv7t__dor4lvk_1 | LVK | -40 | D | 1.033 | 0.872 |
+| zv7t__dor4lvk_1 | LVK | 27 | D | 1.049 | 0.865 |
+| zv7t__dor4lvk_1 | LVK | 125 | D | 1.077 | 0.865 |
+| zv7t__dor4slp_1 | HVK | -40 | A | 1.036 | 0.843 |
+| zv7t__dor4slp_1 | HVK | 27 | A | 1.039 | 0.818 |
+| zv7t__dor4slp_1 | HVK | 125 | SLEEP | 1.024 | 0.786 |
+| zv7t__dor8_1 | HVK | -40 | A | 1.068 | 0.843 |
+| zv7t__dor8_1 | HVK | 27 | A | 1.074 | 0.827 |
+| zv7t__dor8_1 | HVK | 125 | A | 1.090 | 0.805 |
+| zv7t__dmux4_1 | HVK | -40 | A0 | 1.090 | 0.986 |
+| zv7t__dmux4_1 | HVK | 27 | A0 | 1.103 | 0.989 |
+| zv7t__dmux4_1 | HVK | 125 | A0 | 1.125 | 0.998 |
 
 Subthreshold Leakage Current Characteristics of Domino Logic Circuits (section 3, Noise immunity)
 finds the low-Vt keeper buying noise margin over the high-Vt one at equal size; ours: compare
@@ -197,12 +197,12 @@ other jobs share the machine).
 
 | cell | leakage s | noise_margin s | hold s | total s |
 |---|---|---|---|---|
-| zv7t__dand2_1 | 1.2 | 4.2 | 2.6 | 8.0 |
-| zv7t__dand2lvk_1 | 1.3 | 4.7 | 2.5 | 8.5 |
-| zv7t__dand4_1 | 0.7 | 6.2 | 3.0 | 9.9 |
-| zv7t__dor2_1 | 1.1 | 3.8 | 0.9 | 5.8 |
-| zv7t__dor4_1 | 1.0 | 9.1 | 2.1 | 12.2 |
-| zv7t__dor4lvk_1 | 0.9 | 6.3 | 1.4 | 8.6 |
-| zv7t__dor4slp_1 | 1.4 | 13.6 | 2.4 | 17.4 |
-| zv7t__dor8_1 | 1.2 | 23.6 | 2.2 | 27.0 |
-| zv7t__dmux4_1 | 1.3 | 23.0 | 22.3 | 46.6 |
+| zv7t__dand2_1 | 0.2 | 4.1 | 1.4 | 5.7 |
+| zv7t__dand2lvk_1 | 0.2 | 4.4 | 1.4 | 6.0 |
+| zv7t__dand4_1 | 0.2 | 8.5 | 3.1 | 11.8 |
+| zv7t__dor2_1 | 0.2 | 3.9 | 0.7 | 4.8 |
+| zv7t__dor4_1 | 0.2 | 8.7 | 1.3 | 10.2 |
+| zv7t__dor4lvk_1 | 0.1 | 8.5 | 1.0 | 9.6 |
+| zv7t__dor4slp_1 | 0.4 | 13.0 | 1.1 | 14.5 |
+| zv7t__dor8_1 | 0.3 | 17.0 | 1.3 | 18.6 |
+| zv7t__dmux4_1 | 0.3 | 22.8 | 14.8 | 37.9 |

@@ -30,11 +30,11 @@ and it is at least 0.01 fA.
 | header | T (C) | I load | drop (V) | R_on (ohm) | off leakage, VPWR = 0 V | off leakage, VPWR = 1.8 V | wake-up to 90 % (ns) | peak inrush (mA) |
 |---|---|---|---|---|---|---|---|---|
 | zv7t__hdr_1 | -40 | 50 uA | 0.174 | 3489 | 2.92 pA (channel < 1 %) | < 0.10 fA (not resolved) | 12.35 | 0.202 |
-| zv7t__hdr_1 | 27 | 50 uA | 0.172 | 3440 | 2.93 pA (channel < 1 %) | < 0.10 fA (not resolved) | 11.56 | 0.220 |
+| zv7t__hdr_1 | 27 | 50 uA | 0.172 | 3440 | 2.93 pA (channel < 1 %) | < 0.10 fA (not resolved) | 11.55 | 0.220 |
 | zv7t__hdr_1 | 125 | 50 uA | 0.170 | 3394 | 72.5 pA (channel 65.0 pA) | < 0.10 fA (not resolved) | 10.82 | 0.241 |
-| zv7t__hdr_4 | -40 | 200 uA | 0.181 | 905 | 11.7 pA (channel < 1 %) | 2.80 fA (channel 2.52 fA) | 12.77 | 0.777 |
-| zv7t__hdr_4 | 27 | 200 uA | 0.178 | 892 | 11.7 pA (channel < 1 %) | < 5.00 fA (not resolved) | 11.95 | 0.846 |
-| zv7t__hdr_4 | 125 | 200 uA | 0.176 | 880 | 290 pA (channel 260 pA) | 2.64 fA (channel 2.52 fA) | 11.18 | 0.929 |
+| zv7t__hdr_4 | -40 | 200 uA | 0.181 | 905 | 11.7 pA (channel < 1 %) | 2.80 fA (channel 2.52 fA) | 12.76 | 0.778 |
+| zv7t__hdr_4 | 27 | 200 uA | 0.178 | 892 | 11.7 pA (channel < 1 %) | < 5.00 fA (not resolved) | 11.94 | 0.847 |
+| zv7t__hdr_4 | 125 | 200 uA | 0.176 | 880 | 290 pA (channel 260 pA) | 2.64 fA (channel 2.52 fA) | 11.18 | 0.930 |
 
 Off leakage = all current out of KAPWR (header source and nwell); "channel" = the part through the
 header's KAPWR diffusion. With VPWR at 1.8 V there is no drain-source voltage and no reverse-biased
@@ -79,12 +79,12 @@ Leakage from KAPWR with A low / A high (nW at 1.8 V in brackets, as the Liberty 
 
 | T (C) | row VPWR | A->X rise (ps) | A->X fall (ps) | leakage A low | leakage A high |
 |---|---|---|---|---|---|
-| -40 | 1.8 V (on) | 102 | 126.2 | 2.92 pA (0.005255 nW) | 1.46 pA (0.002631 nW) |
-| -40 | 0 V (off) | 102 | 126.2 | 2.92 pA (0.005255 nW) | 1.46 pA (0.002631 nW) |
-| 27 | 1.8 V (on) | 101 | 121 | 3.00 pA (0.005407 nW) | 1.61 pA (0.002905 nW) |
-| 27 | 0 V (off) | 101 | 121 | 3.00 pA (0.005407 nW) | 1.61 pA (0.002905 nW) |
-| 125 | 1.8 V (on) | 100.6 | 115.7 | 96.2 pA (0.1732 nW) | 82.6 pA (0.1487 nW) |
-| 125 | 0 V (off) | 100.6 | 115.7 | 96.2 pA (0.1732 nW) | 82.6 pA (0.1487 nW) |
+| -40 | 1.8 V (on) | 104.7 | 132 | 2.92 pA (0.005253 nW) | 1.46 pA (0.002628 nW) |
+| -40 | 0 V (off) | 104.7 | 132 | 2.92 pA (0.005253 nW) | 1.46 pA (0.002628 nW) |
+| 27 | 1.8 V (on) | 103.8 | 126.2 | 3.00 pA (0.005406 nW) | 1.61 pA (0.002904 nW) |
+| 27 | 0 V (off) | 103.8 | 126.2 | 3.00 pA (0.005406 nW) | 1.61 pA (0.002904 nW) |
+| 125 | 1.8 V (on) | 103.6 | 120.4 | 96.2 pA (0.1732 nW) | 82.6 pA (0.1487 nW) |
+| 125 | 0 V (off) | 103.6 | 120.4 | 96.2 pA (0.1732 nW) | 82.6 pA (0.1487 nW) |
 
 VPWR on vs off: no device terminal of the extracted aobuf_2 is on VPWR (checked in the netlist);
 VPWR couples to the cell only through extracted wiring capacitance, which sits at a DC level either way.
@@ -104,7 +104,7 @@ cell_leakage_power (and that power / 1.8 V as a current). Compare with the 27 C,
 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | 2.30 | 6.26 | 149.2 | 137.2 | 0.00218 | 1.21 pA |
 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | 2.30 | 6.26 | 136.2 | 153.2 | 0.003217 | 1.79 pA |
 
-zv7t__aobuf_2 at 27 C, row on: 2.30 um wide (5.47 um2), rise 101 ps, fall 121 ps,
+zv7t__aobuf_2 at 27 C, row on: 2.30 um wide (5.47 um2), rise 103.8 ps, fall 126.2 ps,
 leakage 3.00 pA (A low) / 1.61 pA (A high).
 
 **Public SKY130 power gates (Tiny Tapeout).** Tiny Tapeout's multiplexer repository
@@ -121,4 +121,4 @@ equals about 1106 hdr_1 (or 276 hdr_4), i.e. an R_on of the order of
 3.1 ohm from hdr_1's 27 C value, before their wiring; a scaling estimate, not their number.
 Our headers are standard cells for rows (a 2.38 um row, KAPWR on met2), theirs are macros beside a whole tile.
 
-Bench run time: 23 s on one core (ngspice 23 s: one process, three temperatures).
+Bench run time: 47 s on one core (ngspice 47 s: one process, three temperatures).

@@ -89,6 +89,6 @@ build/row/xor.txt, build/check/*.txt; violations by group: build/row/<arrangemen
 
 ## Run time
 
-- row arrangements 9: Magic build + drc(full) 71.6 s, KLayout deck 27.0 s (8 jobs), judging 3.7 s, total 102.3 s
-- xor_kit 24 cells against the kit in 8.0 s
-- per-cell row checks (pins, wells, lef_pins) summed over the cells: 51.8 s (run inside `zvqa check`)
+- row arrangements 9: Magic build + drc(full) 123.7 s, KLayout deck 23.8 s (8 jobs), judging 5.0 s, total 152.5 s
+- xor_kit 24 cells against the kit in 14.2 s
+- per-cell row checks (pins, wells, lef_pins) summed over the cells: 93.1 s (run inside `zvqa check`)
