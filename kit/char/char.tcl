@@ -521,17 +521,31 @@ proc char::characterize_clocked {ci cn out rdir s} {
 
 # ---- flip-flops -------------------------------------------------------------------------------
 # An edge-triggered cell (kind flop): CLK->Q rising_edge NLDM tables, setup/hold of the data
-# inputs and minimum clock pulse widths by bisection, leakage per (D, Q) state with the clock low,
-# and for a retention cell the retention attributes. Times in ns.
+# inputs and minimum clock pulse widths on the grid of a bisection, leakage per (D, Q) state with
+# the clock low, and for a retention cell the retention attributes. Times in ns.
+# Every edge is measured after an initializing clock pulse. Floating stack nodes keep what that
+# pulse left on them (0.85 V against 0.01 V at the op on rdff_1: 2.5 % of a setup trial's delay),
+# so the pulse stays in every measurement, but it is simulated once per history: a plain ngspice
+# runs each history from the op to its checkpoint (the first edge its trials differ in), and each
+# trial restarts there in a second ngspice whose `.ic` holds every node of the cell at the
+# checkpoint's voltage during the trial's op (parameters set by `alterparam` and `reset`: 0.16 s,
+# where loading the models again takes 1.2 s). Both run in pipe mode, driven from here, so that a
+# search places each trial on what the last ones gave.
 namespace eval char {
-    # the measured clock edge, after an initializing edge at 0.3 ns whose output edge must settle
-    # at the largest load first (0.2 pF through the output pfet at ss: several ns)
+    # CLK->Q: initializing pulse at 0.3 ns, the data to the measured vector at FF_TD, the measured
+    # clock edge from FF_T0 (the pulse's output edge settles first at the largest load: several ns)
     variable FF_T0 15.0
-    variable FF_TD 14.0       ;# the data move to the measured vector, 1 ns before FF_T0
-    variable FF_TW 20.0       ;# window after the measured edge: settling, charge
-    # constraints: the slew points (indices into the NLDM slews) of the 3 x 3 tables, the range
-    # searched (lo fails, hi passes), bisection steps, pass = output at its value within FF_LEVEL
-    # of VDD and CLK->Q at most FF_PUSH times the delay with a generous setup/hold (the specification's)
+    variable FF_TD 14.0
+    # window after the measured edge (supply charge, settling); a falling Q still draws about 10 nA
+    # 15 ns on, so a window ended at the output's settling left 2 % off the smallest energies
+    variable FF_TW 20.0
+    # constraints: the measured clock edge's 50 % point (late enough that a hold trial's data
+    # edge of the slowest slew, set up at 1.6 ns after the initializing pulse, ends before its
+    # earliest return); the slew points (indices into the NLDM slews) of the 3 x 3 tables; the
+    # ranges searched (lo fails, hi passes) on a grid of 2^FF_STEPS intervals (the resolution of
+    # that many bisection steps); pass = output at its value within FF_LEVEL of VDD and CLK->Q at
+    # most FF_PUSH times the delay at hi (the specification's)
+    variable FF_CT 6.5
     variable FF_CPTS {0 3 6}
     variable FF_SETUP {-0.5 1.5}
     variable FF_HOLD {-1.0 1.0}
@@ -539,6 +553,25 @@ namespace eval char {
     variable FF_STEPS 9
     variable FF_PUSH [spec::num char.constraint_push]
     variable FF_LEVEL [spec::num char.constraint_level]
+    # search (ff_search): the answer is a passing grid point whose lower neighbour fails, both
+    # simulated, which with a monotone pass/fail is the bisection's answer. The first trial goes
+    # where the finished entries put it (ff_guess), then steps away from it (FF_STEP grid points,
+    # doubling; FF_STEP_SURE from a prediction by the table's row and column differences; never
+    # from a neighbour more than FF_NEAR ns of slew away: those miss by 100 points); once trials lie
+    # FF_EXCESS or more above the reference delay, ln(delay/ref - 1) is taken as linear in the
+    # time (the push-out grows about exponentially) and places at most FF_GUIDED trials while the
+    # bracket is wider than FF_FINE points; bisection otherwise
+    variable FF_STEP 8
+    variable FF_STEP_SURE 1
+    variable FF_NEAR 0.5
+    variable FF_EXCESS 0.01
+    variable FF_GUIDED 4
+    variable FF_FINE 8
+    # a restart moves the crossing of the push-out bound by up to 0.02 grid points: an answer whose
+    # crossing lies within FF_TIE points of the pair's, or whose passing end is within FF_TIE_R of
+    # the bound, is judged again by whole trials from the op (as the bisection ran them)
+    variable FF_TIE 0.05
+    variable FF_TIE_R 3e-3
     variable FF_LEAK_T 400.0  ;# leakage: mean supply current over the last quarter of this transient
 }
 
@@ -560,6 +593,29 @@ proc char::ff_pwl {pts ramp vdd} {
     }
     return $s
 }
+# a PWL text (times in ns with the suffix n, as ff_pwl writes) as a list of {t v} points
+proc char::ff_points {pwl} {
+    set l {}
+    foreach {t v} [regsub -all {n\M} $pwl {}] { lappend l [list [expr {double($t)}] [expr {double($v)}]] }
+    return $l
+}
+# the value of points PTS at T
+proc char::ff_at {pts t} {
+    set v [lindex $pts 0 1]
+    foreach a [lrange $pts 0 end-1] b [lrange $pts 1 end] {
+        lassign $a ta va; lassign $b tb vb
+        if {$t >= $tb} { set v $vb; continue }
+        if {$t > $ta} { set v [expr {$va + ($vb - $va) * ($t - $ta) / ($tb - $ta)}] }
+        break
+    }
+    return $v
+}
+# points PTS from TP on, TP moved to 0
+proc char::ff_cut {pts tp} {
+    set l [list [list 0.0 [ff_at $pts $tp]]]
+    foreach pt $pts { if {[lindex $pt 0] > $tp} { lappend l [list [expr {[lindex $pt 0] - $tp}] [lindex $pt 1]] } }
+    return $l
+}
 # one flop instance ID: every input by its waveform WAVES (dict pin -> PWL text), supplies on vdID,
 # output load LOAD pF; returns netlist text
 proc char::ff_instance {ci id waves load vdd} {
@@ -573,18 +629,17 @@ proc char::ff_instance {ci id waves load vdd} {
     append d "X$id [lmap p [dict get $ci rcports] {dict get $map $p}] [dict get $ci name]\nCl$id o$id 0 ${load}p\n"
     return $d
 }
-# control lines that give instance c's input sources (ff_instance ... c ...) the waves WAVES
-# (dict pin -> PWL text in ns) before the next transient
-proc char::ff_alter_waves {ins waves} {
+# control lines that give instance c's input sources the waves WAVES (dict pin -> points) and
+# its load LOAD (pF) before the next transient
+proc char::ff_alter {ins waves load} {
     set d ""
     foreach p $ins {
-        set vec [regsub -all {(\d+(?:\.\d+)?(?:e-?\d+)?)n} [dict get $waves $p] {\1e-9}]
-        append d "alter @vic_$p\[pwl\] = \[ $vec \]\n"
+        append d "alter @vic_$p\[pwl\] = \[ [join [lmap pt [dict get $waves $p] {format "%.12g %.12g" [expr {[lindex $pt 0] * 1e-9}] [lindex $pt 1]}]] \]\n"
     }
-    return $d
+    return "${d}alter clc = ${load}p\n"
 }
 # the waves of a measured CLK->Q edge: the vector OLD clocked in at 0.3 ns, NEW set at FF_TD,
-# the clock rising at FF_T0 with SLEW (ns, 20-80 %)
+# the clock rising at FF_T0 with SLEW (ns, 20-80 %); dict pin -> points
 proc char::ff_edge_waves {ci old new slew vdd} {
     variable FF_T0; variable FF_TD; variable SLEW_LO; variable SLEW_HI
     set r [expr {$slew / ($SLEW_HI - $SLEW_LO)}]
@@ -592,9 +647,9 @@ proc char::ff_edge_waves {ci old new slew vdd} {
     set w [dict create]
     foreach p [dict get $ci ins] k [lsearch -all [dict get $ci ins] *] {
         if {$p eq $clk} {
-            dict set w $p "0 0 0.3n 0 0.32n $vdd 1.5n $vdd 1.52n 0 [format %.6gn $FF_T0] 0 [format %.6gn [expr {$FF_T0 + $r}]] $vdd"
+            dict set w $p [ff_points "0 0 0.3n 0 0.32n $vdd 1.5n $vdd 1.52n 0 [format %.6gn $FF_T0] 0 [format %.6gn [expr {$FF_T0 + $r}]] $vdd"]
         } else {
-            dict set w $p [ff_pwl [list [list 0 [lindex [ff_vec $ci 0 $old] $k]] [list $FF_TD [lindex [ff_vec $ci 0 $new] $k]]] 0.02 $vdd]
+            dict set w $p [ff_points [ff_pwl [list [list 0 [lindex [ff_vec $ci 0 $old] $k]] [list $FF_TD [lindex [ff_vec $ci 0 $new] $k]]] 0.02 $vdd]]
         }
     }
     return $w
@@ -606,9 +661,102 @@ proc char::ff_deck_head {ci cn what} {
     return $d
 }
 
+# --- ngspice in pipe mode: a session {chan log deck}
+# start ngspice on DECK (in its folder, with its .spiceinit); everything it prints goes to the
+# deck's .log
+proc char::ff_open {deck} {
+    set dir [file dirname $deck]
+    spiceinit $dir
+    set ch [open |[list sh -c "cd '$dir' && exec ngspice -p '[file tail $deck]' 2>&1"] r+]
+    fconfigure $ch -buffering line
+    set s [dict create chan $ch log [open [file rootname $deck].log w] deck $deck]
+    ff_cmd $s "set noaskquit\n$::char::SPICE_OPTIONS"
+    return $s
+}
+# send the lines CMDS, return what ngspice printed until it echoed the marker after them; an
+# error line other than a failed measurement (a delay that did not happen) stops the run
+proc char::ff_cmd {s cmds} {
+    set ch [dict get $s chan]
+    puts $ch "$cmds\necho @zv7t@"
+    set out ""
+    while {[gets $ch line] >= 0} {
+        if {$line eq "@zv7t@"} break
+        append out $line\n
+    }
+    puts -nonewline [dict get $s log] $out
+    set log [file rootname [dict get $s deck]].log
+    if {[eof $ch]} { error "ngspice stopped on [dict get $s deck] (see $log)" }
+    foreach line [split $out \n] {
+        if {[regexp {^Error} $line] && ![string match "Error: measure *" $line]} { error "ngspice: $line (see $log)" }
+        if {[string match "*aborted*" $line] || [string match "*Timestep too small*" $line]} { error "ngspice: $line (see $log)" }
+    }
+    return $out
+}
+proc char::ff_close {s} {
+    catch { puts [dict get $s chan] quit; flush [dict get $s chan] }
+    catch { close [dict get $s chan] }
+    close [dict get $s log]
+}
+# node voltages at the last point of ngspice's ascii rawfile PATH: a list {node value ...} of the
+# nodes inside instance c and its output (not the model-internal ones, named with #)
+proc char::ff_raw_last {path} {
+    set lines [split [slurp $path] \n]
+    set i [lsearch -exact $lines "Variables:"]
+    set j [lsearch -exact $lines "Values:"]
+    set names [lmap l [lrange $lines [expr {$i + 1}] [expr {$j - 1}]] {lindex $l 1}]
+    set toks [join [lrange $lines [expr {$j + 1}] end]]
+    set n [llength $names]
+    set vals [lrange $toks end-[expr {$n - 1}] end]
+    set st {}
+    foreach nm $names v $vals {
+        if {![regexp {^v\((xc\.[^#]*|oc)\)$} $nm -> node]} continue
+        lappend st $node $v
+    }
+    return $st
+}
+# run WAVES with LOAD in the plain session P from its op to TP (ns): node voltages at TP (the
+# checkpoint) and the values of the measurement lines MEAS
+proc char::ff_checkpoint {p ins waves load tp meas} {
+    variable TSTEP; variable DYN_TMAX
+    set raw [file join [file dirname [dict get $p deck]] ff_checkpoint.raw]
+    file delete $raw
+    # output kept from just before TP on (or from the earliest measurement): the steps are the same
+    set t0 $tp
+    foreach {- from} [regexp -all -inline {from=([0-9.eE+-]+)n} $meas] { set t0 [expr {min($t0, $from)}] }
+    set out [ff_cmd $p "[ff_alter $ins $waves $load][format "tran %gn %.12gn %.12gn %gn" $TSTEP $tp [expr {$t0 - $TSTEP}] $DYN_TMAX]\n$meas\nset filetype=ascii\nwrite $raw\ndestroy all"]
+    return [list [ff_raw_last $raw] [spice_values $out]]
+}
+# give session F's `.ic` (parameters zvic0...) the checkpoint ST, then `reset` (which undoes every
+# `alter` and option)
+proc char::ff_force {f st} {
+    if {[dict keys $st] ne [dict get $f nodes]} { error "checkpoint nodes differ from [dict get $f deck]'s" }
+    set c ""
+    set k 0
+    foreach {node v} $st { append c "alterparam zvic$k=$v\n"; incr k }
+    ff_cmd $f "${c}reset\n$::char::SPICE_OPTIONS"
+}
+# one trial in session F: WAVES (cut at the checkpoint) with LOAD for TSTOP ns, MEAS lines;
+# returns the values, with v0 (the output at the start, the checkpoint's)
+proc char::ff_trial {f ins waves load tstop meas} {
+    variable TSTEP; variable DYN_TMAX
+    set out [ff_cmd $f "[ff_alter $ins $waves $load][format "tran %gn %.12gn 0 %gn" $TSTEP $tstop $DYN_TMAX]\n$meas\nmeas tran zv0 find v(oc) at=0\ndestroy all"]
+    return [spice_values $out]
+}
+# session F: the deck of session P with every node of checkpoint ST held at the trial's op
+proc char::ff_open_forced {pdeck st} {
+    set d [string map {".end\n" ""} [slurp $pdeck]]
+    set k 0
+    foreach {node v} $st { append d ".param zvic$k=0\n.ic v($node)={zvic$k}\n"; incr k }
+    set deck [file rootname $pdeck]_trials.spice
+    spit $deck "$d.end\n"
+    set f [ff_open $deck]
+    dict set f nodes [dict keys $st]
+    return $f
+}
+
 proc char::characterize_flop {ci cn out rdir s} {
-    variable FF_T0; variable FF_TD; variable FF_TW; variable CAP_POINT; variable TSTEP; variable DYN_TMAX
-    variable SPICE_OPTIONS; variable SLEW_LO; variable SLEW_HI; variable DELAY_TH
+    variable FF_T0; variable FF_TD; variable FF_TW
+    variable CAP_POINT; variable SLEW_LO; variable SLEW_HI; variable DELAY_TH
     set cell [dict get $ci cell]; set name [dict get $ci name]
     set vdd [dict get $cn vdd]
     set clk [dict get $ci clock]; set data [dict get $ci data]; set ins [dict get $ci ins]
@@ -624,52 +772,63 @@ proc char::characterize_flop {ci cn out rdir s} {
     if {$v1 eq "" || $v0 eq ""} { error "cell $cell: no data vector clocks both a 1 and a 0 into $oq" }
     set slews [slews]; set loads [loads $cell]
     set vm [expr {$DELAY_TH*$vdd}]; set vl [expr {$SLEW_LO*$vdd}]; set vh [expr {$SLEW_HI*$vdd}]
-    # --- 1. CLK -> Q: one instance, one transient per slew, load and output edge (its inputs'
-    # waves and its load altered in between; ff_constraints says why)
-    set d [ff_deck_head $ci $cn "CLK->$oq"]
-    set ids {}
-    foreach e {r f} old [list $v0 $v1] new [list $v1 $v0] {
-        foreach load $loads j [lsearch -all $loads *] { lappend ids [list $e$j $old $new $load] }
-    }
-    append d [ff_instance $ci c [ff_edge_waves $ci $v0 $v1 [lindex $slews 0] $vdd] [lindex $loads 0] $vdd]
-    append d ".control\nset noaskquit\nset num_threads=1\n$SPICE_OPTIONS\n"
-    set tend [expr {$FF_T0 + $FF_TW}]
-    foreach sl $slews i [lsearch -all $slews *] {
-        foreach e $ids {
-            lassign $e id old new load
-            set w [ff_edge_waves $ci $old $new $sl $vdd]
-            append d [ff_alter_waves $ins $w]
-            append d "alter clc = ${load}p\n"
-            append d [format "tran %gn %gn 0 %gn\n" $TSTEP $tend $DYN_TMAX]
-            set x [string index $id 0]
-            set oe [expr {$x eq "r" ? "rise" : "fall"}]
-            set mid s${i}$id
-            append d "meas tran dl_$mid trig v(ic_$clk) val=$vm rise=2 targ v(oc) val=$vm $oe=1\n"
-            if {$oe eq "rise"} {
-                append d "meas tran tr_$mid trig v(oc) val=$vl rise=1 targ v(oc) val=$vh rise=1\n"
-            } else {
-                append d "meas tran tr_$mid trig v(oc) val=$vh fall=1 targ v(oc) val=$vl fall=1\n"
-            }
-            append d [format "meas tran q_%s integ i(vdc) from=%.6gn to=%.6gn\n" $mid $FF_T0 $tend]
-            append d [format "meas tran v_%s find v(oc) at=%.6gn\n" $mid [expr {$tend - 0.001}]]
-            if {$i == [lindex $CAP_POINT 0]} {
-                append d [format "meas tran qc_%s integ i(vic_%s) from=%.6gn to=%.6gn\n" $mid $clk $FF_T0 $tend]
-                foreach p $data { append d [format "meas tran qd_%s_%s integ i(vic_%s) from=%.6gn to=%.6gn\n" $mid $p $p [expr {$FF_TD - 0.5}] [expr {$FF_TD + 0.5}]] }
-            }
-        }
-    }
-    append d ".endc\n.end\n"
-    set deck [file join $rdir char_ff.spice]
-    spit $deck $d
-    set vals [spice_values [ngspice $deck]]
-    # --- 2. leakage per (data, Q) with the clock low: each state clocked in, then the data set,
+    # --- 1. leakage per (data, Q) with the clock low: each state clocked in, then the data set,
     # the mean supply current over the last quarter of FF_LEAK_T (the op of a latch has more than
     # one solution; the transient keeps the one it was brought to)
     lassign [ff_leakage $ci $cn $rdir] leak qret
-    # --- 3. setup, hold, pulse widths by bisection
-    set cons [ff_constraints $ci $cn $rdir $v0 $v1]
-    # --- Liberty
     set mean [expr {[tcl::mathop::+ {*}[dict values $leak]] / double([dict size $leak])}]
+    # --- 2. the checkpoints, in the plain session: CLK->Q at FF_T0 (the data pins' charge over
+    # the data edge before it, at the load of CAP_POINT), then the constraints' histories
+    set pdeck [file join $rdir char_ff.spice]
+    spit $pdeck "[ff_deck_head $ci $cn {checkpoints and whole trials}][ff_instance $ci c [dict create {*}[concat {*}[lmap p $ins {list $p {0 0}}]]] [lindex $loads 0] $vdd].end\n"
+    set p [ff_open $pdeck]
+    set cap [lindex $loads [lindex $CAP_POINT 1]]
+    set ck [dict create]; set qd [dict create]
+    foreach e {r f} old [list $v0 $v1] new [list $v1 $v0] {
+        set meas [join [lmap d $data {format "meas tran qd_%s integ i(vic_%s) from=%.6gn to=%.6gn" [string tolower $d] $d [expr {$FF_TD - 0.5}] [expr {$FF_TD + 0.5}]}] \n]
+        lassign [ff_checkpoint $p $ins [ff_edge_waves $ci $old $new [lindex $slews 0] $vdd] $cap $FF_T0 $meas] st vals
+        dict set ck c$e $st
+        foreach d $data { dict set qd $e$d [need $vals qd_[string tolower $d] [dict get $p deck]] }
+    }
+    set cons [ff_searches $ci $cn $v0 $v1]
+    foreach {key h} [dict get $cons classes] {
+        lassign $h waves tp
+        dict set ck $key [lindex [ff_checkpoint $p $ins $waves $cap $tp ""] 0]
+    }
+    # --- 3. CLK -> Q in the trial session: per edge one checkpoint, a transient per slew and load
+    set f [ff_open_forced $pdeck [dict get $ck cr]]
+    set res [dict create]
+    foreach e {r f} old [list $v0 $v1] new [list $v1 $v0] {
+        ff_force $f [dict get $ck c$e]
+        set oe [expr {$e eq "r" ? "rise" : "fall"}]
+        set want [expr {$e eq "r" ? $vdd : 0.0}]
+        foreach sl $slews i [lsearch -all $slews *] {
+            foreach load $loads j [lsearch -all $loads *] {
+                set w [dict map {pin pts} [ff_edge_waves $ci $old $new $sl $vdd] {ff_cut $pts $FF_T0}]
+                set meas "meas tran zdl trig v(ic_[string tolower $clk]) val=$vm rise=1 targ v(oc) val=$vm $oe=1\n"
+                if {$oe eq "rise"} {
+                    append meas "meas tran ztr trig v(oc) val=$vl rise=1 targ v(oc) val=$vh rise=1\n"
+                } else {
+                    append meas "meas tran ztr trig v(oc) val=$vh fall=1 targ v(oc) val=$vl fall=1\n"
+                }
+                append meas [format "meas tran zq integ i(vdc) from=0 to=%.6gn\nmeas tran zv find v(oc) at=%.6gn\nmeas tran zqc integ i(vic_%s) from=0 to=%.6gn" $FF_TW [expr {$FF_TW - 0.001}] [string tolower $clk] $FF_TW]
+                set vals [ff_trial $f $ins $w $load $FF_TW $meas]
+                set deck [dict get $f deck]
+                if {abs([need $vals zv0 $deck] - ($e eq "r" ? 0.0 : $vdd)) > $::char::FF_LEVEL*$vdd} { error "cell $cell CLK->$oq: the checkpoint does not hold $oq at [expr {$e eq "r" ? 0 : 1}] (see [file rootname $deck].log)" }
+                set vend [need $vals zv $deck]
+                if {abs($vend - $want) > $::char::SETTLE*$vdd} { error "cell $cell CLK->$oq slew $sl load $load: output not settled within the $FF_TW ns window ([format %.3f $vend] V)" }
+                set dl [expr {[need $vals zdl $deck] * 1e9}]
+                set tr [expr {[need $vals ztr $deck] * 1e9}]
+                set E [expr {-[need $vals zq $deck]*$vdd*1e12 - $mean*1e-9*$FF_TW*1e-9*1e12 - 0.5*$load*$vdd*$vdd}]
+                dict set res $i$e$j [list $dl $tr $E [need $vals zqc $deck]]
+            }
+        }
+    }
+    # --- 4. setup, hold, pulse widths
+    set cons [ff_constraints $ci $cn $p $f $ck $cons]
+    ff_close $f
+    ff_close $p
+    # --- Liberty
     foreach w [lsort [dict keys $leak]] {
         append s "        leakage_power () \{\n            value : [num [dict get $leak $w]];\n"
         append s "            when : \"$w\";\n        \}\n"
@@ -685,20 +844,15 @@ proc char::characterize_flop {ci cn out rdir s} {
     append s [pg_pins $ci]
     if {[llength $rp]} { append s "        retention_cell : \"[regsub {_\d+$} [regsub "^${::zv7t::lib}__" $name {}] {}]\";\n" }
     # pins in alphabetical order as the rest of the writer
-    set lt [lindex $slews end]
-    set cpi [lindex $CAP_POINT 1]
     foreach p [lsort $ins] {
         set extra {}
         if {$p eq $clk} {
-            set qr [need $vals qc_s[lindex $CAP_POINT 0]r$cpi $deck]
-            set qf [need $vals qc_s[lindex $CAP_POINT 0]f$cpi $deck]
+            set qr [lindex [dict get $res [lindex $CAP_POINT 0]r[lindex $CAP_POINT 1]] 3]
             lappend extra {clock : "true";} "min_pulse_width_high : [num [dict get $cons mpwh]];" "min_pulse_width_low : [num [dict get $cons mpwl]];"
             set pin [input_pin $ci $p $qr $qr $vdd $extra]
         } elseif {$p in $data} {
-            # the data pin's charge over its rise (the r instances) and its fall (the f ones)
-            set qr [need $vals qd_s[lindex $CAP_POINT 0]r${cpi}_[string tolower $p] $deck]
-            set qf [need $vals qd_s[lindex $CAP_POINT 0]f${cpi}_[string tolower $p] $deck]
-            set pin [input_pin $ci $p $qr $qf $vdd]
+            # the data pin's charge over its rise (the r edges' history) and its fall (the f ones')
+            set pin [input_pin $ci $p [dict get $qd r$p] [dict get $qd f$p] $vdd]
             set tg ""
             foreach kind {setup hold} {
                 append tg "            timing () \{\n"
@@ -723,17 +877,10 @@ proc char::characterize_flop {ci cn out rdir s} {
     for {set i 0} {$i < [llength $slews]} {incr i} {
         foreach t {cr cf rt ft pr pf} { set row_$t {} }
         foreach load $loads j [lsearch -all $loads *] {
-            foreach e {r f} {
-                set mid s${i}$e$j
-                set vend [need $vals v_$mid $deck]
-                set want [expr {$e eq "r" ? $vdd : 0.0}]
-                if {abs($vend - $want) > $::char::SETTLE*$vdd} { error "cell $cell CLK->$oq slew [lindex $slews $i] load $load: output not settled within the $FF_TW ns window ([format %.3f $vend] V)" }
-                set dl [expr {[need $vals dl_$mid $deck] * 1e9}]
-                set tr [expr {[need $vals tr_$mid $deck] * 1e9}]
-                set q [need $vals q_$mid $deck]
-                set E [expr {-$q*$vdd*1e12 - $mean*1e-9*$FF_TW*1e-9*1e12 - 0.5*$load*$vdd*$vdd}]
-                if {$e eq "r"} { lappend row_cr $dl; lappend row_rt $tr; lappend row_pr $E } else { lappend row_cf $dl; lappend row_ft $tr; lappend row_pf $E }
-            }
+            lassign [dict get $res ${i}r$j] dl tr E
+            lappend row_cr $dl; lappend row_rt $tr; lappend row_pr $E
+            lassign [dict get $res ${i}f$j] dl tr E
+            lappend row_cf $dl; lappend row_ft $tr; lappend row_pf $E
         }
         foreach t {cr cf rt ft pr pf} { lappend $t [set row_$t] }
     }
@@ -830,109 +977,294 @@ proc char::ff_leakage {ci cn rdir} {
     return [list $leak $qret]
 }
 
-# setup and hold of the data (3 x 3: clock slew x data slew, the data rising and falling) and the
-# minimum clock pulse widths, by bisection: each round one ngspice run holding every search as an
-# instance. Returns dict {setup {rise rows fall rows} hold {...} mpwh W mpwl W}
-proc char::ff_constraints {ci cn rdir v0 v1} {
-    variable FF_CPTS; variable FF_SETUP; variable FF_HOLD; variable FF_MPW; variable FF_STEPS; variable FF_PUSH; variable FF_LEVEL
-    variable SLEW_LO; variable SLEW_HI; variable DELAY_TH; variable CAP_POINT; variable SPICE_OPTIONS
-    set vdd [dict get $cn vdd]; set clk [dict get $ci clock]; set ins [dict get $ci ins]
-    set slews [slews]; set load [lindex [loads [dict get $ci cell]] [lindex $CAP_POINT 1]]
+# the waves (dict pin -> points) of a constraint trial: KIND setup/hold/mpwh/mpwl, the value
+# clocked in rising (E rise: vector V0 to V1) or falling, clock slew CS, data slew DS, time X
+proc char::ff_cons_waves {ci vdd kind e cs ds x v0 v1} {
+    variable FF_CT; variable SLEW_LO; variable SLEW_HI
+    set T $FF_CT
+    set ins [dict get $ci ins]; set clk [dict get $ci clock]
+    set new [expr {$e eq "rise" ? $v1 : $v0}]; set old [expr {$e eq "rise" ? $v0 : $v1}]
+    set cr [expr {$cs / ($SLEW_HI - $SLEW_LO)}]; set dr [expr {$ds / ($SLEW_HI - $SLEW_LO)}]
+    # clock: an initializing edge (old clocked in), the measured edge at T (50 % point)
+    set cw "0 0 0.3n 0 0.32n $vdd 1.5n $vdd 1.52n 0 [format %.6gn [expr {$T - $cr/2}]] 0 [format %.6gn [expr {$T + $cr/2}]] $vdd"
+    switch -- $kind {
+        setup { set dpts [list [list 0 $old] [list [expr {$T - $x - $dr/2}] $new]] }
+        hold { set dpts [list [list 0 $old] [list 1.6 $new] [list [expr {$T + $x - $dr/2}] $old]] }
+        mpwh {
+            set cw "0 0 0.3n 0 0.32n $vdd 1.5n $vdd 1.52n 0 [format %.6gn [expr {$T - $cr/2}]] 0 [format %.6gn [expr {$T + $cr/2}]] $vdd [format %.6gn [expr {$T + $x - $cr/2}]] $vdd [format %.6gn [expr {$T + $x + $cr/2}]] 0"
+            set dpts [list [list 0 $old] [list 1.6 $new]]
+        }
+        mpwl {
+            # high from the first edge until T - x, low for x, the measured edge at T
+            set cw "0 0 0.3n 0 0.32n $vdd [format %.6gn [expr {$T - $x - $cr/2}]] $vdd [format %.6gn [expr {$T - $x + $cr/2}]] 0 [format %.6gn [expr {$T - $cr/2}]] 0 [format %.6gn [expr {$T + $cr/2}]] $vdd"
+            set dpts [list [list 0 $old] [list 0.8 $new]]
+        }
+    }
+    set w [dict create]
+    foreach p $ins k [lsearch -all $ins *] {
+        if {$p eq $clk} { dict set w $p [ff_points $cw]; continue }
+        dict set w $p [ff_points [ff_pwl [lmap pt $dpts {list [lindex $pt 0] [lindex [ff_vec $ci 0 [lindex $pt 1]] $k]}] [expr {$p in [dict get $ci data] ? $dr : 0.02}] $vdd]]
+    }
+    return $w
+}
+
+# the searches of setup, hold (3 x 3 each: clock slew x data slew, the data rising and falling)
+# and the minimum clock pulse widths, and the histories they restart from: dict searches {id
+# {kind e cs ds lo hi class tp} ...} classes {class {waves tp} ...} v0 V0 v1 V1. A history is what
+# the trials of a class share: the initializing pulse, for hold the data edge after it; its
+# checkpoint TP is the first edge any trial of the class moves (at the end of its range), or the
+# measured clock edge
+proc char::ff_searches {ci cn v0 v1} {
+    variable FF_CPTS; variable FF_SETUP; variable FF_HOLD; variable FF_MPW; variable FF_CT; variable CAP_POINT
+    variable SLEW_LO; variable SLEW_HI
+    set vdd [dict get $cn vdd]; set slews [slews]
     set mids [lindex $slews [lindex $CAP_POINT 0]]
-    # the measured edge: late enough that a data edge of the slowest slew set up at 1.6 ns (after
-    # the initializing clock pulse) ends before the earliest hold edge (T + FF_HOLD lo - ramp/2)
-    set T 6.5
-    # searches: {id kind edge clock-slew data-slew lo hi}; edge: the data value clocked in rises/falls
-    set srch {}
+    set T $FF_CT
+    set srch [dict create]
     foreach kind {setup hold} range [list $FF_SETUP $FF_HOLD] {
+        lassign $range lo hi
         foreach e {rise fall} {
-            foreach ci_ $FF_CPTS { foreach di $FF_CPTS {
-                lappend srch [list [string index $kind 0][string index $e 0]$ci_$di $kind $e [lindex $slews $ci_] [lindex $slews $di] {*}$range]
+            # data slew outer: a hold class is one data slew (its data edge is in the history)
+            foreach di $FF_CPTS { foreach ci_ $FF_CPTS {
+                set cr [expr {[lindex $slews $ci_] / ($SLEW_HI - $SLEW_LO)}]; set dr [expr {[lindex $slews $di] / ($SLEW_HI - $SLEW_LO)}]
+                if {$kind eq "setup"} {
+                    set cl s[string index $e 0]; set tp [expr {min($T - $cr/2, $T - $hi - $dr/2)}]
+                } else {
+                    set cl h[string index $e 0]$di; set tp [expr {min($T - $cr/2, $T + $lo - $dr/2)}]
+                }
+                dict set srch [string index $kind 0][string index $e 0]$ci_$di [list $kind $e [lindex $slews $ci_] [lindex $slews $di] $lo $hi $cl $tp]
             } }
         }
     }
     # pulse widths at the fastest clock slew (a pulse narrower than its edges has no full swing)
-    lappend srch [list mh mpwh rise [lindex $slews 0] $mids {*}$FF_MPW] [list ml mpwl rise [lindex $slews 0] $mids {*}$FF_MPW]
-    set lo [dict create]; set hi [dict create]; set ref [dict create]
-    foreach sr $srch { dict set lo [lindex $sr 0] [lindex $sr 5]; dict set hi [lindex $sr 0] [lindex $sr 6] }
-    for {set round 0} {$round <= $FF_STEPS} {incr round} {
-        set inst [dict create]; set meas [dict create]
-        foreach sr $srch {
-            lassign $sr id kind e cs ds
-            # round 0 measures at the passing end (the reference delay), then the middle
-            set x [expr {$round == 0 ? [dict get $hi $id] : ([dict get $lo $id] + [dict get $hi $id]) / 2.0}]
-            set new [expr {$e eq "rise" ? $v1 : $v0}]; set old [expr {$e eq "rise" ? $v0 : $v1}]
-            set qv [expr {$e eq "rise" ? 1 : 0}]
-            set cr [expr {$cs / ($SLEW_HI - $SLEW_LO)}]; set dr [expr {$ds / ($SLEW_HI - $SLEW_LO)}]
-            # clock: an initializing edge (old clocked in), the measured edge at T (50 % point)
-            set cw "0 0 0.3n 0 0.32n $vdd 1.5n $vdd 1.52n 0 [format %.6gn [expr {$T - $cr/2}]] 0 [format %.6gn [expr {$T + $cr/2}]] $vdd"
-            set dpts {}
-            switch -- $kind {
-                setup { set dpts [list [list 0 $old] [list [expr {$T - $x - $dr/2}] $new]] }
-                hold { set dpts [list [list 0 $old] [list 1.6 $new] [list [expr {$T + $x - $dr/2}] $old]] }
-                mpwh {
-                    set cw "0 0 0.3n 0 0.32n $vdd 1.5n $vdd 1.52n 0 [format %.6gn [expr {$T - $cr/2}]] 0 [format %.6gn [expr {$T + $cr/2}]] $vdd [format %.6gn [expr {$T + $x - $cr/2}]] $vdd [format %.6gn [expr {$T + $x + $cr/2}]] 0"
-                    set dpts [list [list 0 $old] [list 1.6 $new]]
-                }
-                mpwl {
-                    # high from the first edge until T - x, low for x, the measured edge at T
-                    set cw "0 0 0.3n 0 0.32n $vdd [format %.6gn [expr {$T - $x - $cr/2}]] $vdd [format %.6gn [expr {$T - $x + $cr/2}]] 0 [format %.6gn [expr {$T - $cr/2}]] 0 [format %.6gn [expr {$T + $cr/2}]] $vdd"
-                    set dpts [list [list 0 $old] [list 0.8 $new]]
-                }
-            }
-            set w [dict create]
-            foreach p $ins k [lsearch -all $ins *] {
-                if {$p eq $clk} { dict set w $p $cw; continue }
-                dict set w $p [ff_pwl [lmap pt $dpts {list [lindex $pt 0] [lindex [ff_vec $ci 0 [lindex $pt 1]] $k]}] [expr {$p in [dict get $ci data] ? $dr : 0.02}] $vdd]
-            }
-            dict set inst $id $w
-            set vm [expr {$DELAY_TH*$vdd}]
-            dict set meas $id "meas tran dl_$id trig v(ic_$clk) val=$vm rise=2 targ v(oc) val=$vm [expr {$qv ? "rise" : "fall"}]=1\n[format "meas tran v_%s find v(oc) at=%.6gn" $id [expr {$T + 2.0}]]"
-        }
-        # one instance, one transient per search (its inputs' waves altered in between): in one
-        # transient of 38 instances every instance's edges set the time step of all (67 s a
-        # round), and a process per search spends 0.6 s of its 0.85 s reading the models
-        set d [ff_deck_head $ci $cn "constraints, round $round"]
-        append d [ff_instance $ci c [dict get $inst [lindex $srch 0 0]] $load $vdd]
-        append d ".control\nset noaskquit\nset num_threads=1\n$SPICE_OPTIONS\n"
-        foreach sr $srch {
-            set id [lindex $sr 0]
-            append d [ff_alter_waves $ins [dict get $inst $id]]
-            append d [format "tran %gn %gn 0 %gn\n" $::char::TSTEP [expr {$T + 2.01}] $::char::DYN_TMAX]
-            append d [dict get $meas $id]\n
-        }
-        append d ".endc\n.end\n"
-        set deck [file join $rdir char_ff_cons.spice]
-        spit $deck $d
-        set vals [spice_values [ngspice $deck]]
-        foreach sr $srch {
-            lassign $sr id kind e
-            set qv [expr {$e eq "rise" ? 1 : 0}]
-            set v [need $vals v_$id $deck]
-            set dl [expr {[dict exists $vals dl_$id] ? [dict get $vals dl_$id] : 1e9}]
-            set ok [expr {abs($v - $qv*$vdd) < $FF_LEVEL*$vdd}]
-            if {$round == 0} {
-                if {!$ok} { error "cell [dict get $ci cell]: $kind search $id fails even at [dict get $hi $id] ns (see [file rootname $deck].log)" }
-                dict set ref $id $dl
-                continue
-            }
-            if {$kind in {setup hold}} { set ok [expr {$ok && $dl <= $FF_PUSH * [dict get $ref $id]}] }
-            set x [expr {([dict get $lo $id] + [dict get $hi $id]) / 2.0}]
-            if {$ok} { dict set hi $id $x } else { dict set lo $id $x }
+    lassign $FF_MPW lo hi
+    set cr [expr {[lindex $slews 0] / ($SLEW_HI - $SLEW_LO)}]
+    dict set srch mh [list mpwh rise [lindex $slews 0] $mids $lo $hi mh [expr {$T - $cr/2}]]
+    dict set srch ml [list mpwl rise [lindex $slews 0] $mids $lo $hi ml [expr {$T - $hi - $cr/2}]]
+    # each class's checkpoint: the earliest of its searches' (times as the PWL text has them)
+    set classes [dict create]
+    dict for {id sr} $srch {
+        lassign $sr kind e cs ds lo hi cl tp
+        set tp [format %.6g $tp]
+        if {![dict exists $classes $cl] || $tp < [lindex [dict get $classes $cl] 1]} {
+            dict set classes $cl [list [ff_cons_waves $ci $vdd $kind $e $cs $ds $hi $v0 $v1] $tp]
         }
     }
-    # the passing end of each search, rows by clock slew (index_1), columns by data slew
-    set res [dict create mpwh [dict get $hi mh] mpwl [dict get $hi ml]]
+    return [dict create searches $srch classes $classes v0 $v0 v1 $v1]
+}
+
+# the smallest grid index k in 1..N whose trial passes while the trial at k-1 fails (index 0, the
+# range's failing end, counts as failing untried: the bisection never tried it either). TRY k
+# returns {pass delay}; REF the delay at N for a push-out search, else ""; GUESS {index step}
+# (a first index, and the first step away from it) or ""; SLOPEV names the family's slope of
+# ln(delay/REF - 1) per index (learned here). Returns {k trials}, trials a dict index -> TRY's answer
+proc char::ff_search {try N ref guess slopev} {
+    variable FF_PUSH; variable FF_EXCESS; variable FF_GUIDED; variable FF_FINE
+    upvar $slopev slope
+    set ystar [expr {log($FF_PUSH - 1)}]
+    set kf 0; set kp $N; set pts {}; set guided 0; set last ""; set seen [dict create]
+    lassign $guess kg step
+    while {$kp - $kf > 1} {
+        set k ""
+        if {$ref ne "" && $guided < $FF_GUIDED && [llength $pts] && $kp - $kf > $FF_FINE} {
+            # between the nearest trials on either side of the target, else through the two
+            # nearest (or one and the family's slope); a prediction outside (kf, kp] is no guide
+            set lo_ [lsort -real -index 1 [lmap pt $pts {if {[lindex $pt 1] >= $ystar} { set pt } else continue}]]
+            set hi_ [lsort -real -decreasing -index 1 [lmap pt $pts {if {[lindex $pt 1] < $ystar} { set pt } else continue}]]
+            if {[llength $lo_] && [llength $hi_]} {
+                set two [list [lindex $lo_ 0] [lindex $hi_ 0]]
+            } else {
+                set two [lrange [lsort -real -index 2 [lmap pt $pts {list {*}$pt [expr {abs([lindex $pt 1] - $ystar)}]}]] 0 1]
+            }
+            lassign [lindex $two 0] k1 y1
+            set b $slope
+            if {[llength $two] > 1} {
+                lassign [lindex $two 1] k2 y2
+                if {$k2 != $k1 && ($y2 - $y1) / double($k2 - $k1) < 0} { set b [expr {($y2 - $y1) / double($k2 - $k1)}] }
+            }
+            if {$b ne ""} {
+                set ke [expr {$k1 + ($ystar - $y1) / $b}]
+                if {$ke > $kf && $ke <= $kp} {
+                    set k [expr {min($kp - 1, int(ceil($ke - 1e-9)))}]
+                    incr guided
+                }
+            }
+        }
+        if {$k eq "" && $last eq "" && $kg ne ""} { set k $kg }
+        if {$k eq "" && $last ne "" && $kg ne "" && !$guided} {
+            # steps from the first trial toward the side not yet tried, while they stay inside
+            set k [expr {[lindex $last 1] ? $kp - $step : $kf + $step}]
+            set step [expr {2 * $step}]
+            if {$k <= $kf || $k >= $kp} { set k "" }
+        }
+        if {$k eq ""} { set k [expr {($kf + $kp) / 2}] }
+        set k [expr {max($kf + 1, min($kp - 1, $k))}]
+        lassign [set r [{*}$try $k]] ok dl
+        dict set seen $k $r
+        set last [list $k $ok]
+        if {$ok} { set kp $k } else { set kf $k }
+        if {$ref ne "" && $dl ne "" && $dl > $ref * (1 + $FF_EXCESS)} { lappend pts [list $k [expr {log($dl / $ref - 1)}]] }
+    }
+    # the family's slope: the two trials nearest the target
+    if {[llength $pts] > 1} {
+        set near [lsort -real -index 2 [lmap pt $pts {list {*}$pt [expr {abs([lindex $pt 1] - $ystar)}]}]]
+        lassign [lindex $near 0] k1 y1; lassign [lindex $near 1] k2 y2
+        if {$k2 != $k1 && ($y2 - $y1) / double($k2 - $k1) < 0} { set slope [expr {($y2 - $y1) / double($k2 - $k1)}] }
+    }
+    return [list $kp $seen]
+}
+
+# a prediction of table entry CI DI (slew indices) from the finished entries of TAB (dict
+# "$ci$di" -> value): {value sure}, sure when the table's row and column differences give it
+# (the entries are close to a sum of a clock-slew and a data-slew term), else the entry of a
+# neighbour whose slews differ by at most NEAR ns (FF_NEAR), else the mean of the table, else ""
+proc char::ff_guess {tab ci di {near ""}} {
+    variable FF_CPTS; variable FF_NEAR
+    if {$near eq ""} { set near $FF_NEAR }
+    set c0 [lindex $FF_CPTS 0]
+    if {$ci ne $c0 && $di ne $c0 && [dict exists $tab $ci$c0] && [dict exists $tab $c0$di] && [dict exists $tab $c0$c0]} {
+        return [list [expr {[dict get $tab $ci$c0] + [dict get $tab $c0$di] - [dict get $tab $c0$c0]}] 1]
+    }
+    set slews [slews]; set far 0
+    foreach {c d} [list [lindex $FF_CPTS [expr {[lsearch $FF_CPTS $ci] - 1}]] $di $ci [lindex $FF_CPTS [expr {[lsearch $FF_CPTS $di] - 1}]]] {
+        if {$c eq "" || $d eq "" || ![dict exists $tab $c$d]} continue
+        if {abs([lindex $slews $c] - [lindex $slews $ci]) + abs([lindex $slews $d] - [lindex $slews $di]) <= $near} { return [list [dict get $tab $c$d] 0] }
+        set far 1
+    }
+    if {!$far && [dict size $tab]} { return [list [expr {[tcl::mathop::+ {*}[dict values $tab]] / [dict size $tab]}] 0] }
+    return ""
+}
+
+# one constraint trial of search SR at time X: {pass delay}, a delay that did not happen is "".
+# F is the trial session forced to the search's class, or with the checkpoint at 0 the plain
+# session, which runs the trial whole from its op, as the bisection did
+proc char::ff_cons_try {ci cn f sr ref x} {
+    variable FF_CT; variable FF_PUSH; variable FF_LEVEL; variable DELAY_TH; variable CAP_POINT
+    lassign $sr kind e cs ds lo hi cl tp v0 v1
+    set vdd [dict get $cn vdd]; set clk [dict get $ci clock]; set ins [dict get $ci ins]
+    set qv [expr {$e eq "rise" ? 1 : 0}]
+    set w [dict map {pin pts} [ff_cons_waves $ci $vdd $kind $e $cs $ds $x $v0 $v1] {ff_cut $pts $tp}]
+    # the measured clock edge: the clock's rises from the checkpoint up to it
+    set n 0
+    set c [dict get $w $clk]
+    foreach a [lrange $c 0 end-1] b [lrange $c 1 end] {
+        if {[lindex $b 1] > [lindex $a 1] && [lindex $a 0] < $FF_CT - $tp} { incr n }
+    }
+    set vm [expr {$DELAY_TH*$vdd}]
+    set meas "meas tran zdl trig v(ic_[string tolower $clk]) val=$vm rise=$n targ v(oc) val=$vm [expr {$qv ? "rise" : "fall"}]=1\n[format "meas tran zv find v(oc) at=%.12gn" [expr {$FF_CT + 2.0 - $tp}]]"
+    set load [lindex [loads [dict get $ci cell]] [lindex $CAP_POINT 1]]
+    set vals [ff_trial $f $ins $w $load [expr {$FF_CT + 2.01 - $tp}] $meas]
+    set deck [dict get $f deck]
+    if {$tp > 0 && abs([need $vals zv0 $deck] - ($qv ? 0.0 : $vdd)) > $FF_LEVEL*$vdd} { error "cell [dict get $ci cell]: the checkpoint of $kind $e does not hold the output (see [file rootname $deck].log)" }
+    set v [need $vals zv $deck]
+    set dl [expr {[dict exists $vals zdl] ? [dict get $vals zdl] : ""}]
+    set ok [expr {abs($v - $qv*$vdd) < $FF_LEVEL*$vdd}]
+    if {$ref ne ""} { set ok [expr {$ok && $dl ne "" && $dl <= $FF_PUSH * $ref}] }
+    return [list $ok $dl]
+}
+
+# setup and hold (3 x 3: clock slew x data slew, the data rising and falling) and the minimum
+# clock pulse widths in session F, class by class from the checkpoints CK, the searches CONS of
+# ff_searches. Returns dict {setup {rise rows fall rows} hold {...} mpwh W mpwl W}
+proc char::ff_constraints {ci cn p f ck cons} {
+    variable FF_CPTS; variable FF_STEPS
+    set N [expr {1 << $FF_STEPS}]
+    set slope [dict create]
+    # finished entries per family: setup x, hold setup + hold (the window)
+    set tabs [dict create sr {} sf {} hr {} hf {}]
+    dict for {cl h} [dict get $cons classes] {
+        ff_force $f [dict get $ck $cl]
+        dict for {id sr} [dict get $cons searches] {
+            lassign $sr kind e cs ds lo hi c tp
+            if {$c ne $cl} continue
+            set sr [list {*}[lrange $sr 0 5] $cl [lindex $h 1] [dict get $cons v0] [dict get $cons v1]]
+            set g [expr {($hi - $lo) / double($N)}]
+            set fam [string range $id 0 1]
+            if {![dict exists $slope $fam]} { dict set slope $fam "" }
+            set b [dict get $slope $fam]
+            set ref ""; set guess ""; set sure 0
+            if {$kind in {setup hold}} {
+                # the reference delay at hi, which must pass
+                lassign [ff_cons_try $ci $cn $f $sr "" $hi] ok ref
+                if {!$ok} { error "cell [dict get $ci cell]: $kind search $id fails even at $hi ns (see [file rootname [dict get $f deck]].log)" }
+                if {$ref eq ""} { error "cell [dict get $ci cell]: $kind search $id: no delay at $hi ns (see [file rootname [dict get $f deck]].log)" }
+                # the first trial where the finished entries put it: a setup table from its own
+                # entries; a hold table from the setup of the same data edge (the data falling
+                # or rising near the clock: setup + hold, the window, varies little) and the
+                # windows found so far
+                lassign [split [string range $id 2 end] ""] ci_ di
+                if {$kind eq "setup"} {
+                    set pg [ff_guess [dict get $tabs $fam] $ci_ $di]
+                } else {
+                    set sfam s[expr {$e eq "rise" ? "f" : "r"}]
+                    set pg [ff_guess [dict get $tabs $fam] $ci_ $di 1e9]
+                    # the window varies little: any finished one makes the point sure
+                    if {$pg eq ""} { set pg {0.0 0} } else { lset pg 1 1 }
+                    lset pg 0 [expr {[lindex $pg 0] - [dict get $tabs $sfam $ci_$di]}]
+                }
+                if {$pg ne ""} {
+                    lassign $pg x sure
+                    set guess [list [expr {round(($x - $lo) / $g)}] [expr {$sure ? $::char::FF_STEP_SURE : $::char::FF_STEP}]]
+                }
+            }
+            set try [list apply {{ci cn f sr ref lo g k} {
+                char::ff_cons_try $ci $cn $f $sr $ref [expr {$lo + $k * $g}]
+            }} $ci $cn $f $sr]
+            lassign [ff_search [list {*}$try $ref $lo $g] $N $ref $guess b] k seen
+            # an answer near a verdict's other side (FF_TIE): its pair judged again by whole
+            # trials in the plain session and walked from there; always for the pulse widths,
+            # whose metastable bound no delay places. Near: the push-out bound crossed (between
+            # the pair's delays) within FF_TIE grid points of one of them, or the passing end
+            # within FF_TIE_R of the bound when its neighbour did not switch
+            set near [expr {$ref eq ""}]
+            if {!$near} {
+                set rp [expr {[dict exists $seen $k] ? [lindex [dict get $seen $k] 1] / $ref : 1.0}]
+                set f1 [expr {[dict exists $seen [expr {$k - 1}]] ? [lindex [dict get $seen [expr {$k - 1}]] 1] : ""}]
+                if {$f1 ne "" && $f1 / $ref > $rp} {
+                    set t [expr {($f1 / $ref - $::char::FF_PUSH) / ($f1 / $ref - $rp)}]
+                    set near [expr {min($t, 1 - $t) < $::char::FF_TIE}]
+                } elseif {$f1 ne ""} {
+                    set near 1
+                } elseif {$k > 1} {
+                    set near [expr {($::char::FF_PUSH - $rp) / $::char::FF_PUSH < $::char::FF_TIE_R}]
+                }
+            }
+            if {$near} {
+                set sp [lreplace $sr 7 7 0.0]
+                set pref ""
+                if {$ref ne ""} {
+                    set pref [lindex [ff_cons_try $ci $cn $p $sp "" $hi] 1]
+                    if {$pref eq ""} { error "cell [dict get $ci cell]: $kind search $id: no delay at $hi ns in a whole trial (see [file rootname [dict get $p deck]].log)" }
+                }
+                set ptry [list apply {{ci cn p sp pref lo g k} {
+                    lindex [char::ff_cons_try $ci $cn $p $sp $pref [expr {$lo + $k * $g}]] 0
+                }} $ci $cn $p $sp $pref $lo $g]
+                while {$k < $N && ![{*}$ptry $k]} { incr k }
+                while {$k > 1 && [{*}$ptry [expr {$k - 1}]]} { incr k -1 }
+            }
+            dict set slope $fam $b
+            # a pulse width search with no passing trial: its end must pass, as the reference does
+            if {$k == $N && $ref eq "" && ![lindex [ff_cons_try $ci $cn $f $sr "" $hi] 0]} {
+                error "cell [dict get $ci cell]: $kind search $id fails even at $hi ns (see [file rootname [dict get $f deck]].log)"
+            }
+            set x [expr {$lo + $k * $g}]
+            if {$kind eq "setup"} { dict set tabs $fam [string range $id 2 end] $x }
+            if {$kind eq "hold"} { dict set tabs $fam [string range $id 2 end] [expr {$x + [dict get $tabs s[expr {$e eq "rise" ? "f" : "r"}] [string range $id 2 end]]}] }
+            dict set res $id $x
+        }
+    }
+    # rows by clock slew (index_1), columns by data slew
+    set out [dict create mpwh [dict get $res mh] mpwl [dict get $res ml]]
     foreach kind {setup hold} { foreach e {rise fall} {
         set rows {}
         foreach ci_ $FF_CPTS {
             set row {}
-            foreach di $FF_CPTS { lappend row [dict get $hi [string index $kind 0][string index $e 0]$ci_$di] }
+            foreach di $FF_CPTS { lappend row [dict get $res [string index $kind 0][string index $e 0]$ci_$di] }
             lappend rows $row
         }
-        dict set res $kind $e $rows
+        dict set out $kind $e $rows
     } }
-    return $res
+    return $out
 }
 
 # A power switch (a header: its model drives a supply port, the switched supply SW, from an input

@@ -8,11 +8,12 @@ Make rules: `mk/char.mk`. Output: `lib/zv7t__tt_025C_1v80.lib`, `lib/zv7t__ss_10
 | file | what |
 |---|---|
 | `common.tcl` | corners, NLDM grid, cell facts, number format, the instance + measurements of one grid point, a Liberty parser, bilinear interpolation |
-| `char.tcl CELL CORNER OUT` | one cell at one corner: one ngspice process, writes the cell's Liberty group |
+| `char.tcl CELL CORNER OUT` | one cell at one corner: one ngspice process (three for a flip-flop), writes the cell's Liberty group |
 | `liberty.tcl CORNER OUT FRAG...` | header + cell groups -> one Liberty (written to .tmp, renamed) |
 | `resim.tcl CORNER LIB CELL...` | re-simulation check against a Liberty |
 | `sta.tcl`, `sta_run.tcl` | OpenROAD / OpenSTA read every Liberty (with the tech LEF and lef/zv7t.lef) and time `tests/cases/sta/zv7t_chain.v` |
 | `compare_hd.tcl` | `reports/compare_hd.md` and `reports/compare_hd_delay.png` against sky130_fd_sc_hd |
+| `compare_frag.tcl OLD NEW` | two cell groups number by number: the largest difference per kind, each number outside 1 % (or 1 ps, 0.01 fF) |
 
 ## Where the facts come from (nothing retyped)
 - Cell list: `CELLS` of the Makefile. Area: width x height of the `.mag` FIXED_BBOX (kit/mag.tcl).
@@ -74,6 +75,54 @@ Make rules: `mk/char.mk`. Output: `lib/zv7t__tt_025C_1v80.lib`, `lib/zv7t__ss_10
   removal takes it along). Leakage per input state (switched off: the switched supply held at
   0 V, a collapsed rail; on: left to the switch); each input's capacitance as above, marked
   `switch_pin`. No timing arcs (resim has no arc to check on them).
+- **Flip-flops** (kind flop, `characterize_flop`; rdff_1): CLK->Q rising_edge tables (7 x 7,
+  both output edges: delay, transition, energy over a 20 ns window from the clock edge), setup
+  and hold 3 x 3 (clock slew x data slew at slews 0, 3, 6; data rising and falling), minimum
+  pulse widths, leakage per (D, Q) state and the retention pins' capacitance (one batch deck,
+  `ff_leakage`). Every measured edge follows an initializing clock pulse: floating stack nodes
+  keep what the pulse left on them (0.85 V where the op has 0.01 V, 2.5 % of a setup trial's
+  delay), so no op can stand in for it. Three ngspice processes: the leakage deck and two
+  sessions in pipe mode, driven from Tcl (`ff_open`, `ff_cmd`), one trial at a time:
+  - *Checkpoints*: each history (12 on rdff_1: CLK->Q per output edge; setup per data edge;
+    hold per data edge and data slew; each pulse width) runs once, from the op, in the plain
+    session, to its checkpoint, the first edge its trials differ in. Each trial then restarts
+    there in the trial session, whose `.ic` holds every node of the cell at the checkpoint's
+    voltage during the trial's op (`.param`s set by `alterparam` and `reset`: 0.16 s, where
+    loading the models again takes 1.2 s). A constraint trial runs about 190 time points instead
+    of 370, a CLK->Q point 300 instead of 650. `destroy all` after each transient: the plots
+    left in memory made `reset` 20 times and the trials 1.4 times slower.
+  - *Searches* in place of ten rounds of bisection: the answer is still a point of the
+    bisection's grid (range / 2^9, 3.9 ps) whose trial passes while the one below fails, both
+    simulated; with a monotone pass/fail that is the bisection's answer. The first trial goes
+    where the finished entries put it (setup: the table's row and column differences, else a
+    neighbour within 0.5 ns of slew; hold: the setup of the same data edge less the setup+hold
+    windows found so far), then steps away from it; once trials lie 1 % or more above the
+    reference delay, ln(delay/ref - 1) taken as linear in the time places the next ones;
+    bisection otherwise. 223-232 constraint trials per corner instead of 380.
+  - *Ties*: a restart moves delays by up to 1e-4 (a continued run still carries microvolt offsets
+    on the extracted RC network's fast nodes 2.5 ns after the pulse; the restart's op has none),
+    which moved one answer (ss, setup rise, 0.1225/1.5 ns: a 0.05 ps push-out margin) by a grid
+    point. An answer whose push-out crossing lies within 0.05 grid points of its pair (or within
+    0.3 % of the bound when the failing neighbour did not switch), and every pulse width (a
+    metastable bound), is judged again by whole trials from the op in the plain session, as the
+    bisection ran them, and walked from there: 7-20 whole trials per corner.
+  - The 20 ns window and the maximum step (DYN_TMAX, 0.1 ns) stay: a falling Q still draws about
+    10 nA 15 ns after the edge, and a window ended at the output's settling moved the smallest
+    fall energies by 2 %; a 1 ns maximum step saved 3-8 s a corner with every number within
+    0.65 % (12 ps), but bounds the tails less tightly than the method's accuracy settings say.
+  - Against the bisection (compare each corner's cell group with `tclsh kit/char/compare_frag.tcl
+    OLD NEW`): setup, hold, pulse widths, leakage and areas identical at all five corners;
+    delays and transitions within 0.65 % (3 ps at most), energies within 0.17 %, pin capacitances
+    within 0.003 fF. Both methods are deterministic (each run twice: byte-identical).
+  - CPU (user+sys, `/usr/bin/time -f '%U %S' tclsh kit/char/char.tcl rdff_1 CORNER OUT`, three
+    corners at a time on this shared 8-core machine, 2026-12-17): tt_025C_1v80 69 s,
+    ss_100C_1v60 83 s, ff_n40C_1v95 82 s, tt_n40C_1v80 86 s, tt_125C_1v80 85 s; the bisection
+    175, 162, 197, 187, 190 s the same way (190-225 s under heavier load). Of a corner about 23 s
+    go to the 98 CLK->Q transients (their 20 ns tails at 0.1 ns steps), 45 s to the constraint
+    trials (about 0.18 s each at reltol 1e-5; a reference and two trials per search with perfect
+    first guesses would still take 20 s), 11 s to the leakage deck, the checkpoints, the two
+    model loads and the `reset`s: 30 s a corner is out of reach without a looser step or
+    tolerance.
 - **Limits**: one-output, unate cells only (multi-output or non-unate cells stop with an error that
   says so); for a multi-input cell the first sensitizing state of the side inputs is used and the
   arc has no `when`.
