@@ -15,7 +15,6 @@ for the corners of mk/char.mk's CHAR_CORNERS (the specification's; `make char-gr
 | `resim.tcl CORNER LIB CELL...` | re-simulation check against a Liberty |
 | `sta.tcl`, `sta_run.tcl` | OpenROAD / OpenSTA read every Liberty (with the tech LEF and lef/zv7t.lef) and time `tests/cases/sta/zv7t_chain.v` |
 | `compare_hd.tcl` | `reports/compare_hd.md` and `reports/compare_hd_delay.png` against sky130_fd_sc_hd |
-| `compare_frag.tcl OLD NEW` | two cell groups number by number: the largest difference per kind, each number outside 1 % (or 1 ps, 0.01 fF) |
 
 ## Where the facts come from (nothing retyped)
 - Cell list: `CELLS` of the Makefile. Area: width x height of the `.mag` FIXED_BBOX (kit/mag.tcl).
@@ -129,8 +128,8 @@ for the corners of mk/char.mk's CHAR_CORNERS (the specification's; `make char-gr
     10 nA 15 ns after the edge, and a window ended at the output's settling moved the smallest
     fall energies by 2 %; a 1 ns maximum step saved 3-8 s a corner with every number within
     0.65 % (12 ps), but bounds the tails less tightly than the method's accuracy settings say.
-  - Against the bisection (compare each corner's cell group with `tclsh kit/char/compare_frag.tcl
-    OLD NEW`): setup, hold, pulse widths, leakage and areas identical at all five corners;
+  - Against the bisection (each corner's cell group compared number by number, on the netlists
+    of 555d456 and ngspice's default chgtol): setup, hold, pulse widths, leakage and areas identical at all five corners;
     delays and transitions within 0.65 % (3 ps at most), energies within 0.17 %, pin capacitances
     within 0.003 fF. Both methods are deterministic (each run twice: byte-identical).
   - CPU (user+sys, `/usr/bin/time -f '%U %S' tclsh kit/char/char.tcl rdff_1 CORNER OUT`, three
