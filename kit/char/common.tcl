@@ -440,7 +440,7 @@ proc char::cell_dict {g} {
     foreach p [gchildren $g pin] {
         set pin [lindex $p 1 0]
         set pd [dict create]
-        foreach k {capacitance rise_capacitance fall_capacitance direction function} { dict set pd $k [gattr $p $k] }
+        foreach k {capacitance rise_capacitance fall_capacitance direction function min_pulse_width_high min_pulse_width_low} { dict set pd $k [gattr $p $k] }
         dict set d pins $pin $pd
         foreach grp [concat [gchildren $p timing] [gchildren $p internal_power]] {
             set rel [gattr $grp related_pin]

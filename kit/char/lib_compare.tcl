@@ -32,6 +32,9 @@ proc char::cmp_entries {cd} {
         foreach k {capacitance rise_capacitance fall_capacitance} {
             if {[dict get $pd $k] ne ""} { lappend out [list "$pin $k" cap [dict get $pd $k]] }
         }
+        foreach k {min_pulse_width_high min_pulse_width_low} {
+            if {[dict exists $pd $k] && [dict get $pd $k] ne ""} { lappend out [list "$pin $k" time [dict get $pd $k]] }
+        }
     }
     dict for {key tab} [dict get $cd tables] {
         lassign $tab i1 i2 rows
