@@ -20,7 +20,7 @@ proc change_section {s lib before cells} {
     append s "(the Liberty of 555d456, whose R+C netlists counted each coupling capacitance twice and dropped the\n"
     append s "capacitors of the nets Magic's extresist renamed), and now: every capacitance counted once (zvqa\n"
     append s "parasitics), characterized by the method that reports/char_method.md compares with 555d456's on\n"
-    append s "the same netlists (no entry of the flip-flop's moved; every other entry within 1 % or its floor).\n\n"
+    append s "the same netlists (every Liberty entry within 1 % or its floor of that method's).\n\n"
     append s [char::delay_change_md $b [char::delay_points $lib $::SLEW $::LOAD] $cells]
     return $s
 }

@@ -62,7 +62,9 @@ proc char::resim {corner libf rdir cells} {
             set vm [expr {$::char::DELAY_TH*$vdd}]; set vl [expr {$::char::SLEW_LO*$vdd}]; set vh [expr {$::char::SLEW_HI*$vdd}]
             set net ""; set m {}
             foreach e {1 2} id [list r_$cell f_$cell] old [list $v0 $v1] new [list $v1 $v0] oe {rise fall} {
-                append net [char::ff_instance $ci $id [char::ff_edge_waves $ci $old $new $slew $vdd] $load $vdd]
+                # the edge's waves ({t v} points, ns) as PWL text
+                set w [dict map {p pts} [char::ff_edge_waves $ci $old $new $slew $vdd] {join [lmap pt $pts {format "%.12gn %.12g" {*}$pt}]}]
+                append net [char::ff_instance $ci $id $w $load $vdd]
                 lappend m "meas tran dl${e}_r_$cell trig v(i${id}_$clk) val=$vm rise=2 targ v(o$id) val=$vm $oe=1"
                 lappend m [expr {$oe eq "rise" ? "meas tran tr${e}_r_$cell trig v(o$id) val=$vl rise=1 targ v(o$id) val=$vh rise=1" : \
                     "meas tran tr${e}_r_$cell trig v(o$id) val=$vh fall=1 targ v(o$id) val=$vl fall=1"}]
