@@ -83,13 +83,13 @@ at most 28.5 um apart, so no cell is more than 14.3 um of 0.34 um met1 (about 5 
 | stage | s |
 |---|---|
 | cores | 8 |
-| openroad | 81.7 |
-| magic | 4.5 |
-| klayout | 7.8 |
-| netgen | 0.2 |
+| openroad | 57.9 |
+| magic | 4.9 |
+| klayout | 7.7 |
+| netgen | 0.1 |
 | vrail_check | 0.1 |
 | sta | 0.1 |
-| total | 94.4 |
+| total | 70.9 |
 
 ## How the block is built
 - **Netlist**: gen_block.tcl reads lef/zv7t.lef (pins, directions, supply pins) and the Liberty (functions,

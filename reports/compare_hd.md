@@ -47,7 +47,7 @@ Every arc's delay at 0.05 ns and 5.0 fF, tt_025C_1v80: before, from `delays_555d
 (the Liberty of 555d456, whose R+C netlists counted each coupling capacitance twice and dropped the
 capacitors of the nets Magic's extresist renamed), and now: every capacitance counted once (zvqa
 parasitics), characterized by the method that reports/char_method.md compares with 555d456's on
-the same netlists (no entry of the flip-flop's moved; every other entry within 1 % or its floor).
+the same netlists (every Liberty entry within 1 % or its floor of that method's).
 
 | cell | arc | rise before ns | rise now ns | change | fall before ns | fall now ns | change |
 |---|---|---|---|---|---|---|---|
