@@ -8,6 +8,19 @@
 # (char::edge_lines) that stops once the output has settled.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
+# the .control lines that hold every input but those in SKIP at its level in the side state SIDE
+# (bit q: input q), and the inputs held high, whose current counts as the supply's (the earlier
+# method tied them to the measured supply): {text high-inputs}
+proc char::hold_sides {ins side vdd skip} {
+    set d ""; set hi {}
+    foreach p $ins q [lsearch -all $ins *] {
+        if {$q in $skip} continue
+        append d [hold_input $q [expr {(($side >> $q) & 1) * $vdd}]]
+        if {($side >> $q) & 1} { lappend hi $q }
+    }
+    return [list $d $hi]
+}
+
 # the deck of a one-output combinational cell: leakage per input state (an op each), then every
 # arc's grid, both input edges (edge 1: the input rises, 2: it falls), a transient each
 proc char::deck_comb {ci cn} {
@@ -30,12 +43,8 @@ proc char::deck_comb {ci cn} {
     foreach arc [arcs $ci] a [lsearch -all [arcs $ci] *] {
         lassign $arc pin sense side
         set k [lsearch $ins $pin]
-        set hi {}
-        foreach p $ins q [lsearch -all $ins *] {
-            if {$q == $k} continue
-            append d [hold_input $q [expr {(($side >> $q) & 1) * $vdd}]]
-            if {($side >> $q) & 1} { lappend hi $q }
-        }
+        lassign [hold_sides $ins $side $vdd [list $k]] h hi
+        append d $h
         foreach s $slews i [lsearch -all $slews *] {
             foreach load $loads j [lsearch -all $loads *] {
                 set qi [expr {[list $i $j] eq $CAP_POINT}]
@@ -130,13 +139,9 @@ proc char::deck_clocked {ci cn} {
     foreach arc [arcs $ci] a [lsearch -all [arcs $ci] *] {
         lassign $arc pin sense side
         set k [lsearch $ins $pin]
-        # side inputs held high count as tied to the supply (the clock of a data arc does not)
-        set hi {}
-        foreach p $ins q [lsearch -all $ins *] {
-            if {$q == $k || $q == $kc} continue
-            append d [hold_input $q [expr {(($side >> $q) & 1) * $vdd}]]
-            if {($side >> $q) & 1} { lappend hi $q }
-        }
+        # the clock of a data arc is no side input: it is driven, not held
+        lassign [hold_sides $ins $side $vdd [list $k $kc]] h hi
+        append d $h
         foreach s $slews i [lsearch -all $slews *] {
             foreach load $loads j [lsearch -all $loads *] {
                 set qi [expr {[list $i $j] eq $CAP_POINT}]

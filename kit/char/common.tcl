@@ -717,3 +717,17 @@ proc char::delay_change_md {before now cells} {
     }
     return $s
 }
+# the section of a report that shows the change of every delay of CELLS since the R+C netlists
+# counted each coupling capacitance once: BEFORE, the delays of 555d456's Liberty (delay_tsv's
+# file); LIB, read_liberty's dict of this run's; at slew S (ns) and load C (pF)
+proc char::delay_change_section {lib before cells s c} {
+    set b [read_delay_tsv $before]
+    set t "\n## Delays since the capacitance fix\n\n"
+    append t "Every arc's delay at $s ns and [expr {$c*1000}] fF, tt_025C_1v80: before, from `[file tail $before]`\n"
+    append t "(the Liberty of 555d456, whose R+C netlists counted each coupling capacitance twice and dropped the\n"
+    append t "capacitors of the nets Magic's extresist renamed), and now: every capacitance counted once (zvqa\n"
+    append t "parasitics), characterized by the method that reports/char_method.md compares with 555d456's on\n"
+    append t "the same netlists (every Liberty entry within 1 % or its floor of that method's).\n\n"
+    append t [delay_change_md $b [delay_points $lib $s $c] $cells]
+    return $t
+}

@@ -32,19 +32,6 @@ if {[catch {
     }
 } e]} { puts stderr "ERROR compare_hd: $e"; exit 1 }
 
-# the change of every delay since the R+C netlists counted each coupling capacitance once
-# (BEFORE: the delays of 555d456's Liberty, kit/char/common.tcl delay_points)
-proc change_section {s lib before cells} {
-    if {[catch {char::read_delay_tsv $before} b]} { puts stderr "ERROR [file tail [info script]]: $b"; exit 1 }
-    append s "\n## Delays since the capacitance fix\n\n"
-    append s "Every arc's delay at $::SLEW ns and [expr {$::LOAD*1000}] fF, tt_025C_1v80: before, from `[file tail $before]`\n"
-    append s "(the Liberty of 555d456, whose R+C netlists counted each coupling capacitance twice and dropped the\n"
-    append s "capacitors of the nets Magic's extresist renamed), and now: every capacitance counted once (zvqa\n"
-    append s "parasitics), characterized by the method that reports/char_method.md compares with 555d456's on\n"
-    append s "the same netlists (every Liberty entry within 1 % or its floor of that method's).\n\n"
-    append s [char::delay_change_md $b [char::delay_points $lib $::SLEW $::LOAD] $cells]
-    return $s
-}
 
 proc at {cd key} {
     global SLEW LOAD
@@ -212,7 +199,8 @@ file rename -force $png.tmp $png
 # the change since the capacitance fix: every cell with timing but the domino cells (reports/domino.md)
 set chg {}
 foreach r [spec::of cell] { if {[dict get $r group] ne "domino"} { lappend chg zv7t__[dict get $r id] } }
-set s [change_section $s $ours $before $chg]
+if {[catch {char::delay_change_section $ours $before $chg $SLEW $LOAD} t]} { puts stderr "ERROR compare_hd: $t"; exit 1 }
+append s $t
 file mkdir [file dirname $metrics]
 char::write_atomic $metrics $mt
 char::write_atomic $out $s
