@@ -25,6 +25,7 @@ to build/ci_time.txt.
 | 2026-12-17 | fd563de (specification, unmet list, NA lines) | 24 | 8 | 615 s | 654 passed, 0 failed |
 | 2026-12-17 | dbcb4d1 (specification, unmet list, apt set-up, empty HOME) | 24 | 2 | 2109 s | 663 passed, 0 failed |
 | 2026-12-17 | 65e65d6 (tidy-up) | 24 | 8 | 553 s | 663 passed, 0 failed |
+| 2026-12-17 | d9819b6 (capacitance counted once; characterization by edge runs) | 24 | 2 | 1299 s | 705 passed, 0 failed |
 
 Where the time went, and what changed it:
 - The 333-instance block: the detailed router needed about 40 minutes on six threads (the domino
@@ -49,3 +50,10 @@ Where the time went, and what changed it:
   a fresh HOME; on 2 cores the whole run took 2109 s (35.2 minutes; the block's OpenROAD run
   varies from run to run), under the 45-minute bar (spec ci.bar) and the 60-minute limit
   (spec ci.limit), both read back from this table by `make unmet`.
+- The R+C netlists now count each capacitance once (zvqa parasitics) and the characterizer runs
+  every grid point's edge as a transient of its own on one instance of the cell, stopped once it
+  has settled (kit/char/README.md). On 2 cores (d9819b6, a fresh clone, `taskset -c 0,1 .ci/run`)
+  the whole run took 1299 s (21.7 minutes) against 2109 s before: `make test` used 2471 s of CPU,
+  1336 s of it the characterization of 24 cells at 5 corners (54 %; build/ci_time.txt).
+  reports/char_method.md compares the characterization's CPU time with 555d456's method on the
+  same netlists (3282 s -> 1231 s on the 8-core machine).
