@@ -26,6 +26,7 @@ to build/ci_time.txt.
 | 2026-12-17 | dbcb4d1 (specification, unmet list, apt set-up, empty HOME) | 24 | 2 | 2109 s | 663 passed, 0 failed |
 | 2026-12-17 | 65e65d6 (tidy-up) | 24 | 8 | 553 s | 663 passed, 0 failed |
 | 2026-12-17 | d9819b6 (capacitance counted once; characterization by edge runs) | 24 | 2 | 1299 s | 705 passed, 0 failed |
+| 2026-12-17 | 920281e (the same, two procedures shared) | 24 | 8 | 407 s | 705 passed, 0 failed |
 
 Where the time went, and what changed it:
 - The 333-instance block: the detailed router needed about 40 minutes on six threads (the domino
