@@ -82,21 +82,35 @@ proc pex::slurpf {f what} {
     return $t
 }
 
-# the check: R+C netlist RC against the lumped LUMP. Returns {ok summary problems}: problems one
-# string each (a net off, a negative capacitor, a net missing on either side)
-proc pex::compare {rc lump} {
-    set tol [spec::num parasitics.tolerance]; set floor [spec::num parasitics.floor]
-    set r [parse [slurpf $rc "R+C netlist"] $rc]
-    set l [parse [slurpf $lump "lumped netlist"] $lump]
-    set lt [totals [dict get $l caps]]
+# the lumped netlist FILE parsed (parse), with nets (its nodes, a dict) and totals (per net, fF)
+proc pex::lumped {f} {
+    set l [parse [slurpf $f "lumped netlist"] $f]
     set nets [dict create]
     foreach n [dict get $l nodes] { dict set nets $n 1 }
+    dict set l nets $nets
+    dict set l totals [totals [dict get $l caps]]
+    return $l
+}
+# the net (among NETS) of every node of the parsed R+C netlist R: {map stray}, map node -> net
+# (a node of no net maps to itself and is listed in stray)
+proc pex::node_nets {r nets} {
     set map [dict create]; set stray {}
     foreach n [dict get $r nodes] {
         set net [net_of $n $nets]
         if {$net eq ""} { lappend stray $n; set net $n }
         dict set map $n $net
     }
+    return [list $map $stray]
+}
+
+# the check: R+C netlist RC against the lumped LUMP. Returns {ok summary problems}: problems one
+# string each (a net off, a negative capacitor, a net missing on either side)
+proc pex::compare {rc lump} {
+    set tol [spec::num parasitics.tolerance]; set floor [spec::num parasitics.floor]
+    set r [parse [slurpf $rc "R+C netlist"] $rc]
+    set l [lumped $lump]
+    set lt [dict get $l totals]
+    lassign [node_nets $r [dict get $l nets]] map stray
     set rt [totals [dict get $r caps] $map]
     set bad {}
     foreach cp [dict get $r caps] {
@@ -132,16 +146,12 @@ proc pex::compare {rc lump} {
 proc pex::fix {rc lump sub} {
     set text [slurpf $rc "R+C netlist"]
     set r [parse $text $rc]
-    set l [parse [slurpf $lump "lumped netlist"] $lump]
-    set nets [dict create]
-    foreach n [dict get $l nodes] { dict set nets $n 1 }
-    if {![dict exists $nets $sub]} { error "$lump: no substrate net $sub" }
+    set l [lumped $lump]
+    if {![dict exists $l nets $sub]} { error "$lump: no substrate net $sub" }
+    lassign [node_nets $r [dict get $l nets]] map stray
+    if {[llength $stray]} { error "$rc: node [lindex [lsort $stray] 0] belongs to no net of $lump" }
     set members [dict create]
-    foreach n [lsort [dict get $r nodes]] {
-        set net [net_of $n $nets]
-        if {$net eq ""} { error "$rc: node $n belongs to no net of $lump" }
-        dict lappend members $net $n
-    }
+    foreach n [lsort [dict get $r nodes]] { dict lappend members [dict get $map $n] $n }
     set netof [dict create]
     dict for {net ns} $members { foreach n $ns { dict set netof $n $net } }
     # the substrate shares extresist gave each node

@@ -6,15 +6,12 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root kit spec.tcl]
 source [file join $root kit parasitics.tcl]
 lassign $argv cell lump before now
-set l [pex::parse [pex::slurpf $lump lumped] $lump]
-set nets [dict create]
-foreach n [dict get $l nodes] { dict set nets $n 1 }
-set lt [pex::totals [dict get $l caps]]
+set l [pex::lumped $lump]
+set nets [dict get $l nets]
+set lt [dict get $l totals]
 proc tot {f nets} {
     set r [pex::parse [pex::slurpf $f "R+C netlist"] $f]
-    set map [dict create]
-    foreach n [dict get $r nodes] { set net [pex::net_of $n $nets]; dict set map $n [expr {$net eq "" ? $n : $net}] }
-    return [pex::totals [dict get $r caps] $map]
+    return [pex::totals [dict get $r caps] [lindex [pex::node_nets $r $nets] 0]]
 }
 set bt [tot $before $nets]; set nt [tot $now $nets]
 foreach net [lsort [dict keys $lt]] {

@@ -638,7 +638,7 @@ proc char::ff_deck_head {ci cn what} {
     return $d
 }
 
-# --- ngspice in pipe mode: a session {chan log deck}
+# --- ngspice in pipe mode: a process {chan log deck}
 # start ngspice on DECK (in its folder, with its .spiceinit); everything it prints goes to the
 # deck's .log
 proc char::ff_open {deck} {
@@ -691,7 +691,7 @@ proc char::ff_raw_last {path} {
     }
     return $st
 }
-# run WAVES with LOAD in the plain session P from its op to TP (ns): node voltages at TP (the
+# run WAVES with LOAD in the plain process P from its op to TP (ns): node voltages at TP (the
 # checkpoint) and the values of the measurement lines MEAS
 proc char::ff_checkpoint {p ins waves load tp meas} {
     variable TSTEP; variable DYN_TMAX
@@ -703,7 +703,7 @@ proc char::ff_checkpoint {p ins waves load tp meas} {
     set out [ff_cmd $p "[ff_alter $ins $waves $load][format "tran %gn %.12gn %.12gn %gn" $TSTEP $tp [expr {$t0 - $TSTEP}] $DYN_TMAX]\n$meas\nset filetype=ascii\nwrite $raw\ndestroy all"]
     return [list [ff_raw_last $raw] [spice_values $out]]
 }
-# give session F's `.ic` (parameters zvic0...) the checkpoint ST, then `reset` (which undoes every
+# give process F's `.ic` (parameters zvic0...) the checkpoint ST, then `reset` (which undoes every
 # `alter` and option)
 proc char::ff_force {f st} {
     if {[dict keys $st] ne [dict get $f nodes]} { error "checkpoint nodes differ from [dict get $f deck]'s" }
@@ -712,14 +712,14 @@ proc char::ff_force {f st} {
     foreach {node v} $st { append c "alterparam zvic$k=$v\n"; incr k }
     ff_cmd $f "${c}reset\n$::char::SPICE_OPTIONS"
 }
-# one trial in session F: WAVES (cut at the checkpoint) with LOAD for TSTOP ns, MEAS lines;
+# one trial in process F: WAVES (cut at the checkpoint) with LOAD for TSTOP ns, MEAS lines;
 # returns the values, with v0 (the output at the start, the checkpoint's)
 proc char::ff_trial {f ins waves load tstop meas} {
     variable TSTEP; variable DYN_TMAX
     set out [ff_cmd $f "[ff_alter $ins $waves $load][format "tran %gn %.12gn 0 %gn" $TSTEP $tstop $DYN_TMAX]\n$meas\nmeas tran zv0 find v(oc) at=0\ndestroy all"]
     return [spice_values $out]
 }
-# session F: the deck of session P with every node of checkpoint ST held at the trial's op
+# process F: the deck of process P with every node of checkpoint ST held at the trial's op
 proc char::ff_open_forced {pdeck st} {
     set d [string map {".end\n" ""} [slurp $pdeck]]
     set k 0
@@ -754,7 +754,7 @@ proc char::characterize_flop {ci cn out rdir s} {
     # one solution; the transient keeps the one it was brought to)
     lassign [ff_leakage $ci $cn $rdir] leak qret
     set mean [expr {[tcl::mathop::+ {*}[dict values $leak]] / double([dict size $leak])}]
-    # --- 2. the checkpoints, in the plain session: CLK->Q at FF_T0 (the data pins' charge over
+    # --- 2. the checkpoints, in the plain process: CLK->Q at FF_T0 (the data pins' charge over
     # the data edge before it, at the load of CAP_POINT), then the constraints' histories
     set pdeck [file join $rdir char_ff.spice]
     spit $pdeck "[ff_deck_head $ci $cn {checkpoints and whole trials}][ff_instance $ci c [dict create {*}[concat {*}[lmap p $ins {list $p {0 0}}]]] [lindex $loads 0] $vdd].end\n"
@@ -772,7 +772,7 @@ proc char::characterize_flop {ci cn out rdir s} {
         lassign $h waves tp
         dict set ck $key [lindex [ff_checkpoint $p $ins $waves $cap $tp ""] 0]
     }
-    # --- 3. CLK -> Q in the trial session: per edge one checkpoint, a transient per slew and load
+    # --- 3. CLK -> Q in the trial process: per edge one checkpoint, a transient per slew and load
     set f [ff_open_forced $pdeck [dict get $ck cr]]
     set res [dict create]
     foreach e {r f} old [list $v0 $v1] new [list $v1 $v0] {
@@ -1113,8 +1113,8 @@ proc char::ff_guess {tab ci di {near ""}} {
 }
 
 # one constraint trial of search SR at time X: {pass delay}, a delay that did not happen is "".
-# F is the trial session forced to the search's class, or with the checkpoint at 0 the plain
-# session, which runs the trial whole from its op, as the bisection did
+# F is the trial process forced to the search's class, or with the checkpoint at 0 the plain
+# process, which runs the trial whole from its op, as the bisection did
 proc char::ff_cons_try {ci cn f sr ref x} {
     variable FF_CT; variable FF_PUSH; variable FF_LEVEL; variable DELAY_TH; variable CAP_POINT
     lassign $sr kind e cs ds lo hi cl tp v0 v1
@@ -1141,7 +1141,7 @@ proc char::ff_cons_try {ci cn f sr ref x} {
 }
 
 # setup and hold (3 x 3: clock slew x data slew, the data rising and falling) and the minimum
-# clock pulse widths in session F, class by class from the checkpoints CK, the searches CONS of
+# clock pulse widths in process F, class by class from the checkpoints CK, the searches CONS of
 # ff_searches. Returns dict {setup {rise rows fall rows} hold {...} mpwh W mpwl W}
 proc char::ff_constraints {ci cn p f ck cons} {
     variable FF_CPTS; variable FF_STEPS
@@ -1189,7 +1189,7 @@ proc char::ff_constraints {ci cn p f ck cons} {
             }} $ci $cn $f $sr]
             lassign [ff_search [list {*}$try $ref $lo $g] $N $ref $guess b] k seen
             # an answer near a verdict's other side (FF_TIE): its pair judged again by whole
-            # trials in the plain session and walked from there; always for the pulse widths,
+            # trials in the plain process and walked from there; always for the pulse widths,
             # whose metastable bound no delay places. Near: the push-out bound crossed (between
             # the pair's delays) within FF_TIE grid points of one of them, or the passing end
             # within FF_TIE_R of the bound when its neighbour did not switch

@@ -534,11 +534,6 @@ proc char::spice_values {out} {
     return $d
 }
 
-# One instance of a one-output cell for arc ARC = {pin sense sidestate}, named ID, with its own
-# supply source vdID (VPWR and VPB), input source viID and load clID at output node oID.
-# The input rises at T0 and falls at T0+TWIN: a linear ramp whose 20-80 % time is SLEW (ns).
-# Returns {netlist-text measure-lines}: delays dl1/dl2 (50 %-50 %), transitions tr1/tr2
-# (20-80 %), supply charge q1/q2 over each edge's window, output v1/v2 at each window's end.
 # The characterization bench: one instance X1 of the cell, every input on a PWL source of its own
 # (vinK, node inK: input K of the cell's list), every supply on the source vd (or on 0), the
 # output on node o loaded by cl. WHAT: the deck's title.
@@ -626,6 +621,12 @@ proc char::tran_lines {} {
     return "$SPICE_OPTIONS\n[format "tran %gn %gn 0 %gn" $TSTEP [expr {$T0 + 2*$TWIN}] $TMAX]\n"
 }
 
+# The re-simulation's bench (kit/char/resim.tcl): one instance of a one-output cell for arc
+# ARC = {pin sense sidestate}, named ID, with its own supply source vdID (VPWR and VPB), input
+# source viID and load clID at output node oID.
+# The input rises at T0 and falls at T0+TWIN: a linear ramp whose 20-80 % time is SLEW (ns).
+# Returns {netlist-text measure-lines}: delays dl1/dl2 (50 %-50 %), transitions tr1/tr2
+# (20-80 %), supply charge q1/q2 over each edge's window, output v1/v2 at each window's end.
 proc char::instance {ci arc id slew load vdd} {
     variable T0; variable TWIN; variable SLEW_LO; variable SLEW_HI; variable DELAY_TH
     lassign $arc pin sense side

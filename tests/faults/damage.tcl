@@ -1,4 +1,6 @@
-# Procedures that make a damaged copy of a cell's .mag text (internal units, 5 nm).
+# Deliberate test bugs: procedures that damage a copy of a cell's .mag text (internal units, 5 nm:
+# rectangles retyped, added, cut or deleted, lines replaced) or of its R+C netlist (a coupling
+# capacitor duplicated into substrate), never the cell itself, for the planted faults of faults.tcl.
 namespace eval damage {}
 
 proc damage::load {path} { set h [open $path]; set t [read $h]; close $h; return [split $t "\n"] }

@@ -1,4 +1,6 @@
-# Planted faults: name {base cell, what is damaged, the check that must catch it}.
+# Deliberate test bugs: the planted faults, each a damage applied to a copy of a cell (its .mag,
+# model, schematic, the library LEF or its R+C netlist) in build/faults, never to the cell itself.
+# name {base cell, what is damaged, the check that must catch it}.
 # Each damage script runs with $mag (lines of the copied .mag) and $dir (the copy's folder).
 set ::FAULTS {
     template_height {
@@ -168,9 +170,8 @@ set ::FAULTS {
             set lump [file join $q zv7t__dand2_1.lumped.spice]
             file copy -force $lump $dir
             set h [open [file join $q zv7t__dand2_1.rc.spice]]; set t [read $h]; close $h
-            set nets [dict create]
-            foreach n [dict get [pex::parse [pex::slurpf $lump lumped] $lump] nodes] { dict set nets $n 1 }
-            set tot [pex::totals [dict get [pex::parse [pex::slurpf $lump lumped] $lump] caps]]
+            set l [pex::lumped $lump]
+            set nets [dict get $l nets]; set tot [dict get $l totals]
             lassign [damage::dup_coupling $t [pex::substrate [file join $q zv7t__dand2_1.ext]] \
                 [list apply {{nets n} { pex::net_of $n $nets }} $nets] [list dict get $tot] \
                 [list apply {{tot net} { expr {max([spec::num parasitics.tolerance] * [dict get $tot $net], [spec::num parasitics.floor])} }} $tot]] t what

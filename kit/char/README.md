@@ -100,11 +100,11 @@ for the corners of mk/char.mk's CHAR_CORNERS (the specification's; `make char-gr
   `ff_leakage`). Every measured edge follows an initializing clock pulse: floating stack nodes
   keep what the pulse left on them (0.85 V where the op has 0.01 V, 2.5 % of a setup trial's
   delay), so no op can stand in for it. Three ngspice processes: the leakage deck and two
-  sessions in pipe mode, driven from Tcl (`ff_open`, `ff_cmd`), one trial at a time:
+  more in pipe mode, driven from Tcl (`ff_open`, `ff_cmd`), one trial at a time:
   - *Checkpoints*: each history (12 on rdff_1: CLK->Q per output edge; setup per data edge;
     hold per data edge and data slew; each pulse width) runs once, from the op, in the plain
-    session, to its checkpoint, the first edge its trials differ in. Each trial then restarts
-    there in the trial session, whose `.ic` holds every node of the cell at the checkpoint's
+    process, to its checkpoint, the first edge its trials differ in. Each trial then restarts
+    there in the trial process, whose `.ic` holds every node of the cell at the checkpoint's
     voltage during the trial's op (`.param`s set by `alterparam` and `reset`: 0.16 s, where
     loading the models again takes 1.2 s). A constraint trial runs about 190 time points instead
     of 370, a CLK->Q point 300 instead of 650. `destroy all` after each transient: the plots
@@ -122,7 +122,7 @@ for the corners of mk/char.mk's CHAR_CORNERS (the specification's; `make char-gr
     which moved one answer (ss, setup rise, 0.1225/1.5 ns: a 0.05 ps push-out margin) by a grid
     point. An answer whose push-out crossing lies within 0.05 grid points of its pair (or within
     0.3 % of the bound when the failing neighbour did not switch), and every pulse width (a
-    metastable bound), is judged again by whole trials from the op in the plain session, as the
+    metastable bound), is judged again by whole trials from the op in the plain process, as the
     bisection ran them, and walked from there: 7-20 whole trials per corner.
   - The 20 ns window and the maximum step (DYN_TMAX, 0.1 ns) stay: a falling Q still draws about
     10 nA 15 ns after the edge, and a window ended at the output's settling moved the smallest
